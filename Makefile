@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CONFIG := signoff/alacortexamp.toml
+COSIM := build/cosim/cal_sar_cosim.so
+RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+
+.PHONY: all cosim gmid test signoff tt clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+# vlnggen names its library after a .v source, so a .sv pair gives ".so"
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+gmid:
+	$(PYTHON) -m alacortexamp.gmid --out build/gmid --summary doc/gmid.md
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+# One run of the channel at tt, then its main plots (needs matplotlib). The plots are
+# drawn even when a row is missed, and make still returns the run's status.
+tt: cosim
+	signoff sim $(CONFIG) calibrate function --corner tt --samples 0 --out build/signoff/tt; \
+	status=$$?; \
+	$(PYTHON) -m alacortexamp.plots --calibrate build/signoff/tt/spec/calibrate/tt \
+	    --function build/signoff/tt/spec/function/tt --out doc/plots && exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+* alacortexamp calibrate: power-up calibration by the logic, then .ac and .noise at the latched code
+
+.include $ROOT/ip/channel.spice
+.include $ROOT/bench/hookup.inc
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vdd) v(out) v(clk) v(rst_n) v(done) v(code3) v(code2) v(code1) v(code0) v(xchannel.vref2) v(xchannel.out2)
+
+* CALIBRATION
+let tstop = 24u + 26*30.52u
+tran 50n $&tstop 0 1u
+let vhalf = v(vdd)[0]/2
+meas tran t_release when v(rst_n)=vhalf rise=1
+meas tran t_done when v(done)=vhalf rise=1
+let last = length(time) - 1
+let code = 8*(v(code3)[last] gt vhalf) + 4*(v(code2)[last] gt vhalf) + 2*(v(code1)[last] gt vhalf) + (v(code0)[last] gt vhalf)
+let done_end = v(done)[last] gt vhalf
+let period = 1/32768
+let cycles = floor((t_done - 20u)/period) - floor((t_release - 20u)/period)
+echo "code = $&code"
+echo "done = $&done_end"
+echo "cycles = $&cycles"
+
+* Shell variables outlive the plot, so the small-signal passes take the code from them.
+let next = code + 1
+if next gt 15
+  let next = 15
+end
+set code_latched = $&code
+set code_next = $&next
+
+* BEFORE CALIBRATION
+alterparam acmode = 1
+alterparam code_ac = 8
+reset
+ac dec 20 0.05 20k
+wrdata precal.dat v(out)
+
+* AT THE LATCHED CODE
+alterparam code_ac = $code_latched
+reset
+op
+let vhalf = v(vdd)/2
+let code_ac = 8*(v(code3) gt vhalf) + 4*(v(code2) gt vhalf) + 2*(v(code1) gt vhalf) + (v(code0) gt vhalf)
+echo "code_ac = $&code_ac"
+* Gate current through the stage 2 pseudo-resistor must not pull its output off vref2.
+let stage2_drop_mv = 1000*(v(xchannel.vref2) - v(xchannel.out2))
+echo "stage2_drop_mv = $&stage2_drop_mv"
+ac dec 20 0.05 20k
+wrdata ac.dat v(out)
+noise v(out) vin dec 20 0.5 1k
+setplot previous
+wrdata noise.dat inoise_spectrum
+
+* NEXT CODE UP
+* At code 15 the next code is 15 again.
+alterparam code_ac = $code_next
+reset
+ac dec 20 0.05 20k
+wrdata next.dat v(out)
+.endc
+.end

@@ -1,0 +1,24 @@
+* alacortexamp psrr: supply ripple against input signal at code 8
+
+.include $ROOT/ip/channel.spice
+.include $ROOT/bench/hookup.inc
+
+.param acmode = 1
+.param code_ac = 8
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(out)
+
+ac dec 10 10 1k
+wrdata ac.dat v(out)
+
+alterparam ac_in = 0
+alterparam ac_vdd = 1
+reset
+ac dec 10 10 1k
+wrdata psrr.dat v(out)
+.endc
+.end

@@ -1,0 +1,19 @@
+* alacortexamp thd: power-up calibration, then a 100 Hz, 1 mV peak tone through the electrode
+
+.include $ROOT/ip/channel.spice
+.include $ROOT/bench/hookup.inc
+
+.param ain = 1m
+.param fin = 100
+.param tin = 1m
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(out) v(el)
+
+tran 1u 61m 0 5u
+wrdata tone.dat v(out) v(el)
+.endc
+.end

@@ -1,0 +1,59 @@
+.subckt sensor_nand a b y vdd vss
+XM1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic, minimum length
+XM2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3 y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends sensor_nand
+
+.subckt sensor vdd vss vstepp vstepn vreset vmid irep int_rst cmp_clk sensor_en cmp_out
+
+* REPLICA OTA
+Xota vdd vss vstepp vstepn integ irep ota_fc
+* With the sensor off, the bias pin is tied to vdd, so no node of the replica is left to
+* leakage alone. A floating replica stopped the operating point at slow_cold.
+XMOFF irep sensor_en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on while sensor_en is low
+
+* C_S, 10 UNITS OF 250 FF
+XCS1 integ vss cap_cmim w=12.91u l=12.91u
+XCS2 integ vss cap_cmim w=12.91u l=12.91u
+XCS3 integ vss cap_cmim w=12.91u l=12.91u
+XCS4 integ vss cap_cmim w=12.91u l=12.91u
+XCS5 integ vss cap_cmim w=12.91u l=12.91u
+XCS6 integ vss cap_cmim w=12.91u l=12.91u
+XCS7 integ vss cap_cmim w=12.91u l=12.91u
+XCS8 integ vss cap_cmim w=12.91u l=12.91u
+XCS9 integ vss cap_cmim w=12.91u l=12.91u
+XCS10 integ vss cap_cmim w=12.91u l=12.91u
+
+* VMID HOLD, SAME 10 UNITS
+* The ladder tap is a 250 kOhm source. Equal capacitance on both comparator inputs makes
+* the kickback at the cmp_clk edge common mode.
+XCH1 vmid vss cap_cmim w=12.91u l=12.91u
+XCH2 vmid vss cap_cmim w=12.91u l=12.91u
+XCH3 vmid vss cap_cmim w=12.91u l=12.91u
+XCH4 vmid vss cap_cmim w=12.91u l=12.91u
+XCH5 vmid vss cap_cmim w=12.91u l=12.91u
+XCH6 vmid vss cap_cmim w=12.91u l=12.91u
+XCH7 vmid vss cap_cmim w=12.91u l=12.91u
+XCH8 vmid vss cap_cmim w=12.91u l=12.91u
+XCH9 vmid vss cap_cmim w=12.91u l=12.91u
+XCH10 vmid vss cap_cmim w=12.91u l=12.91u
+
+* RESET SWITCH
+* Two in series, so the off switch leaks little at fast_hot. Each is 0.5 um2, so the charge
+* injected at the falling int_rst is well under 1 mV on C_S.
+XMR1 rmid int_rst vreset vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; on resistance near 10 kOhm
+XMR2 integ int_rst rmid vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* COMPARATOR AND SR LATCH
+Xcmp vdd vss integ vmid cmp_clk sensor_en outp outn strongarm
+* outn falls when integ is above vmid, which sets cmp_out.
+Xset outn cmp_outb cmp_out vdd vss sensor_nand
+Xreset outp cmp_out cmp_outb vdd vss sensor_nand
+
+* WIRE LOADS
+XW_integ integ vss cparasitic c=10f
+XW_rmid rmid vss cparasitic c=2f
+XW_cmp_out cmp_out vss cparasitic c=3f
+XW_cmp_outb cmp_outb vss cparasitic c=3f
+.ends sensor

@@ -1,0 +1,75 @@
+# alacortexamp
+
+alacortexamp is an electrocorticogram recording channel for IHP SG13G2 at 1.2 V. It amplifies the signal of a capacitively coupled cortical-surface electrode by 46 dB and limits it to a high cut-off of 200 Hz, which it calibrates at every power-up with a 4-bit bias code found by a successive-approximation search. It is meant for a multi-channel implant that multiplexes its channels into one ADC, and drives that ADC's 2 pF sampling capacitor.
+
+```
+ electrode    C1 100 pF   C2 1 pF + pseudo-R          C1b 2.25 pF  C2b 1 pF + pseudo-R
+ (Rs, Cs) ----||-----+----||----+                  +----||----+----||----+
+                     |          |                  |          |          |
+                     +--[-  OTA1  ]--+-- out1 -----+     +--[-  OTA2 ]---+-- out2 --[PMOS SF]-- out (2 pF)
+              VREF -----[+ fold. casc.]  |  CL 10 pF    VREF2 --[+  5T  ]
+                          Gm(code)       |
+ bias: beta multiplier + start-up, 4-bit DAC -> I_OTA1 = I_u(16 + code), I_rep, fixed currents, VREF2
+ sensor: OTA1 replica, dV step -> C_S = CL/4 for T/2 -> StrongARM vs VMID -> SR latch -> cmp_out
+ cal_sar (SystemVerilog): clk, rst_n, cmp_out -> code[3:0], int_rst, cmp_clk, sensor_en, done
+```
+
+The high cut-off of stage 1 is Gm·C2/(C1·CL). At power-up a replica of the stage 1 OTA integrates a 30 mV step onto a quarter of CL for one clock half-period, and a StrongARM comparator tells the logic whether the result crossed a threshold set by a resistor ladder. Four such trials find the code, the code is latched, the sensor and its ladder are switched off and the clock is gated.
+
+## Results
+
+Every figure below comes from `signoff run signoff/alacortexamp.toml` on the schematic netlists of this commit (with the bench that printed it), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Rows marked open stand in `signoff/pending`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Midband gain at 20 Hz | 45 to 47 dB | 46.33 | 46.34 | 45.56 | calibrate | met |
+| fH after calibration | 176 to 224 Hz | 202.6 | 192.3 | 211.7 | calibrate | met |
+| fH after calibration, 8 samples at tt | 176 to 224 Hz | 163.5 to 204.9 | | | calibrate | open |
+| Code found | | 8 | 12 | 3 | calibrate | |
+| fH before calibration (code 8) | | 202.6 | 168.5 | 247.2 | calibrate | |
+| Calibration cycles | ≤ 40 | 20 | 20 | 20 | calibrate | met |
+| Input-referred noise, 1 to 200 Hz | ≤ 6 µV rms | 53.3 | 52.4 | 56.7 | calibrate | open |
+| Low cut-off | ≤ 2 Hz | 1.94 | 1.02 | 9.89 | calibrate | open |
+| Power after calibration | ≤ 12 µW | 3.70 | | | function | met |
+| THD at 100 Hz, 1 mV peak | ≤ 1 % | 0.28 | | | thd | met |
+| 20 Hz tone through the channel | 45 to 47 dB | 46.32 | 46.36 | 45.76 | function | met |
+| Phase margin, stage 1, codes 0 and 15 | ≥ 60 deg | 91.5 | | 88.4 (worst) | stability | met |
+| Phase margin, stage 2, codes 0 and 15 | ≥ 60 deg | | | 84.9 (worst) | stability | met |
+| Bias start-up, ramps 10 µs and 1 ms | ≤ 100 µs | | 54.3 (worst) | | startup | met |
+| PSRR at 100 Hz (stretch) | ≥ 50 dB | | 73.5 (worst) | | psrr | met |
+| Logic bench failures, reset unknowns | 0 | 0, 0 | | | logic | met |
+| Logic flow: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
+
+The plots in `doc/plots` come from `make tt`: the transfer before and after calibration, the input-referred noise density and the 20 Hz tone.
+
+## Use
+
+Build the cosimulation library, run the channel at tt and draw its main plots:
+
+    make tt
+
+Run the tests:
+
+    make test
+
+`make tt` needs matplotlib. CI (`.ci/run`) installs its Python packages with pip and runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine, which judges the benches against the locked limits in `signoff/alacortexamp.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+
+The kit (IHP SG13G2) is expected under `$PDK_ROOT`, and ngspice 45, Verilator, Icarus Verilog and the OpenROAD flow scripts (`$FLOW_HOME`) on the path.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one SPICE subcircuit a block: stage1, ota_fc, pseudores, stage2, ota5t, buffer, bias, sensor, strongarm, and the channel top |
+| `rtl/` | cal_sar.sv and its d_cosim hookup |
+| `tb/` | the logic's self-checking testbench (Verilator) and reset test (Icarus) |
+| `bench/` | ngspice decks of the sign-off benches, and `bench/dev/` for block-level runs |
+| `flow/` | the OpenROAD flow of the logic on ihp-sg13g2 |
+| `alacortexamp/` | Python: waveform measurements, gm/ID tables, plots |
+| `tests/` | pytest cases, planted faults |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes, gm/ID summary, plots |

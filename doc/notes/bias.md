@@ -1,0 +1,67 @@
+# Bias block
+
+The bias block is a beta multiplier with a PMOS pair in weak inversion and an rppd resistor, a cascoded NMOS mirror that doubles as the reference of the 4-bit current DAC, the fixed outputs, the VREF2 divider and the calibration ladder. Every current output sinks through an NMOS cascode.
+
+## Core
+
+- The PMOS pair (MP1, and MP2 as 8 units) sits in weak inversion, and each device has its n-well at its own source, so the core current is I0 = n·UT·ln(8)/R with n the weak-inversion slope factor of the lv PMOS.
+- n = 1.255 is taken from the deep weak-inversion gm/ID of a diode-connected lv PMOS (W/L 0.5 at 5 nA: 30.8, 33.9 and 26.9 /V at tt, slow_cold and fast_hot, so n = 1/(UT·gm/ID) = 1.256, 1.253 and 1.258). The startup bench uses this constant.
+- R is 17 segments of rppd (w 0.5 µm, l 96 µm, 48.9 kΩ each at tt), 831 kΩ at tt, for I0 = 81 nA.
+- The NMOS side is 16 DAC units on each side with cascodes (vcas from a cascode diode on the MP2 side), so every DAC unit, core unit and output sees the same drain voltage.
+- The kick device MK pulls vcas up while its gate node `kick` is low. Once the core runs, MS charges the 150 fF cmim on `kick` to vdd and both carry no current.
+
+| Figure (dev bench, code 8) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| I0 from ibias1 at code 0 (nA) | 81.3 | 66.6 | 101.5 |
+| n·UT·ln8/R (nA) | 81.2 | 67.5 | 102.3 |
+| vcas, gate_n (V) | 0.361, 0.199 | 0.477, 0.242 | 0.221, 0.146 |
+
+## DAC
+
+- ibias1 and irep are each 16 fixed units plus 1, 2, 4 and 8 switched units, 5 nA a unit at tt. Units are lv NMOS w 0.5 µm, l 60 µm (30 µm², gm/ID 21), which gives 0.43% sigma between the two outputs from the model's 3.9 mV·µm.
+- A bit switches the gates of its units between gate_n and vss (bias_bit). Both outputs share the four gate lines and the reference, so they match by construction.
+- irep is cut by a PMOS (MSW2) whose gate is sensor_en inverted. ibias1 has the same PMOS with its gate at vss.
+
+| Output (nA) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| I_u (slope, codes 0 to 15) | 5.01 | 4.12 | 6.31 |
+| ibias1 at codes 0, 8, 15 | 81.3, 121.3, 156.4 | 66.6, 99.6, 128.4 | 101.5, 149.6, 196.1 |
+| irep at codes 0, 8, 15 | equal to ibias1 within 0.001% | same | same |
+| irep with sensor_en low (pA) | 4 | 4 | 90 |
+| ibias2 | 20.5 | 16.7 | 25.7 |
+| ibuf | 102.3 | 83.6 | 128.3 |
+
+The outputs follow the core, so they scale as UT/R over the corners, which is what the calibration expects. The fixed outputs come from their own cascoded reference (MP4 and 16 small units), to keep their gates off gate_n.
+
+## Dividers
+
+- VREF2 is 8 over 12 equal segments on vref (0.98 MΩ): 0.6000 of vref at every corner.
+- The ladder is 640 units of rppd (w 0.5 µm, l 3 µm, 1.66 kΩ), 1.06 MΩ, cut at the bottom by two series NMOS on sensor_en. dV is 16 units and VTH 128 units, so VTH/dV = 8.000. Moving one unit across vreset between the RL_ta and RL_tb strings moves VTH/dV by 1/16 (0.78%).
+
+| Ladder (dev bench, sensor_en high) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vstepp, vmid, vstepn, vreset (V) | 0.6158, 0.6008, 0.5858, 0.3611 | 0.5541, 0.5407, 0.5272, 0.3249 | 0.6776, 0.6611, 0.6447, 0.3976 |
+| dV (mV), VTH/dV | 29.96, 8.000 | 26.97, 8.000 | 32.94, 8.000 |
+| ladder current (µA) | 1.12 | 0.93 | 1.33 |
+
+## Start-up and power
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| settle_us, 10 µs ramp (startup bench) | 51.2 | 55.1 | 47.5 |
+| settle_us, 1 ms ramp | 0 | 0 | 0 |
+| ibias1 final against expected (nA) | 121.1 / 121.8 | 99.6 / 101.2 | 149.0 / 153.5 |
+| bias supply current, sensor_en low (nA) | 246 | 200 | 347 |
+| bias power, sensor_en low (µW) | 0.29 | 0.22 | 0.46 |
+
+Settling is set by gate_n, which carries 80 unit gates and is driven by the 16-unit diode. Once running, `kick` sits at vdd (1.2 V at tt), so MK and MS have no drain-source voltage and carry leakage only (MK 31 pA at fast_hot, from a one-point .op).
+
+With tests/faults/startup_dead.patch (MK drain on gate_p) applied to a copy of ip/, the startup bench at tt ends at 0.9 nA and prints settle_us = 310 (10 µs ramp) and 1300 (1 ms ramp).
+
+## Failures met
+
+- First core was an NMOS pair with the body at vss (n = 1 in theory). The diode device sat in moderate inversion, so I0 came out 1.45 to 2.0 times UT·ln8/R over the corners. It was replaced by the PMOS pair in separate wells.
+- Unit mirrors without cascodes gained 9% from a 0.185 V to 0.96 V drain at fast_hot even at l = 100 µm. Cascodes now hold every unit drain at the diode voltage.
+- Drain switches in series with each unit failed at fast_hot in both states. A short lv NMOS leaked a whole unit current when off (code 0 read as code 15 minus 8 units), and a long one at full gate drive tunnelled 7.6 nA per device into the unit (one 0.5 µm × 10 µm switch). Gate switching with 0.15 µm × 0.5 µm pass devices replaced them. The remaining tunnelling of the pass gates still raises gate_n by 1.5 mV at code 15, so the step at fast_hot is 6.0 nA for codes 0 to 8 and 6.7 nA for 8 to 15 (monotonic).
+- The single 4 µm × 0.5 µm ladder switch leaked 36 nA through the ladder at fast_hot with sensor_en low. Two 8 µm × 2 µm devices in series replace it.
+- The first fixed reference had its cascode diode wired open, which left ibias2 at 0.4 nA at slow_cold.

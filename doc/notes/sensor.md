@@ -1,0 +1,33 @@
+# Calibration sensor
+
+The sensor is an ota_fc replica (inp = vstepp, inn = vstepn, ibias = irep) driving C_S, ten 250 fF cmim units on the integrator node. A reset switch holds the integrator at vreset while int_rst is high. A StrongARM comparator (ip/strongarm.spice) compares the integrator with vmid at the rising cmp_clk edge, and a NAND SR latch holds cmp_out until the next decision.
+
+## Sizing
+
+- Comparator input pair: lv NMOS w 8 µm, l 4 µm (32 µm² a side). Offset from the sadev bench at tt with `--samples 8` (nominal plus eight samples, 0.25 mV steps): mean −0.24 mV, sigma 1.30 mV. A 5 µm × 4 µm pair gave sigma 1.57 mV and was dropped.
+- vmid gets ten cmim units inside the sensor, equal to C_S. The ladder tap is a 250 kΩ source, and without it the kickback at the cmp_clk edge pulled vmid down by tens of mV, so the comparator read every trial as a trip.
+- Reset switch: two lv NMOS w 0.5 µm, l 1 µm in series. The integrator sits 0.8 to 1.1 mV above vreset while int_rst is high (OTA current through the switch), and the step at the falling int_rst is −0.9 to +0.7 mV.
+- The comparator tail has a second series device on sensor_en. The comparator draws leakage only while cmp_clk is low: 1.5 nA at tt and 19 nA at fast_hot (one-point .op, clk low, enable high).
+
+## Results
+
+Sensor dev bench: irep sink of 120 nA, then trials at 110, 130 and 110 nA, each integrating 15.26 µs from vreset after int_rst falls. The bias block supplies the ladder taps at code 8. Gm is from an identical ota_fc at 120 nA with its output held at 0.45 V.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Gm (µS) | 1.66 | 1.81 | 1.46 |
+| ramp at 120 nA (mV) | 223 | 208 | 240 |
+| Gm·dV·T/2/C_S (mV) | 304 | 299 | 293 |
+| ratio | 0.73 | 0.70 | 0.82 |
+| VTH = vmid − vreset (mV) | 231 | 206 | 256 |
+| cmp_out at 120 nA | 0 | 1 | 0 |
+| integrator end at 110 nA, cmp_out | 0.576 V, 0 | 0.527 V, 0 | 0.628 V, 0 |
+| integrator end at 130 nA, cmp_out | 0.613 V, 1 | 0.562 V, 1 | 0.667 V, 1 |
+| cmp_clk rise to cmp_out (ns), rising and falling | 3.0, 3.0 | 3.6, 3.9 | 2.9, 2.7 |
+
+The ramp falls well short of Gm·dV·T/2/C_S. Part of it is the tanh compression at dV = 30 mV (about 6%) and the comparator input gate (about 0.3 pF on the 2.5 pF of C_S). We have not yet separated the remaining loss, which may come from the ota_fc output near 0.37 V at the start of the ramp. At tt the trip point lies near 124 nA rather than at 120 nA, so VTH/dV = 8.0 must be retuned with the channel.
+
+## Failures met
+
+- Every decision read as a trip until vmid got its hold capacitor (kickback, above).
+- A 1 MHz comparator sweep inside the 240 µs sensor bench ran for over 13 minutes. The offset sweep moved to its own 48 µs bench (sadev).

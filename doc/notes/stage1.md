@@ -1,0 +1,119 @@
+# Stage 1 design notes
+
+Stage 1 is a capacitive-feedback amplifier with C1 = 100 units of 1 pF and C2 = 1 unit around ota_fc, an explicit load of 32 units of 250 fF and a pseudo-resistor across C2. The netlist is split into `stage1_feedback` (capacitors, pseudo-resistor, load) and the OTA, so the stability bench can open the loop at the OTA output with the very same parts.
+
+The first cut runs with a 2 um2 input pair and no gate-current return, with a pseudo-resistor whose gate bias tracks the corners. Its operating point converges at the three corners, and stage 1 alone gives 39.8 dB at every corner. fL is met at tt and slow_cold and missed at fast_hot. Noise is not met, because the small pair has a large 1/f term. The sections below keep the history, including the return path that was tried first and removed.
+
+## OTA (ota_fc)
+
+| Item | Value | Reason |
+|---|---|---|
+| Bias | diode of 8 units (2/4 um) on ibias, tail 8 units | tail 1:1 with ibias, unit 15 nA at code 8 |
+| Input pair | 4 units of 5/5 um per side, well at the tail node | small area for gate current in this first cut |
+| Folding sinks | 5 units of 0.5/40 um per side, 75 nA | gm/ID near 10 so the sinks add little noise |
+| Cascode branches | 15 nA, NMOS and PMOS cascodes 2/4 um | low Vds, output resistance for A0 |
+| PMOS mirror | 4/10 um | gm/ID near 15 |
+| Cascode bias | 15 nA branches, stacked replica diodes; PMOS mirror Vds from a 0.15/100 um triode device | mirror Vds 0.125 V (tt) to 0.136 V (slow_cold) |
+
+The input-pair well is tied to the tail node, not to inp. With the well at inp the source junction is forward biased by about 0.28 V and carries 9 pA at tt and 110 pA at fast_hot (900 um2 device). That current would flow into the gate-current copy in stage 1 and load the sensor ladder.
+
+Figures from the OTA alone (bench ota, inn driven, out held at vref, 120 nA):
+
+| Corner | Gm | Gm 3 dB | Tail node | Fold nodes | Mirror Vds |
+|---|---|---|---|---|---|
+| tt | 1.76 uS | 317 kHz | 0.879 V | 0.250 / 0.245 V | 0.125 V |
+| slow_cold | 1.92 uS | 348 kHz | 0.888 V | 0.294 / 0.290 V | 0.136 V |
+| fast_hot | 1.53 uS | 281 kHz | 0.850 V | 0.198 / 0.191 V | 0.136 V |
+
+Gm at tt is 25% above the 1.4 uS target (gm/ID 29), so fH would be near 250 Hz. A longer input unit at the same area lowers gm/ID and is the planned change.
+
+## Gate current of the input device
+
+One-device operating points (60 nA, gate 0.6 V, drain 0.25 V unless stated) gave the gate current that reaches the summing node:
+
+| Device | Well | tt | fast_hot | slow_cold |
+|---|---|---|---|---|
+| 30/30 um (900 um2) | at gate | 43 pA | 92 pA | 21 pA |
+| 30/30 um | at source | 72 pA | 143 pA | 38 pA |
+| 20/20 um | at gate | 18 pA | 37 pA | 8.9 pA |
+| 20/10 um | at gate, drain 0.15 to 0.45 V | 3.8 to 5.8 pA | -5.6 to 12 pA | 1.9 to 2.7 pA |
+| 20/5 um | at gate, drain 0.15 to 0.45 V | 0.1 to 2.1 pA | -6.5 to 3.5 pA | 0.5 to 0.9 pA |
+
+Negative values flow into the gate. Two facts follow:
+- A 900 um2 pair gives 43 pA at tt, so its shot noise alone is about 5.7 uV rms through 100 pF. The 900 um2 plan does not fit the 6 uV row, and the area must come down to a few hundred um2.
+- Below about L = 10 um the gate-drain overlap current flows into the gate and wins at fast_hot, so the net current changes sign with the corner and the drain voltage. A return path that can only sink then fails at fast_hot.
+
+## Pseudo-resistor
+
+Two PMOS elements of 0.15/10 um in parallel, opposite in direction, wells on a. The gate of the element that conducts from a to b follows b through a PMOS follower, and the other gate follows ref, each about 0.2 V above (1 nA followers, gates at 0.798 V for ref = 0.6 V at tt). Ports are `pseudores a b ref vbp vdd vss`, with a on the node that stays at ref (the summing node), vbp the PMOS gate of the stage bias diode.
+
+The DC sweep of the pseudo-resistor alone (R at 0 V and +/-0.1 V at three corners) has not been run yet.
+
+## Gate-current return
+
+A half-size copy D of the inverting input half runs at the same current density. A small PMOS-input servo amplifier holds the copy gate at vref through an NMOS sink N1, and N2 (two units of N1, drain on the summing node) draws twice the copy gate current out of the summing node. N1 and N2 have their sources on the copy drain node (0.24 V), because an NMOS of 0.15/20 um already leaks 2 pA at Vgs = 0.
+
+Power-up transient, 200 ms, code 8 (bench stage1_op):
+
+| Corner | Input gate current | Return current | Copy gate | out at 200 ms |
+|---|---|---|---|---|
+| tt | 1.91 pA | 1.95 pA | 0.5998 V | 0.667 V, still moving |
+| slow_cold | 1.34 pA | 1.60 pA | 0.5405 V | 0.638 V, still moving |
+| fast_hot | -5.2 pA | 2.7 pA | 0.446 V (servo at its rail) | 0.771 V |
+
+The return matches to 2% at tt and 19% at slow_cold. At fast_hot the input gate current flows into the gate, the copy cannot source it, and the servo saturates.
+
+## Failures met
+
+- Fixed-gate pseudo-resistor. With both element gates at vref + 0.2 V, an element whose source is the summing node (held at vref by the loop) can pass at most its leakage, about 0.1 fA at tt. The operating point went to out = 0.09 V. Fixed by referring the gate of the a-to-b element to b.
+- Source-connected return sink. A PMOS sink with its source on the summing node has a conductance of Ig/(n UT), about 30 pS, against about 0.01 pS for the pseudo-resistor. The DC feedback factor fell to about 3e-4 and the output railed. Fixed by a drain-connected NMOS sink (N2).
+- DC operating point. With gmin = 1e-15 the .op of stage 1 fails gmin and source stepping and falls back to a transient operating point with the servo at its rail. Nodesets, rshunt = 1e15 and more steps did not help. The figures above therefore come from a power-up transient, and the .ac, .noise and loop-gain benches are not yet run.
+
+## Open issues
+
+- Output offset. The residue between the input gate current and the return flows through the pseudo-resistor. With the elements 0.2 V off, the tt leakage is near 0.1 fA, so even 0.04 pA of residue needs out to move by nearly 0.2 V before one element conducts. The limits of 1 TOhm at fast_hot and 0.3 pA of residue together imply this offset at tt. A gate bias that tracks the element leakage over the corners, or a return that is far more exact, is needed.
+- Sign of the gate current at fast_hot. A longer input unit (L of 10 um or more, drain near 0.25 V) keeps the gate current out of the gate at every corner, at the cost of more current and shot noise.
+- Not run: .ac (gain, fL, fH at three corners and codes 0, 8, 15), pseudo-resistor DC sweep, .noise, loop-gain phase margin.
+
+## Second cut: small pair and a tracking pseudo-resistor
+
+The return path above was removed. Its servo never converged at gmin = 1e-15 and could not source current at fast_hot. The first cut instead keeps the input gate current near 0.1 pA with a 2/1 um input device, so the pseudo-resistor alone can carry it.
+
+One-device sweeps (60 nA, gate 0.6 V, source swept, drain 0.25 V, well at source, run `dev1`) gave the gate current out of the gate:
+
+| W/L (um) | tt | fast_hot | slow_cold | gm/ID at tt |
+|---|---|---|---|---|
+| 1/1 | 0.10 pA | 0.06 pA | 0.05 pA | 26.6 |
+| 2/1 | 0.12 pA | -0.10 pA | 0.07 pA | 28.7 |
+| 4/2.5 | 0.55 pA | 0.44 pA | 0.30 pA | 28.0 |
+| 8/10 | 7.1 pA | 13.6 pA | 3.7 pA | 24.9 |
+
+With the follower-biased pseudo-resistor of the first cut, the 2/1 pair worked at tt (39.7 dB, fL 0.6 Hz, out 0.24 V below vref) and fast_hot (fL 3.9 Hz). At slow_cold the element needed more than 0.4 V across it to pass 0.07 pA and the output railed at 0.13 V (gain 30 dB). A gate held at a fixed offset from a terminal cannot serve both ends, because the element's leakage moves by two decades over the corners.
+
+The pseudo-resistor now biases its element from a translinear loop. Vsg(E) = Vsg(A) - Vsg(B) + Vsg(C) with A and C wide diodes and B a narrow follower, every device a weak-inversion PMOS of one length with its well at its source. The threshold and the slope cancel, so the element saturates at a fixed fraction of a 3.75 nA bias current. Attempts, from the pseudo-resistor DC bench (`bench/dev/pseudores_dc.sp`, a held at 0.6 V, b swept) at tt / fast_hot / slow_cold, saturation current at 0.1 V:
+
+| Attempt | Change | Saturation current | R at 0 V (fast_hot) |
+|---|---|---|---|
+| 1 | A, C 70 um of 10/4, B and E 0.5/4, NMOS sinks 1/4 | 3.2 / 9.4 / 1.4 pA | 3 GOhm |
+| 2 | B and E 0.15/4 | 0.09 / 1.4 / 0.011 pA | 21 GOhm, tracking lost |
+| 3 | all units 1/4, A and C 137 um | 2.5 / 4.8 / 1.6 pA | 6 GOhm |
+| 4 | NMOS sinks 0.5/40 (1/4 sinks leak at fast_hot, where the lv NMOS sits near Vgs = 0) | | |
+| 5 | A, C 16 units of 10/4, B and E 1/4, 3.75 nA, sinks 0.5/40 | 0.41 / 1.1 / 0.27 pA | 23 GOhm |
+
+The early runs of attempts 1 to 3 fed vbp from a diode one eighth the real size, so their absolute levels are high by about 4 times. Attempt 5 is in the netlist. A floor of about 0.25 pA at fast_hot and zero bias comes from the element's own gate leakage, and it keeps fast_hot at about three times tt.
+
+Stage 1 alone (`bench/dev/stage1_ac.sp`, in driven directly, 2 pF on out for C1b, ibias from a bench sink):
+
+| Corner | ibias | Gain | fL | fH | out (vref) | Pseudo-resistor current |
+|---|---|---|---|---|---|---|
+| tt | 80 / 120 / 155 nA | 39.77 dB | 1.15 / 1.49 / 1.78 Hz | 168 / 244 / 307 Hz | 0.590 V (0.6) | 0.12 pA |
+| slow_cold | 80 / 120 / 155 nA | 39.76 dB | 0.67 / 1.00 / 1.28 Hz | 170 / 246 / 308 Hz | 0.531 V (0.54) | 0.08 pA |
+| fast_hot | 80 / 120 / 155 nA | 39.73 dB | 9.8 / 8.8 / 8.3 Hz | 169 / 241 / 301 Hz | 0.667 V (0.66) | -0.58 pA |
+
+At fast_hot the input gate current reverses to -0.58 pA (into the gate) and flows in the element's exponential direction, so fL is 8.8 Hz. The 20 Hz gain of stage 1 falls by 0.56 dB there.
+
+## Open issues of the first cut
+
+- fL at fast_hot, 8.8 Hz against 2 Hz. The gate current of the input pair and the element's own gate leakage at fast_hot set it. A second element biased from the output side, a smaller element gate, or C2 = 2 pF with C1 = 200 pF are the candidates.
+- Noise. The 2 um2 pair is far from the 900 um2 of the plan, so 1/f noise dominates. The DC path for the gate current of a large pair is still the open design problem of this stage.
+- The replica in the sensor shares the small pair, so its offset (a few mV against a 30 mV step) spreads the calibrated fH under mismatch.
