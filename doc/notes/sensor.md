@@ -25,9 +25,11 @@ Sensor dev bench: irep sink of 120 nA, then trials at 110, 130 and 110 nA, each 
 | integrator end at 130 nA, cmp_out | 0.613 V, 1 | 0.562 V, 1 | 0.667 V, 1 |
 | cmp_clk rise to cmp_out (ns), rising and falling | 3.0, 3.0 | 3.6, 3.9 | 2.9, 2.7 |
 
-The ramp falls well short of Gm·dV·T/2/C_S. Part of it is the tanh compression at dV = 30 mV (about 6%) and the comparator input gate (about 0.3 pF on the 2.5 pF of C_S). We have not yet separated the remaining loss, which may come from the ota_fc output near 0.37 V at the start of the ramp. At tt the trip point lies near 124 nA rather than at 120 nA, so VTH/dV = 8.0 must be retuned with the channel.
+The ramp falls well short of Gm·dV·T/2/C_S. Part of it is the tanh compression at dV = 30 mV (about 6%) and the comparator input gate (about 0.3 pF on the 2.5 pF of C_S). We have not yet separated the remaining loss, which may come from the ota_fc output near 0.37 V at the start of the ramp. At tt the trip point lies near 124 nA rather than at 120 nA, so VTH/dV = 8.0 had to be retuned with the channel. It is 6.5 now (see the bias notes), set from the calibrate bench at the three corners.
 
 ## Failures met
 
 - Every decision read as a trip until vmid got its hold capacitor (kickback, above).
 - A 1 MHz comparator sweep inside the 240 µs sensor bench ran for over 13 minutes. The offset sweep moved to its own 48 µs bench (sadev).
+- The operating point of the small-signal passes failed at slow_cold with the sensor off: the replica had no current and every one of its nodes was left to leakage. A PMOS now ties the replica's bias pin to vdd while sensor_en is low.
+- Under mismatch (8 samples at tt) the calibrated fH spreads from 163.5 to 204.9 Hz, against 176 to 224 Hz. The replica shares the 2 um2 input pair of the first-cut stage 1, whose offset is a few mV against the 30 mV step. A larger dV would cut that share, but the tanh compression then moves with temperature (about 9% between 0 and 70 C at 60 mV), so the fix has to come from the input pair's area, which waits for the summing node's DC path.

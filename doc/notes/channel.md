@@ -1,0 +1,12 @@
+# Channel integration
+
+The channel top (`ip/channel.spice`) wires the five blocks, and `bench/hookup.inc` adds the supply, the reference through 2 kOhm, the electrode (5 kOhm and 100 nF in series, 1 TOhm faradaic leakage), the ADC's 2 pF, the clock and reset through 1 kOhm with 20 ns edges, and the logic through d_cosim with one kit inverter on every line.
+
+## Failures met and their fixes
+
+- Asynchronous reset at time zero. Verilator sees no falling edge on a reset that is low from the start, so the search began from code 0. The benches start the clock while rst_n is still low, and the cosimulation hookup shows the reset state while rst_n is low, as the asynchronous reset does in silicon.
+- Logic outputs at the first step. d_cosim holds every output at zero until its first step, so at 1 ns every line switched at once and one mismatch sample stopped with "timestep too small" in the beta multiplier. Each dac_bridge now has its line's reset level as its undefined level, so the operating point already holds the reset state.
+- Small-signal passes after the transient. The operating point of an .ac recomputes with the logic in reset. The hookup's `acmode` puts the latched levels on the inverter inputs, and calibrate reads `code_ac` back from the bias block's code pins.
+- ngspice control language. `>` inside a `let` expression is an output redirect (it wrote files named `vhalf`), so the decks compare with `gt`. A vector named `done` made `meas ... when v(done)=...` fail, so the flag is `done_end`. Vectors of one plot are gone after `reset`, so the latched code crosses to the small-signal passes in shell variables.
+- Start-up bench. Trapezoidal integration rang from point to point on ibias1 at slow_cold (95.7 and 103.5 nA on alternate steps), so the settling time read as the run's length. The bench runs with gear integration.
+- Pseudo-resistor distortion. With single-element pseudo-resistors the thd bench gave 1.13% at tt (stage 1 output 0.42%). Each element conducts exponentially once its output side rises a few UT above the summing node. A linear 200 GOhm in their place gave 0.13%. Stage 2, with the largest swing, now uses `pseudores_sym`, and the channel gives 0.28%.
