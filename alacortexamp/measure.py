@@ -341,16 +341,14 @@ def main(argv=None):
     calibrate.add_argument("--f-hi", type=float, default=200.0)
     calibrate.set_defaults(action=_calibrate)
 
-    function = commands.add_parser("function", help="tone gain from tone.dat")
-    function.add_argument("--f0", type=float, default=20.0)
-    function.add_argument("--periods", type=int, default=2)
-    function.set_defaults(action=_function)
-
-    thd = commands.add_parser("thd", help="THD of v(out) in tone.dat")
-    thd.add_argument("--f0", type=float, default=100.0)
-    thd.add_argument("--periods", type=int, default=2)
+    for name, help_text, f0, action in (("function", "tone gain from tone.dat", 20.0, _function),
+                                        ("thd", "THD of v(out) in tone.dat", 100.0, _thd)):
+        tone = commands.add_parser(name, help=help_text)
+        tone.add_argument("--f0", type=float, default=f0)
+        tone.add_argument("--periods", type=int, default=2)
+        tone.set_defaults(action=action)
+    thd = commands.choices["thd"]
     thd.add_argument("--harmonics", type=int, default=10)
-    thd.set_defaults(action=_thd)
 
     psrr = commands.add_parser("psrr", help="input gain over supply gain from ac.dat and psrr.dat")
     psrr.add_argument("--f0", type=float, default=100.0)

@@ -14,6 +14,12 @@ def _load(folder, name, complex_values):
     return scale, vectors
 
 
+def _save(figure, out_path, plt):
+    figure.tight_layout()
+    figure.savefig(out_path)
+    plt.close(figure)
+
+
 def transfer(calibrate_folder, out_path, plt):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for name, label in (("precal.dat", "code 8, before calibration"), ("ac.dat", "latched code")):
@@ -25,9 +31,7 @@ def transfer(calibrate_folder, out_path, plt):
     axis.set_ylim(0, 50)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    figure.tight_layout()
-    figure.savefig(out_path)
-    plt.close(figure)
+    _save(figure, out_path, plt)
 
 
 def noise(calibrate_folder, out_path, plt):
@@ -38,9 +42,7 @@ def noise(calibrate_folder, out_path, plt):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out_path)
-    plt.close(figure)
+    _save(figure, out_path, plt)
 
 
 def tone(function_folder, out_path, plt):
@@ -53,9 +55,7 @@ def tone(function_folder, out_path, plt):
     second = axis.twinx()
     second.plot(t * 1e3, vectors[1] * 1e3, color="tab:orange", alpha=0.6, label="electrode")
     second.set_ylabel("electrode source (mV)")
-    figure.tight_layout()
-    figure.savefig(out_path)
-    plt.close(figure)
+    _save(figure, out_path, plt)
 
 
 def main(argv=None):

@@ -22,23 +22,26 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` on the sch
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Midband gain at 20 Hz | 45 to 47 dB | 46.33 | 46.34 | 45.56 | calibrate | met |
-| fH after calibration | 176 to 224 Hz | 202.6 | 192.3 | 211.7 | calibrate | met |
+| Midband gain at 20 Hz | 45 to 47 dB | 46.33 | 46.33 | 45.56 | calibrate | met |
+| fH after calibration | 176 to 224 Hz | 201.8 | 192.3 | 211.7 | calibrate | met |
 | fH after calibration, 8 samples at tt | 176 to 224 Hz | 163.5 to 204.9 | | | calibrate | open |
-| Code found | | 8 | 12 | 3 | calibrate | |
-| fH before calibration (code 8) | | 202.6 | 168.5 | 247.2 | calibrate | |
-| Calibration cycles | ≤ 40 | 20 | 20 | 20 | calibrate | met |
-| Input-referred noise, 1 to 200 Hz | ≤ 6 µV rms | 53.3 | 52.4 | 56.7 | calibrate | open |
-| Low cut-off | ≤ 2 Hz | 1.94 | 1.02 | 9.89 | calibrate | open |
-| Power after calibration | ≤ 12 µW | 3.70 | | | function | met |
-| THD at 100 Hz, 1 mV peak | ≤ 1 % | 0.28 | | | thd | met |
-| 20 Hz tone through the channel | 45 to 47 dB | 46.32 | 46.36 | 45.76 | function | met |
-| Phase margin, stage 1, codes 0 and 15 | ≥ 60 deg | 91.5 | | 88.4 (worst) | stability | met |
-| Phase margin, stage 2, codes 0 and 15 | ≥ 60 deg | | | 84.9 (worst) | stability | met |
-| Bias start-up, ramps 10 µs and 1 ms | ≤ 100 µs | | 54.3 (worst) | | startup | met |
-| PSRR at 100 Hz (stretch) | ≥ 50 dB | | 73.5 (worst) | | psrr | met |
+| Code found | 0 to 15 | 8 | 12 | 4 | calibrate | |
+| fH before calibration (code 8) | | 201.8 | 167.2 | 245.9 | calibrate | |
+| Calibration cycles | at most 40 | 20 | 20 | 20 | calibrate | met |
+| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 53.3 | 52.4 | 56.7 | calibrate | open |
+| Low cut-off | at most 2 Hz | 1.73 | 1.02 | 9.89 | calibrate | open |
+| Power after calibration | at most 12 uW | 3.70 | | | function | met |
+| THD at 100 Hz, 1 mV peak | at most 1 % | 0.28 | | | thd | met |
+| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.32 | 46.36 | 45.76 | function | met |
+| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.2, 91.3 | 91.5, 91.5 | 88.4, 90.2 | stability | met |
+| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 85.5, 85.6 | 86.5, 86.6 | 84.9, 84.9 | stability | met |
+| Bias start-up, 10 us ramp | at most 100 us | 51.2 | 54.3 | 47.9 | startup | met |
+| PSRR at 100 Hz (stretch) | at least 50 dB | 75.2 | 73.5 | 76.5 | psrr | met |
+| Stage 2 output against vref2 | within 20 mV | 12.4 | 4.5 | 35.4 | calibrate | open |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | logic | met |
-| Logic flow: violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
+| Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
+
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner. The Verilog-A model and its agreement row are not built yet. Every figure is from the schematic netlists, since stage 1 is not drawn yet.
 
 The plots in `doc/plots` come from `make tt`: the transfer before and after calibration, the input-referred noise density and the 20 Hz tone.
 
@@ -72,4 +75,4 @@ The kit (IHP SG13G2) is expected under `$PDK_ROOT`, and ngspice 45, Verilator, I
 | `alacortexamp/` | Python: waveform measurements, gm/ID tables, plots |
 | `tests/` | pytest cases, planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, gm/ID summary, plots |
+| `doc/` | datasheet, design review, design notes, gm/ID summary, plots |

@@ -115,5 +115,10 @@ At fast_hot the input gate current reverses to -0.58 pA (into the gate) and flow
 ## Open issues of the first cut
 
 - fL at fast_hot, 8.8 Hz against 2 Hz. The gate current of the input pair and the element's own gate leakage at fast_hot set it. A second element biased from the output side, a smaller element gate, or C2 = 2 pF with C1 = 200 pF are the candidates.
-- Noise. The 2 um2 pair is far from the 900 um2 of the plan, so 1/f noise dominates. The DC path for the gate current of a large pair is still the open design problem of this stage.
+- Noise. The 2 um2 pair is far from the 900 um2 that the noise budget assumes, so 1/f noise dominates. The DC path for the gate current of a large pair is still the open design problem of this stage.
 - The replica in the sensor shares the small pair, so its offset (a few mV against a 30 mV step) spreads the calibrated fH under mismatch.
+
+## Rules for the DC path still to be built
+
+- The path must carry the input pair's gate current with at most 0.3 pA left through the pseudo-resistor at every corner, and the sign of that current changes between tt and fast_hot for a short input device.
+- Its own shot noise counts in the noise budget. A matched dummy with a 1:1 mirror adds about 3.8 uV rms at 6 pA, which breaks the 6 uV row. A dummy with four times the gate current and a 4:1 mirror adds about 2.7 uV, and the input area has to be chosen again with that figure in the budget.
