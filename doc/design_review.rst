@@ -31,7 +31,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The SAR keeps the largest code that does not trip, so quantization is 0 to −1 step, not ±½ step. With the replica's offset this stacks to −12.5 % of fH at fast_hot.
      - medium
      - The ladder's VTH/ΔV carries half a step more. The replica is the stage 1 OTA with its full-size input pair.
-     - ``fh_cal_hz_mismatch`` (8 samples). ``calibrate`` prints fH at the chosen code and at the next one (fh_next_hz). The 30-sample sensor run is not made yet and stands in ``signoff/pending``.
+     - ``fh_cal_hz_mismatch`` (8 samples). ``calibrate`` prints fH at the chosen code and at the next one (fh_next_hz). The 30-sample run outside CI at tt and slow_cold gives 17.6 and 15.3 Hz sigma after calibration, so the row stands open in ``signoff/pending`` (notes in ``doc/notes/sensor.md``).
    * - 5
      - A settling time taken against the run's own final current passes a bias that never starts.
      - medium
@@ -66,7 +66,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The integration lasts the clock's low phase, so fH follows the clock's duty cycle. CI's clock is exactly 50 %.
      - medium
      - The datasheet states 50 ± 1 % as a condition of use. ``bench/hookup.inc`` has a ``duty`` parameter.
-     - The 48/52 and 52/48 runs outside CI are not made yet and stand in ``signoff/pending``.
+     - ``calibrate`` at tt with ``--at duty=0.48,0.52``, outside CI: code 7 and 194.3 Hz, code 9 and 209.3 Hz (notes in ``doc/notes/sensor.md``).
    * - 12
      - Gate current through stage 2's pseudo-resistor pulls its output below VREF2, by up to 170 mV at slow_cold, out of the available swing.
      - high

@@ -33,3 +33,28 @@ The ramp falls well short of Gm·dV·T/2/C_S. Part of it is the tanh compression
 - A 1 MHz comparator sweep inside the 240 µs sensor bench ran for over 13 minutes. The offset sweep moved to its own 48 µs bench (sadev).
 - The operating point of the small-signal passes failed at slow_cold with the sensor off: the replica had no current and every one of its nodes was left to leakage. A PMOS now ties the replica's bias pin to vdd while sensor_en is low.
 - Under mismatch (8 samples at tt) the calibrated fH spreads from 163.5 to 204.9 Hz, against 176 to 224 Hz. The replica shares the 2 um2 input pair of the first-cut stage 1, whose offset is a few mV against the 30 mV step. A larger dV would cut that share, but the tanh compression then moves with temperature (about 9% between 0 and 70 C at 60 mV), so the fix has to come from the input pair's area, which waits for the summing node's DC path.
+
+## Clock duty cycle
+
+Run outside CI: `signoff sim signoff/alacortexamp.toml calibrate --corner tt --samples 0 --at duty=0.48,0.52` (duty is the high fraction of the bench clock, and a trial integrates during the low phase).
+
+| Duty (high) | Code | fH after calibration | fH at the next code |
+|---|---|---|---|
+| 0.48 | 7 | 194.3 Hz | 201.8 Hz |
+| 0.50 | 8 | 201.8 Hz | 209.3 Hz |
+| 0.52 | 9 | 209.3 Hz | 216.9 Hz |
+
+A longer low phase integrates more charge, so the search settles one code lower. Both ends stay inside 176 to 224 Hz at tt, but a 2% duty error uses about 4% of the fH window, which is why the datasheet asks for 50 +/- 1%.
+
+## Thirty mismatch samples
+
+Run outside CI: `signoff sim signoff/alacortexamp.toml calibrate --corner slow_cold,tt --samples 30 -j 7` (3 min 39 s wall, 24 CPU-minutes).
+
+| Corner | Code range | fH after calibration | sigma | Outside 176 to 224 Hz | fH at code 8, sigma |
+|---|---|---|---|---|---|
+| tt | 4 to 14 | 163.5 to 248.4 Hz | 17.6 Hz | 9 of 60 over both corners | 3.98 Hz |
+| slow_cold | 7 to 15 | 152.7 to 214.0 Hz | 15.3 Hz | | 3.66 Hz |
+
+The spread of fH at a fixed code is 2% sigma, so most of the 8% sigma after calibration comes from the sensor: the replica's offset on the 30 mV step, with the 2 um2 pair of the first cut. The budget of the design review allows 0.15 mV sigma for the replica, which needs the large input pair.
+
+Without a shunt on every node, 6 of the 30 slow_cold samples failed at an operating point (singular matrix on rppd nodes). The sign-off options now carry `rshunt=1e16` (0.1 fS), and all 60 runs complete.
