@@ -15,13 +15,13 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 1
      - Gate current of the thin-oxide input pair flows into stage 1's summing node, whose only DC path is the pseudo-resistor. The element then falls to n·UT/Ig, so fL rises to about 100 Hz with C2 = 200 fF, and the gate shot noise reaches about 10 µV rms through C1 = 20 pF.
      - high
-     - C2 = 1 pF and C1 = 100 pF. The first cut keeps the input pair at 2 µm², so its gate current stays within about 0.1 pA at tt and slow_cold, and its pseudo-resistor element is biased by a translinear loop. The DC path for the gate current of a large pair is not built yet (``summing_node_dc_path`` in ``signoff/pending``). At fast_hot the gate current reverses to -0.71 pA and fL is 9.9 Hz, open in ``signoff/pending``.
-     - Gate current per µm² in the gm/ID tables (``make gmid``, summary in ``doc/gmid.md``). ``bench/dev/stage1_op.sp`` prints the input gate current and the pseudo-resistor's current (0.085 and 0.094 pA at tt, -0.71 and 0.43 pA at fast_hot), and ``bench/dev/stage2_ac.sp`` the same for stage 2. ``calibrate`` prints fl_hz and noise_uvrms at every corner.
+     - C2 = 1 pF and C1 = 100 pF. The first cut keeps the input pair at 2 µm², so its gate current stays within about 0.1 pA at tt and slow_cold, and its pseudo-resistor elements are biased by translinear loops. The DC path for the gate current of a large pair is not built yet (``summing_node_dc_path`` in ``signoff/pending``). At fast_hot the gate current reverses to -0.71 pA and fL is 4.45 Hz, open in ``signoff/pending``.
+     - Gate current per µm² in the gm/ID tables (``make gmid``, summary in ``doc/gmid.md``). ``bench/dev/stage1_op.sp`` prints the input gate current and the pseudo-resistor's current (0.085 and 0.091 pA at tt, -0.71 and 0.56 pA at fast_hot), and ``bench/dev/stage2_ac.sp`` the same for stage 2. ``calibrate`` prints fl_hz and noise_uvrms at every corner.
    * - 2
      - One lv PMOS pseudo-resistor element is about 750 GΩ at tt but 10 GΩ at fast_hot, so fL reaches tens of Hz there. ngspice's default gmin of 1e-12 S hides the true value.
      - high
-     - The element's Vsg is Vsg(A) − Vsg(B) + Vsg(C) of weak-inversion PMOS of one length, so threshold and slope cancel and its saturation current moves about 3 times over the corners (0.41, 0.27 and 1.1 pA at tt, slow_cold and fast_hot) where a fixed gate offset moved it by two decades. gmin is 1e-15 in the ``[spice]`` options of every run.
-     - ``bench/dev/pseudores_dc.sp`` at the three corners (current at 0 V and ±0.1 V). ``calibrate`` fl_hz at fast_hot. The fast-hot-at-1.08 V crossing is not run yet.
+     - Two elements in series, each biased by a translinear loop of weak-inversion PMOS of one length, so threshold and slope cancel. R at 0 V is 155, 225 and 49 GΩ at tt, slow_cold and fast_hot, where a fixed gate offset moved it by two decades. gmin is 1e-15 in the ``[spice]`` options of every run.
+     - ``bench/dev/pseudores_dc.sp`` at the three corners (current at 0 V and ±0.1 V). ``calibrate`` fl_hz at fast_hot (4.45 Hz, open). The fast-hot-at-1.08 V crossing is not run yet.
    * - 3
      - An .ac or .noise after the transient recomputes the operating point with the logic back in reset, so fH is that of code 8. A free-running bench clock through the 150 ms tone costs 10 to 35 CPU-minutes a run.
      - high
@@ -70,8 +70,8 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 12
      - Gate current through stage 2's pseudo-resistor pulls its output below VREF2, by up to 170 mV at slow_cold, out of the available swing.
      - high
-     - Stage 2's input pair is 0.3 µm², and its pseudo-resistor is the two-element ``pseudores_sym``, whose second element is biased from the output itself. The drop is bounded to ±20 mV at every corner by a row of the project's own configuration.
-     - ``stage2_drop_mv`` (calibrate, every corner and sample): 12.4 mV at tt, 4.5 mV at slow_cold, 35.4 mV at fast_hot, where leakage on the summing node dominates. The row stands open in ``signoff/pending``.
+     - Stage 2's input pair is 0.3 µm², and its pseudo-resistor has two elements in series, the second biased from the output itself. The drop is bounded to ±20 mV at every corner by a row of the project's own configuration.
+     - ``stage2_drop_mv`` (calibrate, every corner): 12.6 mV at tt, 6.3 mV at slow_cold, 25.7 mV at fast_hot, where the elements' own gate leakage on the summing node dominates. The row stands open in ``signoff/pending``.
    * - 13
      - A gate-current mirror at 6 pA adds its own shot noise, about 3.8 µV with a 1:1 mirror and a matched dummy, and breaks the noise limit.
      - medium

@@ -21,7 +21,7 @@ XC2_1 out sum cap_cmim w=12.91u l=12.91u ; 4 units of 250 fF
 XC2_2 out sum cap_cmim w=12.91u l=12.91u
 XC2_3 out sum cap_cmim w=12.91u l=12.91u
 XC2_4 out sum cap_cmim w=12.91u l=12.91u
-XPR sum out vref2 ibias vdd vss pseudores_sym
+XPR sum out vref2 ibias vdd vss pseudores
 
 * WIRE LOADS
 XW1 sum vss cparasitic c=5f

@@ -10,8 +10,7 @@ xpr a b ref vbp vdd 0 pseudores
 .control
 set num_threads=1
 op
-print v(vbp) v(xpr.gate) v(xpr.low) v(xpr.mid)
-print v(xpr.gate) v(xpr.mid) v(xpr.low) v(xpr.nref)
+print v(vbp) v(xpr.gate1) v(xpr.gate2) v(xpr.mid1) v(xpr.top2) v(xpr.nref)
 dc vbb -0.15 0.15 0.005
 let ia = i(va)
 meas dc i_m100 find ia at=-0.1

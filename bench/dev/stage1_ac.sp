@@ -13,7 +13,7 @@ alterparam ib=$i
 reset
 op
 let ig = 0
-print v(out) v(xs1.sum) v(xs1.xfb.xpr.gate)
+print v(out) v(xs1.sum) v(xs1.xfb.xpr.gate1) v(xs1.xfb.xpr.top2)
 ac dec 20 0.01 100k
 let g = vdb(out)
 let gmax = vecmax(g)

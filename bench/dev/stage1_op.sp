@@ -9,10 +9,10 @@ cload out 0 2p
 
 .control
 set num_threads=1
-save all @n.xs.xota.xmn1.nsg13_lv_pmos[igs] @n.xs.xota.xmn1.nsg13_lv_pmos[igd] @n.xs.xota.xmn1.nsg13_lv_pmos[igb] @n.xs.xfb.xpr.xe.nsg13_lv_pmos[ids]
+save all @n.xs.xota.xmn1.nsg13_lv_pmos[igs] @n.xs.xota.xmn1.nsg13_lv_pmos[igd] @n.xs.xota.xmn1.nsg13_lv_pmos[igb] @n.xs.xfb.xpr.xe1.nsg13_lv_pmos[ids]
 op
 let ig_pa = 1e12*(@n.xs.xota.xmn1.nsg13_lv_pmos[igs] + @n.xs.xota.xmn1.nsg13_lv_pmos[igd] + @n.xs.xota.xmn1.nsg13_lv_pmos[igb])
-let pseudores_pa = 1e12*@n.xs.xfb.xpr.xe.nsg13_lv_pmos[ids]
+let pseudores_pa = 1e12*@n.xs.xfb.xpr.xe1.nsg13_lv_pmos[ids]
 let offset_mv = 1000*(v(out) - v(xs.sum))
 echo "input_gate_current_pa = $&ig_pa"
 echo "pseudores_pa = $&pseudores_pa"

@@ -22,22 +22,23 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` on the sch
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Midband gain at 20 Hz | 45 to 47 dB | 46.33 | 46.33 | 45.56 | calibrate | met |
-| fH after calibration | 176 to 224 Hz | 201.8 | 192.3 | 211.7 | calibrate | met |
-| fH after calibration, 8 samples at tt | 176 to 224 Hz | 163.5 to 204.9 | | | calibrate | open |
+| Midband gain at 20 Hz | 45 to 47 dB | 46.33 | 46.32 | 46.18 | calibrate | met |
+| fH after calibration | 176 to 224 Hz | 201.3 | 191.9 | 206.1 | calibrate | met |
+| fH after calibration, 8 samples at tt | 176 to 224 Hz | 189.0 to 255.4 | | | calibrate | open |
 | Code found | 0 to 15 | 8 | 12 | 4 | calibrate | |
-| fH before calibration (code 8) | | 201.8 | 167.2 | 245.9 | calibrate | |
+| fH before calibration (code 8) | | 201.3 | 166.9 | 240.5 | calibrate | |
 | Calibration cycles | at most 40 | 20 | 20 | 20 | calibrate | met |
-| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 53.3 | 52.4 | 56.7 | calibrate | open |
-| Low cut-off | at most 2 Hz | 1.73 | 1.02 | 9.89 | calibrate | open |
-| Power after calibration | at most 12 uW | 3.70 | | | function | met |
-| THD at 100 Hz, 1 mV peak | at most 1 % | 0.28 | | | thd | met |
-| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.32 | 46.36 | 45.76 | function | met |
-| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.2, 91.3 | 91.5, 91.5 | 88.4, 90.2 | stability | met |
-| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 85.5, 85.6 | 86.5, 86.6 | 84.9, 84.9 | stability | met |
+| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 53.3 | 52.4 | 55.6 | calibrate | open |
+| Low cut-off | at most 2 Hz | 1.11 | 0.62 | 4.45 | calibrate | open |
+| Low cut-off, 8 samples at tt | at most 2 Hz | 0.96 to 1.24 | | | calibrate | met |
+| Power after calibration | at most 12 uW | 3.72 | | | function | met |
+| THD at 100 Hz, 1 mV peak | at most 1 % | 0.11 | | | thd | met |
+| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.31 | 46.31 | 46.15 | function | met |
+| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.5 | 91.7, 91.7 | 90.9, 91.0 | stability | met |
+| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 85.5, 85.6 | 86.5, 86.6 | 84.8, 84.8 | stability | met |
 | Bias start-up, 10 us ramp | at most 100 us | 51.2 | 54.3 | 47.9 | startup | met |
 | PSRR at 100 Hz (stretch) | at least 50 dB | 75.2 | 73.5 | 76.5 | psrr | met |
-| Stage 2 output against vref2 | within 20 mV | 12.4 | 4.5 | 35.4 | calibrate | open |
+| Stage 2 output against vref2 | within 20 mV | 12.6 | 6.3 | 25.7 | calibrate | open |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | logic | met |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 

@@ -25,17 +25,17 @@ The table below is generated from one `signoff run` (see `doc/datasheet_tables.m
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| fH before calibration (code 8) | Hz | 201.8 | 167.2 | 245.9 |
+| fH before calibration (code 8) | Hz | 201.3 | 166.9 | 240.5 |
 | Code found by the search |  | 8 | 12 | 4 |
-| fH after calibration | Hz | 201.8 | 192.3 | 211.7 |
-| fH at the next code up | Hz | 209.3 | 198.7 | 222.4 |
-| Midband gain at 20 Hz | dB | 46.33 | 46.33 | 45.56 |
-| Low cut-off | Hz | 1.73 | 1.02 | 9.89 |
-| Input-referred noise, 1 to 200 Hz | uV rms | 53.3 | 52.4 | 56.7 |
-| Gain of a 20 Hz, 1 mV tone | dB | 46.32 | 46.36 | 45.76 |
-| Power after calibration | uW | 3.70 | 2.74 | 5.16 |
+| fH after calibration | Hz | 201.3 | 191.9 | 206.1 |
+| fH at the next code up | Hz | 208.7 | 198.2 | 216.8 |
+| Midband gain at 20 Hz | dB | 46.33 | 46.32 | 46.18 |
+| Low cut-off | Hz | 1.11 | 0.62 | 4.45 |
+| Input-referred noise, 1 to 200 Hz | uV rms | 53.3 | 52.4 | 55.6 |
+| Gain of a 20 Hz, 1 mV tone | dB | 46.31 | 46.31 | 46.15 |
+| Power after calibration | uW | 3.72 | 2.76 | 5.18 |
 
-Noise and the low cut-off at fast_hot do not meet the specification in this first cut (see `signoff/pending`). Under mismatch (8 samples at tt) the calibrated fH spreads from 163.5 to 204.9 Hz.
+Noise and the low cut-off at fast_hot do not meet the specification in this first cut (see `signoff/pending`). Under mismatch (8 samples at tt) the calibrated fH spreads from 189.0 to 255.4 Hz.
 
 ![Transfer at tt](plots/transfer_tt.png)
 

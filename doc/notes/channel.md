@@ -9,4 +9,4 @@ The channel top (`ip/channel.spice`) wires the five blocks, and `bench/hookup.in
 - Small-signal passes after the transient. The operating point of an .ac recomputes with the logic in reset. The hookup's `acmode` puts the latched levels on the inverter inputs, and calibrate reads `code_ac` back from the bias block's code pins.
 - ngspice control language. `>` inside a `let` expression is an output redirect (it wrote files named `vhalf`), so the decks compare with `gt`. A vector named `done` made `meas ... when v(done)=...` fail, so the flag is `done_end`. Vectors of one plot are gone after `reset`, so the latched code crosses to the small-signal passes in shell variables.
 - Start-up bench. Trapezoidal integration rang from point to point on ibias1 at slow_cold (95.7 and 103.5 nA on alternate steps), so the settling time read as the run's length. The bench runs with gear integration.
-- Pseudo-resistor distortion. With single-element pseudo-resistors the thd bench gave 1.13% at tt (stage 1 output 0.42%). Each element conducts exponentially once its output side rises a few UT above the summing node. A linear 200 GOhm in their place gave 0.13%. Stage 2, with the largest swing, now uses `pseudores_sym`, and the channel gives 0.28%.
+- Pseudo-resistor distortion. With single-element pseudo-resistors the thd bench gave 1.13% at tt (stage 1 output 0.42%). Each element conducts exponentially once its output side rises a few UT above the summing node. A linear 200 GOhm in their place gave 0.13%. Stage 2, with the largest swing, was moved to a two-element pseudo-resistor first (0.28%), then stage 1 too (0.11%, see the stage 1 notes).

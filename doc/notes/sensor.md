@@ -48,7 +48,7 @@ A longer low phase integrates more charge, so the search settles one code lower.
 
 ## Thirty mismatch samples
 
-Run outside CI: `signoff sim signoff/alacortexamp.toml calibrate --corner slow_cold,tt --samples 30 -j 7` (3 min 39 s wall, 24 CPU-minutes).
+Run outside CI: `signoff sim signoff/alacortexamp.toml calibrate --corner slow_cold,tt --samples 30 -j 7` (3 min 39 s wall, 24 CPU-minutes), with the single-element stage 1 pseudo-resistor of the second cut, which the sensor does not use.
 
 | Corner | Code range | fH after calibration | sigma | Outside 176 to 224 Hz | fH at code 8, sigma |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 Stage 1 is a capacitive-feedback amplifier with C1 = 100 units of 1 pF and C2 = 1 unit around ota_fc, an explicit load of 32 units of 250 fF and a pseudo-resistor across C2. The netlist is split into `stage1_feedback` (capacitors, pseudo-resistor, load) and the OTA, so the stability bench can open the loop at the OTA output with the very same parts.
 
-The first cut runs with a 2 um2 input pair and no gate-current return, with a pseudo-resistor whose gate bias tracks the corners. Its operating point converges at the three corners, and stage 1 alone gives 39.8 dB at every corner. fL is met at tt and slow_cold and missed at fast_hot. Noise is not met, because the small pair has a large 1/f term. The sections below keep the history, including the return path that was tried first and removed.
+The first cut runs with a 2 um2 input pair and no gate-current return, with a two-element pseudo-resistor whose gate biases track the corners (see the last sections). Its operating point converges at the three corners, and stage 1 alone gives 39.7 dB at every corner. fL is met at tt and slow_cold and missed at fast_hot. Noise is not met, because the small pair has a large 1/f term. The sections below keep the history, including the return path that was tried first and removed.
 
 ## OTA (ota_fc)
 
@@ -112,7 +112,7 @@ Stage 1 alone (`bench/dev/stage1_ac.sp`, in driven directly, 2 pF on out for C1b
 
 At fast_hot the input gate current reverses to -0.58 pA (into the gate) and flows in the element's exponential direction, so fL is 8.8 Hz. The 20 Hz gain of stage 1 falls by 0.56 dB there.
 
-## Open issues of the first cut
+## Open issues after the second cut
 
 - fL at fast_hot, 8.8 Hz against 2 Hz. The gate current of the input pair and the element's own gate leakage at fast_hot set it. A second element biased from the output side, a smaller element gate, or C2 = 2 pF with C1 = 200 pF are the candidates.
 - Noise. The 2 um2 pair is far from the 900 um2 that the noise budget assumes, so 1/f noise dominates. The DC path for the gate current of a large pair is still the open design problem of this stage.
@@ -122,3 +122,30 @@ At fast_hot the input gate current reverses to -0.58 pA (into the gate) and flow
 
 - The path must carry the input pair's gate current with at most 0.3 pA left through the pseudo-resistor at every corner, and the sign of that current changes between tt and fast_hot for a short input device.
 - Its own shot noise counts in the noise budget. A matched dummy with a 1:1 mirror adds about 3.8 uV rms at 6 pA, which breaks the 6 uV row. A dummy with four times the gate current and a 4:1 mirror adds about 2.7 uV, and the input area has to be chosen again with that figure in the budget.
+
+## Third cut: two elements in series
+
+The single element conducts exponentially once out rises a few UT above the summing node, which gave most of the 1.13% THD of the channel (a linear 200 GOhm in its place gave 0.13%) and most of fL at fast_hot, where the input gate current reverses. The pseudo-resistor is now two elements in series. E1 saturates from the summing node towards the middle and is biased from vref as before. E2 saturates from out towards the middle, and its translinear bias starts from a follower whose gate is on out, so the gate of E2 tracks the output without loading it. Attempts, stage 1 alone (`bench/dev/stage1_ac.sp` and `stage1_op.sp`), fL over ibias of 80 to 155 nA:
+
+| Attempt | Change | fL tt | fL slow_cold | fL fast_hot | Offset of out at tt |
+|---|---|---|---|---|---|
+| 6 | two elements, E 1/4, sinks 0.5/40 | 0.64 to 1.02 Hz | 0.36 to 0.68 Hz | 4.2 to 4.4 Hz | -17 mV |
+| 7 | input pair 1/1 in place of 2/1 (gate current -0.25 pA at fast_hot in place of -0.71) | 0.62 to 1.06 Hz | 0.39 to 0.71 Hz | 4.1 to 4.3 Hz | -16 mV |
+| 8 | and A, C 23 units | 0.21 to 0.35 Hz | 0.15 to 0.29 Hz | 2.8 to 3.4 Hz | -42 mV |
+| 9 | and E 1/8 (A, C back to 16) | 0.25 to 0.41 Hz | 0.16 to 0.32 Hz | 2.3 to 2.6 Hz | -34 mV |
+| 10 | and E 1/16 | railed | 0.01 to 0.06 Hz | 1.3 to 1.7 Hz | -444 mV |
+| 11 | and sinks 0.15/100, E 1/8 | 0.11 to 0.20 Hz | 0.11 to 0.25 Hz | 1.7 to 2.1 Hz | -55 mV |
+| 12 | input pair 2/1, E 1/4, sinks 0.15/100 | 0.44 to 0.70 Hz | 0.27 to 0.55 Hz | 3.2 to 3.5 Hz | -26 mV |
+| 13 | and E 0.5/2 | 0.46 to 0.73 Hz | 0.23 to 0.47 Hz | 2.5 to 3.3 Hz | -22 mV |
+
+Attempt 13 is in the netlist. The NMOS sinks of the bias loops were the main cause of poor tracking: at fast_hot a 0.5/40 lv NMOS diode at 3 nA sits near Vgs = 0.1 V, below 4 UT, so its sinks run above it and the element's current rises with the product of two sink currents. The long and narrow 0.15/100 sinks keep the diode saturated. A smaller input pair or a longer element brings fast_hot under 2 Hz, but then the element's saturation current at tt falls to within 15% of the input gate current (offsets of -55 mV and more, and a rail at attempt 10), which mismatch would break. The input gate current at tt sets the floor of the element's current, and fast_hot, at about 5 times tt, sets its ceiling.
+
+The two-element pseudo-resistor alone (`bench/dev/pseudores_dc.sp`, a at vdd/2, b swept):
+
+| Corner | Current at b = a - 0.1 V | at b = a + 0.1 V | R at 0 V |
+|---|---|---|---|
+| tt | -0.31 pA | 0.35 pA | 155 GOhm |
+| slow_cold | -0.21 pA | 0.22 pA | 225 GOhm |
+| fast_hot | -0.92 pA | 1.50 pA | 49 GOhm |
+
+In the whole channel (`signoff run`, calibrate) this cut gives fL of 1.11 Hz at tt, 0.62 Hz at slow_cold and 4.45 Hz at fast_hot, against 1.73, 1.02 and 9.89 Hz with the single element, and THD falls from 0.28% to 0.11%.
