@@ -21,7 +21,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - One lv PMOS pseudo-resistor element is about 750 GΩ at tt but 10 GΩ at fast_hot, so fL reaches tens of Hz there. ngspice's default gmin of 1e-12 S hides the true value.
      - high
      - Two elements in series, each biased by a translinear loop of weak-inversion PMOS of one length, so threshold and slope cancel. R at 0 V is 155, 225 and 49 GΩ at tt, slow_cold and fast_hot, where a fixed gate offset moved it by two decades. gmin is 1e-15 in the ``[spice]`` options of every run.
-     - ``bench/dev/pseudores_dc.sp`` at the three corners (current at 0 V and ±0.1 V). ``calibrate`` fl_hz at fast_hot (4.45 Hz, open). The fast-hot-at-1.08 V crossing is not run yet.
+     - ``bench/dev/pseudores_dc.sp`` at the three corners (current at 0 V and ±0.1 V). ``calibrate`` fl_hz at fast_hot (4.45 Hz, open), and 4.68 Hz at the fast-hot-at-1.08 V crossing (``bench/dev/crossings.toml``).
    * - 3
      - An .ac or .noise after the transient recomputes the operating point with the logic back in reset, so fH is that of code 8. A free-running bench clock through the 150 ms tone costs 10 to 35 CPU-minutes a run.
      - high
@@ -46,12 +46,12 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The headroom table used 0.37 V for a weak-inversion lv PMOS, while the slow corner at 0 C gives about 0.42 V. The tail then has 0.12 V and the buffer's source 10 mV.
      - medium
      - Levels use 0.42 V, VREF2 = 0.6·VREF, a buffer in deep weak inversion, and the replica's inputs at VMID ± ΔV/2 from the calibration ladder, so both OTAs share one common mode.
-     - ``function`` at slow_cold. The crossings outside CI are not run yet and stand in ``signoff/pending``.
+     - ``function`` at slow_cold. The crossings outside CI (``bench/dev/crossings.toml``) calibrate inside the limits, with the sensor's shift over the supply listed in ``signoff/pending``. The .op of Vds − Vdsat of every tail at the positive peak is not run yet.
    * - 8
      - 1/f noise cannot meet its share with Cin ≤ 1 pF: the kit's PMOS flicker coefficient needs about 630 µm² a device.
      - medium
      - C1 = 100 pF tolerates an input capacitance of a few pF. Not met in the first cut: the 2 µm² pair, kept until the DC path exists, gives 52 to 57 µV rms, open in ``signoff/pending``.
-     - ``calibrate`` noise_uvrms at every corner. The one-device .noise of the input transistor is not run yet.
+     - ``bench/dev/input_noise.sp``, the input device alone: 37.1 µV rms at tt and 38.7 µV at fast_hot for the first cut's 2/1 µm device, which matches the channel's 53 µV for the pair. ``calibrate`` noise_uvrms at every corner.
    * - 9
      - The model's fH from Gm and the cap ratios alone leaves out β and the effective load, about −8.6 %.
      - medium
