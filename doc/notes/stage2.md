@@ -26,9 +26,23 @@ Benches bench/dev/stage2_ac.sp and bench/dev/stage2_loop.sp, run by `signoff sim
 
 Gate and pseudo-resistor currents come from the .op of stage2_ac, not from a transient.
 
-## Open issues
+## Open issues of the first cut of the block
 
 - fL is above the 0.3 Hz budget at every corner. It needs at least 530 GOhm across C2b, and the shared pseudo-resistor is sized for about 100 GOhm.
 - At fast_hot the pseudo-resistor carries 0.34 pA against 0.093 pA of gate current. The rest is leakage of the element's own well, which sits on the summing node.
 - The gain is 0.4 dB below 6.0 dB. The ratio cannot be trimmed in steps finer than one 250 fF unit (about 1 dB), so the shortfall is left to the channel's gain budget.
 - The output swing of +/-0.2 V at slow_cold has not been run in a transient. At the low peak (0.12 V) the NMOS mirror output has about 5 UT of Vds.
+
+## Changes made in the whole channel
+
+- Gain. C1b is 9 units against 4 (ideal 7.04 dB), and one unit came out of stage 1's explicit load, so CL stays 40 units. Stage 2 gives 6.61 dB at tt (`bench/dev/stage2_ac.sp`) and the channel 46.33 dB.
+- Pseudo-resistor. The single element gave 1.1% THD in the channel at 100 Hz, because the output swings 0.2 V and the element conducts exponentially on one half-cycle. Stage 2 now uses the two-element pseudo-resistor of the stage 1 notes.
+- Offset of out against vref2 (`stage2_drop_mv` in calibrate, a row of the project's own configuration, limit 20 mV). Attempts, at tt / slow_cold / fast_hot:
+
+| Attempt | Pseudo-resistor | stage2_drop_mv | fL of stage 2 alone |
+|---|---|---|---|
+| 1 | single element, E 1/4 | 12.4 / 4.5 / 35.4 mV | 1.50 / 1.12 / 3.64 Hz |
+| 2 | two elements, E 1/4, sinks 0.15/100 | 14.8 / 4.7 / 45.0 mV (stage2_ac) | 0.79 / 0.59 / 2.14 Hz |
+| 3 | two elements, E 0.5/2 | 12.6 / 6.3 / 25.7 mV | 0.81 / 0.53 / 2.67 Hz |
+
+At fast_hot the elements' own gate leakage on the summing node is about three times the input gate current, so a smaller element gate helps and a longer one hurts. The row stays open at fast_hot.
