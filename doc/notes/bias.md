@@ -1,5 +1,7 @@
 # Bias block
 
+The block benches of this note are in `bench/dev/` (run them with `signoff sim bench/dev/dev.toml BENCH --corner CORNER --schematic`). Their tables below come from the first cut of the block, before the changes listed at the end.
+
 The bias block is a beta multiplier with a PMOS pair in weak inversion and an rppd resistor, a cascoded NMOS mirror that doubles as the reference of the 4-bit current DAC, the fixed outputs, the VREF2 divider and the calibration ladder. Every current output sinks through an NMOS cascode.
 
 ## Core
@@ -10,7 +12,7 @@ The bias block is a beta multiplier with a PMOS pair in weak inversion and an rp
 - The NMOS side is 16 DAC units on each side with cascodes (vcas from a cascode diode on the MP2 side), so every DAC unit, core unit and output sees the same drain voltage.
 - The kick device MK pulls vcas up while its gate node `kick` is low. Once the core runs, MS charges the 150 fF cmim on `kick` to vdd and both carry no current.
 
-| Figure (dev bench, code 8) | tt | slow_cold | fast_hot |
+| Figure (`bench/dev/bias_dc.sp`, first cut of the block, code 8) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | I0 from ibias1 at code 0 (nA) | 81.3 | 66.6 | 101.5 |
 | n·UT·ln8/R (nA) | 81.2 | 67.5 | 102.3 |
@@ -38,7 +40,7 @@ The outputs follow the core, so they scale as UT/R over the corners, which is wh
 - VREF2 is 8 over 12 equal segments on vref (0.98 MΩ): 0.6000 of vref at every corner.
 - The ladder is 640 units of rppd (w 0.5 µm, l 3 µm, 1.66 kΩ), 1.06 MΩ, cut at the top by a PMOS on sensor_en. dV is 16 units and VTH 104 units, so VTH/dV = 6.5 (retuned in the whole channel, see below). Moving one unit across vreset between the RL_ta and RL_tb strings moves VTH/dV by 1/16 (about 1%). Away from the trim strings, each group of 8 units is one rppd of l 25.93 µm (`bias_rung`), equal to 8 units in series within 0.45% at the three corners, so the netlist holds 94 resistors in place of 640.
 
-| Ladder (dev bench, sensor_en high) | tt | slow_cold | fast_hot |
+| Ladder (`bench/dev/bias_dc.sp`, first cut of the block with VTH/dV = 8.0, sensor_en high) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | vstepp, vmid, vstepn, vreset (V) | 0.6158, 0.6008, 0.5858, 0.3611 | 0.5541, 0.5407, 0.5272, 0.3249 | 0.6776, 0.6611, 0.6447, 0.3976 |
 | dV (mV), VTH/dV | 29.96, 8.000 | 26.97, 8.000 | 32.94, 8.000 |

@@ -4,14 +4,14 @@ The sensor is an ota_fc replica (inp = vstepp, inn = vstepn, ibias = irep) drivi
 
 ## Sizing
 
-- Comparator input pair: lv NMOS w 8 µm, l 4 µm (32 µm² a side). Offset from the sadev bench at tt with `--samples 8` (nominal plus eight samples, 0.25 mV steps): mean −0.24 mV, sigma 1.30 mV. A 5 µm × 4 µm pair gave sigma 1.57 mV and was dropped.
+- Comparator input pair: lv NMOS w 8 µm, l 4 µm (32 µm² a side). Offset from `bench/dev/strongarm_offset.sp` at tt with `--samples 8` (nominal plus eight samples, 0.25 mV steps): mean −0.24 mV, sigma 1.30 mV. A 5 µm × 4 µm pair gave sigma 1.57 mV and was dropped.
 - vmid gets ten cmim units inside the sensor, equal to C_S. The ladder tap is a 250 kΩ source, and without it the kickback at the cmp_clk edge pulled vmid down by tens of mV, so the comparator read every trial as a trip.
 - Reset switch: two lv NMOS w 0.5 µm, l 1 µm in series. The integrator sits 0.8 to 1.1 mV above vreset while int_rst is high (OTA current through the switch), and the step at the falling int_rst is −0.9 to +0.7 mV.
 - The comparator tail has a second series device on sensor_en. The comparator draws leakage only while cmp_clk is low: 1.5 nA at tt and 19 nA at fast_hot (one-point .op, clk low, enable high).
 
 ## Results
 
-Sensor dev bench: irep sink of 120 nA, then trials at 110, 130 and 110 nA, each integrating 15.26 µs from vreset after int_rst falls. The bias block supplies the ladder taps at code 8. Gm is from an identical ota_fc at 120 nA with its output held at 0.45 V.
+`bench/dev/sensor_trial.sp`, on the first cut of the block (VTH/dV = 8.0): irep sink of 120 nA, then trials at 110, 130 and 110 nA, each integrating 15.26 µs from vreset after int_rst falls. The bias block supplies the ladder taps at code 8. Gm is from an identical ota_fc at 120 nA with its output held at 0.45 V.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -30,7 +30,7 @@ The ramp falls well short of Gm·dV·T/2/C_S. Part of it is the tanh compression
 ## Failures met
 
 - Every decision read as a trip until vmid got its hold capacitor (kickback, above).
-- A 1 MHz comparator sweep inside the 240 µs sensor bench ran for over 13 minutes. The offset sweep moved to its own 48 µs bench (sadev).
+- A 1 MHz comparator sweep inside the 240 µs sensor bench ran for over 13 minutes. The offset sweep moved to its own 48 µs bench (`bench/dev/strongarm_offset.sp`).
 - The operating point of the small-signal passes failed at slow_cold with the sensor off: the replica had no current and every one of its nodes was left to leakage. A PMOS now ties the replica's bias pin to vdd while sensor_en is low.
 - Under mismatch (8 samples at tt) the calibrated fH spreads from 163.5 to 204.9 Hz, against 176 to 224 Hz. The replica shares the 2 um2 input pair of the first-cut stage 1, whose offset is a few mV against the 30 mV step. A larger dV would cut that share, but the tanh compression then moves with temperature (about 9% between 0 and 70 C at 60 mV), so the fix has to come from the input pair's area, which waits for the summing node's DC path.
 
