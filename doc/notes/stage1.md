@@ -1,6 +1,6 @@
 # Stage 1 design notes
 
-Stage 1 is a capacitive-feedback amplifier with C1 = 100 units of 1 pF and C2 = 1 unit around ota_fc, an explicit load of 32 units of 250 fF and a pseudo-resistor across C2. The netlist is split into `stage1_feedback` (capacitors, pseudo-resistor, load) and the OTA, so the stability bench can open the loop at the OTA output with the very same parts.
+Stage 1 is a capacitive-feedback amplifier with C1 = 100 units of 1 pF and C2 = 1 unit around ota_fc, an explicit load of 31 units of 250 fF (stage 2's C1b makes up the rest of CL) and a pseudo-resistor across C2. The netlist is split into `stage1_feedback` (capacitors, pseudo-resistor, load) and the OTA, so the stability bench can open the loop at the OTA output with the very same parts.
 
 The first cut runs with a 2 um2 input pair and no gate-current return, with a two-element pseudo-resistor whose gate biases track the corners (see the last sections). Its operating point converges at the three corners, and stage 1 alone gives 39.7 dB at every corner. fL is met at tt and slow_cold and missed at fast_hot. Noise is not met, because the small pair has a large 1/f term. The sections below keep the history, including the return path that was tried first and removed.
 
@@ -17,7 +17,7 @@ The first cut runs with a 2 um2 input pair and no gate-current return, with a tw
 
 The input-pair well is tied to the tail node, not to inp. With the well at inp the source junction is forward biased by about 0.28 V and carries 9 pA at tt and 110 pA at fast_hot (900 um2 device). That current would flow into the gate-current copy in stage 1 and load the sensor ladder.
 
-Figures from the OTA alone (bench ota, inn driven, out held at vref, 120 nA):
+Figures from the OTA alone (`bench/dev/ota_gm.sp`, inn driven, out held at vref, 120 nA, with the OTA of the first cut):
 
 | Corner | Gm | Gm 3 dB | Tail node | Fold nodes | Mirror Vds |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The return matches to 2% at tt and 19% at slow_cold. At fast_hot the input gate 
 
 The return path above was removed. Its servo never converged at gmin = 1e-15 and could not source current at fast_hot. The first cut instead keeps the input gate current near 0.1 pA with a 2/1 um input device, so the pseudo-resistor alone can carry it.
 
-One-device sweeps (60 nA, gate 0.6 V, source swept, drain 0.25 V, well at source, run `dev1`) gave the gate current out of the gate:
+One-device sweeps (60 nA, gate 0.6 V, source swept, drain 0.25 V, well at source, `bench/dev/input_gate_current.sp`) gave the gate current out of the gate:
 
 | W/L (um) | tt | fast_hot | slow_cold | gm/ID at tt |
 |---|---|---|---|---|
