@@ -16,7 +16,7 @@ The open-loop gain of a 5T OTA is set by the NMOS Early voltage, about 3.9 V at 
 
 ## Results
 
-Benches bench/dev/stage2_ac.sp and bench/dev/stage2_loop.sp, run by `signoff sim` with `--schematic` (the decks read device operating points). The load is the buffer driving 2 pF. The pseudo-resistor is the shared cell as it stood when these runs were made.
+Benches bench/dev/stage2_ac.sp and a loop-gain deck that rebuilt stage 2 from its parts, run by `signoff sim` with `--schematic` (the decks read device operating points), on the first cut of the block (8:4 units, single-element pseudo-resistor). The load is the buffer driving 2 pF. The loop-gain deck has since been replaced by bench/stability.sp, which opens the loop of the real stage2_feedback and gives 85.5, 86.5 and 84.8 deg at tt, slow_cold and fast_hot (code 0).
 
 | Corner | Gain at 100 Hz | fH | fL | Loop gain at 100 Hz | Crossover | Phase margin | out DC | Summing node | Input gate current | Pseudo-resistor current |
 |---|---|---|---|---|---|---|---|---|---|---|
