@@ -297,6 +297,12 @@ def _calibrate(arguments):
             ("fh_precal_hz", edges["fh_precal_hz"]), ("fh_next_hz", edges["fh_next_hz"])]
 
 
+def _noise(arguments):
+    path = os.path.join(_run_folder(arguments), "noise.dat")
+    freq, density = _vector(path, False)
+    return [("noise_uvrms", noise_rms(freq, density, arguments.f_lo, arguments.f_hi, what=path) * 1e6)]
+
+
 def _tone(arguments):
     path = os.path.join(_run_folder(arguments), "tone.dat")
     t, vectors = read_wrdata(path, False)
@@ -340,6 +346,11 @@ def main(argv=None):
     calibrate.add_argument("--f-lo", type=float, default=1.0)
     calibrate.add_argument("--f-hi", type=float, default=200.0)
     calibrate.set_defaults(action=_calibrate)
+
+    noise = commands.add_parser("noise", help="integrated noise from noise.dat")
+    noise.add_argument("--f-lo", type=float, default=1.0)
+    noise.add_argument("--f-hi", type=float, default=200.0)
+    noise.set_defaults(action=_noise)
 
     for name, help_text, f0, action in (("function", "tone gain from tone.dat", 20.0, _function),
                                         ("thd", "THD of v(out) in tone.dat", 100.0, _thd)):

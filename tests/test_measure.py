@@ -274,6 +274,13 @@ def test_cli_calibrate(tmp_path):
     assert float(figures["fh_next_hz"]) == pytest.approx(half_power(1.0, 210.0, False), rel=5e-3)
 
 
+def test_cli_noise(tmp_path):
+    _channel_files(tmp_path)
+    run = run_cli(tmp_path, "noise", "--f-lo", "2", "--f-hi", "100")
+    assert run.returncode == 0, run.stderr
+    assert float(run.stdout.split(" = ")[1]) == pytest.approx(0.3 * math.sqrt(98), rel=1e-4)
+
+
 def test_cli_calibrate_needs_every_table(tmp_path):
     _channel_files(tmp_path)
     (tmp_path / "next.dat").unlink()
@@ -306,7 +313,7 @@ def test_cli_function_and_thd(tmp_path):
     assert float(run.stdout.split(" = ")[1]) == pytest.approx(0.5, abs=0.01)
 
 
-@pytest.mark.parametrize("command, name", [("calibrate", "ac.dat"), ("calibrate", "precal.dat"), ("function", "tone.dat"),
+@pytest.mark.parametrize("command, name", [("calibrate", "ac.dat"), ("calibrate", "precal.dat"), ("noise", "noise.dat"), ("function", "tone.dat"),
                                            ("thd", "tone.dat"), ("psrr", "psrr.dat")])
 def test_cli_garbled_file_fails(tmp_path, command, name):
     _channel_files(tmp_path)

@@ -1,4 +1,5 @@
 bias block dev bench
+.options method=gear reltol=1e-4
 .param tr=10u
 vsup vdd 0 pwl 0 0 {tr} {vdd}
 vload vddl 0 pwl 0 0 {tr} {vdd}

@@ -1,4 +1,5 @@
 buffer level, gain and headroom into the ADC capacitance
+.options method=gear reltol=1e-4
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 one input-device candidate: gate current and gm/ID at 60 nA
+.options method=gear reltol=1e-4
 .param wp=2u lp=5u ib=60n
 vdd vdd 0 {vdd}
 vs s 0 0.9

@@ -1,4 +1,5 @@
 input device of the stage 1 OTA alone: 1/f and white noise, 1 to 200 Hz
+.options method=gear reltol=1e-4
 .param id=48n
 vdd vdd 0 {vdd}
 vg g 0 dc {vdd/2} ac 1
@@ -8,21 +9,8 @@ xm d g s s sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 set num_threads=1
-noise v(s) vg dec 20 1 200
+noise v(s) vg dec 20 0.5 1k
 setplot previous
-* Integrate the input-referred density over 1 to 200 Hz.
-let f = frequency
-let p = inoise_spectrum^2
-let n = length(f)
-let acc = 0
-let k = 1
-while k lt n
-  let acc = acc + 0.5*(p[k] + p[k-1])*(f[k] - f[k-1])
-  let k = k + 1
-end
-let noise_uvrms = 1e6*sqrt(acc)
-let density_1hz_nv = 1e9*inoise_spectrum[0]
-echo "noise_uvrms = $&noise_uvrms"
-echo "density_1hz_nv = $&density_1hz_nv"
+wrdata noise.dat inoise_spectrum
 .endc
 .end

@@ -1,4 +1,5 @@
 ota_fc transconductance with its output held at vref
+.options method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
 Vr vref 0 {vdd/2}
 Ib ibias 0 120n

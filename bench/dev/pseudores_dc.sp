@@ -1,4 +1,5 @@
 * pseudo-resistor alone
+.options method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
 va a 0 {vdd/2}

@@ -1,4 +1,5 @@
 sensor dev bench
+.options method=gear reltol=1e-4
 .param ilo=110n ihi=130n
 vsup vdd 0 pwl 0 0 1u {vdd}
 eref vref_src 0 vdd 0 0.5

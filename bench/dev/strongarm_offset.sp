@@ -1,4 +1,5 @@
 strongarm offset
+.options method=gear reltol=1e-4
 * inp ramps from -6 mV to +6 mV against inn over 48 us, decisions at 1 MHz
 vsup vdd 0 {vdd}
 vcm acm 0 {vdd/2}
