@@ -13,7 +13,7 @@ The channel top (`ip/channel.spice`) wires the five blocks, and `bench/hookup.in
 
 ## Crossings
 
-Run outside CI: `signoff sim bench/dev/crossings.toml calibrate -j 4`, then `startup` with `--at ramp_us=10,1000`.
+Run outside CI: `signoff sim bench/dev/crossings.toml calibrate startup --corner slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --samples 0`. The configuration takes cells, benches and options from the sign-off one and adds these four corners.
 
 | Crossing | Code | fH before (code 8) | fH after | Gain at 20 Hz | fL | Start-up, 10 us ramp |
 |---|---|---|---|---|---|---|
