@@ -1,6 +1,8 @@
 * alacortexamp calibrate: power-up calibration by the logic, then .ac and .noise at the latched code
 
 .include $ROOT/ip/channel.spice
+.include $ROOT/ip/stage1.spice
+.include $ROOT/ip/stage2.spice
 .include $ROOT/bench/hookup.inc
 
 .options method=gear reltol=1e-4

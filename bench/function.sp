@@ -1,6 +1,8 @@
 * alacortexamp function: power-up calibration, then a 20 Hz, 1 mV tone through the electrode
 
 .include $ROOT/ip/channel.spice
+.include $ROOT/ip/stage1.spice
+.include $ROOT/ip/stage2.spice
 .include $ROOT/bench/hookup.inc
 
 .param ain = 1m

@@ -1,6 +1,8 @@
 * alacortexamp psrr: supply ripple against input signal at code 8
 
 .include $ROOT/ip/channel.spice
+.include $ROOT/ip/stage1.spice
+.include $ROOT/ip/stage2.spice
 .include $ROOT/bench/hookup.inc
 
 .param acmode = 1

@@ -2,11 +2,6 @@
 
 .param code = 8
 
-.include $ROOT/ip/stage1.spice
-.include $ROOT/ip/ota_fc.spice
-.include $ROOT/ip/pseudores.spice
-.include $ROOT/ip/stage2.spice
-.include $ROOT/ip/ota5t.spice
 .param v1 = 0 i1 = 0 v2 = 0 i2 = 0
 
 * SUPPLY, REFERENCE AND CODE

@@ -1,6 +1,8 @@
 * alacortexamp thd: power-up calibration, then a 100 Hz, 1 mV peak tone through the electrode
 
 .include $ROOT/ip/channel.spice
+.include $ROOT/ip/stage1.spice
+.include $ROOT/ip/stage2.spice
 .include $ROOT/bench/hookup.inc
 
 .param ain = 1m

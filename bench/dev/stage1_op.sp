@@ -1,4 +1,5 @@
 stage 1 operating point: input gate current and pseudo-resistor current
+.include $ROOT/ip/stage1.spice
 .options method=gear reltol=1e-4
 .param ib=120n
 vdd vdd 0 {vdd}

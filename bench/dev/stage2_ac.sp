@@ -1,4 +1,5 @@
 stage 2 closed-loop response, loaded by the buffer and the ADC capacitance
+.include $ROOT/ip/stage2.spice
 .options method=gear reltol=1e-4
 
 * SUPPLIES AND BIAS
