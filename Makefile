@@ -3,9 +3,19 @@ CONFIG := signoff/alacortexamp.toml
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim gmid test signoff tt clean
+.PHONY: all cosim deps gmid test signoff tt clean
 
 all: cosim
+
+# Python packages of the scripts, plots and tests, from the package registry
+DEPS := build/python-deps.stamp
+
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 cosim: $(COSIM)
 
@@ -15,18 +25,18 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-gmid:
+gmid: $(DEPS)
 	$(PYTHON) -m alacortexamp.gmid --out build/gmid --summary doc/gmid.md
 
-test: cosim
+test: cosim $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim
 	signoff run $(CONFIG)
 
-# One run of the channel at tt, then its main plots (needs matplotlib). The plots are
+# One run of the channel at tt, then its main plots. The plots are
 # drawn even when a row is missed, and make still returns the run's status.
-tt: cosim
+tt: cosim $(DEPS)
 	signoff sim $(CONFIG) calibrate function --corner tt --samples 0 --out build/signoff/tt; \
 	status=$$?; \
 	$(PYTHON) -m alacortexamp.plots --calibrate build/signoff/tt/spec/calibrate/tt \

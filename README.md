@@ -56,7 +56,7 @@ Run the tests:
 
     make test
 
-`make tt` needs matplotlib. CI (`.ci/run`) installs its Python packages with pip and runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Both commands install the Python packages of `requirements.txt` with pip first. CI (`.ci/run`) installs its Python packages with pip and runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Sign-off
 
