@@ -29,7 +29,7 @@ XC2_5 out sum cap_cmim w=12.91u l=12.91u
 XC2_6 out sum cap_cmim w=12.91u l=12.91u
 XC2_7 out sum cap_cmim w=12.91u l=12.91u
 XC2_8 out sum cap_cmim w=12.91u l=12.91u
-XPR sum out vref2 ibias vdd vss pseudores
+XPR sum out vref2 ibias vdd vss pseudores_stage2
 
 * WIRE LOADS
 XW1 sum vss cparasitic c=5f

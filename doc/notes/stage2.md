@@ -1,6 +1,6 @@
 # Stage 2 design notes
 
-Stage 2 is a capacitive-feedback amplifier around ota5t. C1b is 8 units of 250 fF cmim (2 pF) from `in` to the summing node, C2b is 4 units from the summing node to `out`, and the shared `pseudores` cell sits across C2b with its `ref` on vref2. The OTA's non-inverting input is vref2. All currents come from the diode on `ibias` (20 nA sunk by the bias block).
+Stage 2 is a capacitive-feedback amplifier around ota5t. C1b is 18 units of 250 fF cmim (4.5 pF) from `in` to the summing node, C2b is 8 units from the summing node to `out`, and its own pseudo-resistor (`pseudores_stage2`, ip/pseudores_stage2.spice) sits across C2b with its `ref` on vref2. The tables of the first sections below come from the first cut of the block (8:4 units, 0.15/2 um pair with its wells at the tail, the shared `pseudores`). The OTA's non-inverting input is vref2. All currents come from the diode on `ibias` (20 nA sunk by the bias block).
 
 ## OTA (ota5t)
 
@@ -46,3 +46,63 @@ Gate and pseudo-resistor currents come from the .op of stage2_ac, not from a tra
 | 3 | two elements, E 0.5/2 | 12.6 / 6.3 / 25.7 mV | 0.81 / 0.53 / 2.67 Hz |
 
 At fast_hot the elements' own gate leakage on the summing node is about three times the input gate current, so a smaller element gate helps and a longer one hurts. The row stays open at fast_hot.
+
+## Summing node current, second design
+
+C1b and C2b are now 18 and 8 units, so the summing node has twice the charge of the 8:4 cut. A larger C2b does not move a DC drop, though. The drop is the summing node's DC current times the pseudo-resistor, and at fast_hot the pseudo-resistor must stay near 100 GOhm for fL2 = 1/(2π·R·C2b) to stay under 1 Hz. So the current must stay near 0.1 pA.
+
+`bench/dev/stage2_leak.sp` holds the summing node at vref2 with a source, feeds the real ota5t and stage2_feedback cells, and sweeps the output 0.1 V either side. It prints the summing node's current at zero drop, the drop at which that current is zero (the closed-loop drop without the OTA's offset), R there and fL2 for C2b = 2 pF. Run with `signoff sim bench/dev/dev.toml stage2_leak --corner fast_hot --schematic --at ib2=25.7n` (ib2 is ibias2 at the corner: 20.5, 16.7 and 25.7 nA at tt, slow_cold and fast_hot).
+
+With the shared pseudo-resistor the summing node carried 0.37 pA at fast_hot. The operating point of each element split it as follows:
+
+| Part (fast_hot, shared pseudo-resistor) | Current |
+|---|---|
+| input device, gate to source overlap | 0.089 pA |
+| input device, gate to channel and drain | 0.016 pA each |
+| element E1, gate to source overlap | 0.13 pA |
+| element E1, gate to drain overlap (fed through E1 and E2) | 0.13 pA |
+
+Each 0.5/2 um element sits with its gate 0.12 V above its source, in accumulation, and its overlaps tunnel about 0.13 pA each at fast_hot. That is more than the input device draws. The gate-to-channel part is under 1 fA.
+
+### Attempts
+
+Each row is one change on top of the row before it unless the row says otherwise. Currents and fL2 are from `stage2_leak` at fast_hot (schematic), the drop in the channel from `calibrate` at fast_hot.
+
+| # | Change | Summing node current | R at the drop | Drop (stage2_leak) | fL2 |
+|---|---|---|---|---|---|
+| 4 | shared pseudo-resistor, 18:8 units (first run of the deck) | 0.370 pA | 53 GOhm | 18.4 mV | 1.51 Hz |
+| 5 | own pseudo-resistor, elements 0.15/2 um | 0.173 pA | 116 GOhm | 18.9 mV | 0.69 Hz |
+| 6 | elements 0.15/8 um, followers XB and XF 6/4 um | 0.147 pA | 100 GOhm | 14.2 mV | 0.80 Hz |
+| 7 | followers 10/4 um | 0.136 pA | 62 GOhm | 8.3 mV | 1.29 Hz |
+| 8 | as 6, input pair wells at vref2 | 0.122 pA | 98 GOhm | 11.8 mV | 0.81 Hz |
+| 9 | as 6, input pair 0.15/0.5 um, wells at the tail | 0.101 pA | 97 GOhm | 9.7 mV | 0.82 Hz |
+| 10 | as 6, input pair 0.15/0.5 um, wells at vref2 | 0.089 pA | 97 GOhm | 8.5 mV | 0.82 Hz |
+| 11 | as 6, input pair 0.15/1 um, wells at vref2 | 0.099 pA | 97 GOhm | 9.5 mV | 0.82 Hz |
+| 12 | as 11, elements 0.15/12 um, followers 10/4 um | 0.088 pA | 90 GOhm | 7.9 mV | 0.88 Hz |
+| 13 | as 11, elements 0.15/16 um, followers 16/4 um | 0.078 pA | 78 GOhm | 6.0 mV | 1.02 Hz |
+| 14 | as 11, elements 0.15/12 um, followers 8/4 um (kept) | 0.093 pA | 111 GOhm | 10.1 mV | 0.72 Hz |
+
+The wider followers lower Vsg of the followers, so each element's gate comes closer to its source (57 mV of accumulation at fast_hot in design 14) and the overlaps tunnel 18 fA each. The longer element keeps its current, and so R, about where it was. The input device draws most of what is left. Its wells at vref2 lower its Vsg (0.20 V against 0.26 V at fast_hot), and a shorter device has less channel area and a lower Vsg still. We kept L = 1 um rather than 0.5 um for matching. The forward-biased source junctions of the pair pass 0.4 pA into vref2 at fast_hot, which the 1 MOhm divider does not notice.
+
+### Design 14 at the three corners
+
+`stage2_leak` (summing node forced), `stage2_ac` (stage 2 alone, closed loop, ibias2 = 20 nA), `calibrate` (whole channel, `--samples 0`), all on the schematic.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| input gate current (stage2_leak) | 0.018 pA | 0.006 pA | 0.057 pA |
+| summing node current at zero drop (stage2_leak) | 0.015 pA | 0.004 pA | 0.093 pA |
+| R at the drop (stage2_leak) | 690 GOhm | 1.9 TOhm | 111 GOhm |
+| fL of stage 2 alone (stage2_ac) | 0.10 Hz | 0.04 Hz | 0.64 Hz |
+| out against sum, stage2_ac | 11.1 mV | 6.5 mV | 12.0 mV |
+| sum against vref2, stage2_ac (OTA offset) | 2.9 mV | 1.7 mV | 6.2 mV |
+| stage2_drop_mv (calibrate) | 13.8 mV | 8.8 mV | 16.8 mV |
+| gain of stage 2 at 100 Hz (stage2_ac) | 6.64 dB | 6.65 dB | 6.55 dB |
+| channel gain_db (calibrate) | 46.36 dB | 46.35 dB | 46.26 dB |
+| channel fl_hz (calibrate) | 0.62 Hz | 0.35 Hz | 3.14 Hz |
+| pm2_deg at codes 0 and 15 (stability) | | 87.7, 88.0 deg | 86.4, 86.6 deg |
+| thd_pct (thd) | 0.197% | | |
+
+The shared pseudo-resistor gave stage2_drop_mv = 25.7 mV and fL2 = 2.67 Hz at fast_hot. Design 14 gives 16.8 mV and 0.64 Hz. The drop in the channel holds about 6 mV of the 5T's systematic offset (the pair's drains sit at different voltages) on top of the pseudo-resistor's share. At tt and slow_cold R rises to 0.7 and 1.9 TOhm, so the small currents there still give 7 to 11 mV. The channel's fl_hz at fast_hot (3.14 Hz) is now set by stage 1, whose pseudo-resistor is unchanged.
+
+At DC the stage is a follower through the pseudo-resistor, so the pair's offset adds to the drop one for one. With 0.15 um2 of gate the pair spreads stage2_drop_mv over 9.0 to 26.8 mV on the 8 mismatch samples at tt (6.5 mV sigma, `calibrate --corner tt --samples 8`), while the row itself runs on the nominal netlist. The same run gives fl_hz 0.42 to 0.76 Hz and gain_db 46.34 to 46.38 dB.
