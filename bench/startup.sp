@@ -1,13 +1,23 @@
 bias start-up with a supply ramp
 .param ramp_us=10
-.param tstop_us={ramp_us+300}
+.param dip_us=0
+.param hold_us=300
+.param tdip_us={ramp_us+hold_us}
+.param tstop_us={dip_us > 0 ? tdip_us+1+dip_us+ramp_us+300 : ramp_us+300}
 .param nseg=17
 
 * Trapezoidal integration rang point to point on ibias1 at slow_cold.
 .options method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
+* With dip_us set, the running bias loses its supply (1 us fall, dip_us at 0 V) and the
+* supply comes back on the same ramp, and settling is timed from the second 90% point.
+.if (dip_us > 0)
+vsup vdd 0 pwl 0 0 {ramp_us*1u} {vdd} {tdip_us*1u} {vdd} {(tdip_us+1)*1u} 0
++ {(tdip_us+1+dip_us)*1u} 0 {(tdip_us+1+dip_us+ramp_us)*1u} {vdd}
+.else
 vsup vdd 0 pwl 0 0 {ramp_us*1u} {vdd}
+.endif
 eref vref_src 0 vdd 0 0.5
 rref vref_src vref 100k
 
@@ -49,12 +59,13 @@ xr16 rn15 rn16 0 bias_segment
 xr17 rn16 0 0 bias_segment
 btemp tcelsius 0 v=temper
 vramp ramp_us 0 {ramp_us}
+vdip dip_us 0 {dip_us}
 
 .tran 0.1u {tstop_us*1u} 0 {0.5u + ramp_us*0.5n}
 
 .control
 set num_threads=1
-save vdd vm1#branch vr#branch tcelsius ramp_us
+save vdd vm1#branch vr#branch tcelsius ramp_us dip_us xbias.kick xbias.vcas
 run
 
 * EXPECTED CURRENT
@@ -69,7 +80,15 @@ let i_expected = 1.5*1.255*ut*ln(8)/r
 * SETTLING
 let ib = vm1#branch
 let vfin = vdd[n-1]
-meas tran t90 when v(vdd)=0.9*vfin rise=1
+if dip_us[0] gt 0
+  meas tran t90 when v(vdd)=0.9*vfin rise=2
+  meas tran t_back when v(vdd)=0.1*vfin rise=2
+  meas tran kick_back find v(xbias.kick) at=t_back
+  meas tran vcas_back find v(xbias.vcas) at=t_back
+  echo "kick_at_return_v = $&kick_back"
+else
+  meas tran t90 when v(vdd)=0.9*vfin rise=1
+end
 let tend = time[n-1]
 let tfrom = tend - 10e-6
 meas tran i_final avg vm1#branch from=$&tfrom to=$&tend

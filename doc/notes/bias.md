@@ -74,3 +74,19 @@ With tests/faults/startup_dead.patch (MK drain on gate_p) applied to a copy of i
 - Ladder switch at the top. Cut at the bottom, the ladder floated at vdd with every element at zero current, and the operating point of the small-signal passes failed at slow_cold (singular matrix on the ladder nodes, then a failed transient operating point). With a PMOS switch at the top, a cut ladder rests at vss.
 - Calibration constant. With VTH/dV = 8.0 the search settled on code 8 at tt with fH = 248 Hz, code 12 at slow_cold and code 4 at fast_hot with fH = 258 Hz (calibrate, schematic). The trip point therefore sat 24% high in Gm at every corner. VTH is now 104 units (VTH/dV = 6.5), which gives 201.8 Hz at tt, 192.3 Hz at slow_cold and 211.7 Hz at fast_hot.
 - Code centring. At 5 nA a unit the 200 Hz code sat near 3 at tt, with no room at fast_hot. A first attempt raised R to 21 segments (65 nA core current); it centred the code but start-up at slow_cold with the 10 us ramp then took over 300 us, because the DAC gate node charged more slowly. R is back at 17 segments, and the stage 1 OTA takes 0.8 of ibias instead (its diode has 10 units against 8 in the tail).
+
+## Supply dip
+
+The startup bench takes `dip_us`. With it set, the supply rises on the ramp, holds for 300 us with the bias running, falls to 0 V in 1 us, stays there for dip_us and comes back on the same ramp. settle_us is then timed from the second 90% point, and the same 10% rule against the beta multiplier's own current applies. With dip_us = 0 (the default) the deck is the cold start of the locked row startup_us. The project's row `startup_dip_us` runs dip_us = 20 at both ramps and every corner.
+
+The concern was that CK keeps its charge through the dip, so that MK stays off when the supply returns. It does not. When vdd falls, the drain junction of MS (p+ on `kick`, in an n-well on vdd) is forward biased and empties CK to within a diode drop of the falling rail, and the rest leaks away during the dip. `kick` is back near 0.1 V before the supply returns, and MK kicks vcas as at a cold start.
+
+| Dip (startup bench, schematic, 10 us / 1 ms ramp) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| settle_us, dip of 20 us | 49.3 / 0 | 53.4 / 0 | 42.9 / 0 |
+| settle_us, dip of 5 us | 44.5 / 0 | 51.4 / 0 | 39.9 / 0 |
+| settle_us, dip of 1 us | 37.0 / 0 | 40.8 / 0 | 29.5 / 0 |
+| `kick` at the return's 10% point, 20 us dip (V) | 0.068 / 0.067 | 0.111 / 0.102 | 0.021 / 0.131 |
+| ibias1 after the return (nA) | 121.1 | 99.6 | 148.9 |
+
+The crossings give 52.4 / 0 us (ss, 1.32 V, 0 C) and 40.3 / 0 us (ff, 1.08 V, 70 C) for the 20 us dip (`signoff sim bench/dev/crossings.toml startup --corner slow_cold_high,fast_hot_low --at ramp_us=10,1000 --at dip_us=20`). No change to the start-up was needed. With tests/faults/startup_dead.patch applied, the locked cases still read 310 and 1300 us at tt, and the dip cases 641 and 2621 us.
