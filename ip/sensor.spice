@@ -1,9 +1,14 @@
-.subckt sensor_nand a b y vdd vss
+.subckt sensor_inverter a y vdd vss
 XM1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic, minimum length
-XM2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3 y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends sensor_nand
+XM2 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends sensor_inverter
+
+.subckt sensor_nor a b y vdd vss
+XM1 mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; logic, two in series
+XM2 y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM4 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends sensor_nor
 
 .subckt sensor vdd vss vstepp vstepn vreset vmid irep int_rst cmp_clk sensor_en cmp_out
 
@@ -46,14 +51,23 @@ XMR1 rmid int_rst vreset vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=
 XMR2 integ int_rst rmid vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * COMPARATOR AND SR LATCH
+* Each comparator output drives one inverter, which is low on both sides during precharge, so
+* the comparator sees the same load whatever the latch holds. A NAND latch straight on outp and
+* outn loaded them by its held state and gave 3 to 4 mV of hysteresis, enough to move the
+* search by a code with the previous trial's result.
 Xcmp vdd vss integ vmid cmp_clk sensor_en outp outn strongarm
+Xbufn outn set vdd vss sensor_inverter
+Xbufp outp reset vdd vss sensor_inverter
+
 * outn falls when integ is above vmid, which sets cmp_out.
-Xset outn cmp_outb cmp_out vdd vss sensor_nand
-Xreset outp cmp_out cmp_outb vdd vss sensor_nand
+Xset set cmp_out cmp_outb vdd vss sensor_nor
+Xreset reset cmp_outb cmp_out vdd vss sensor_nor
 
 * WIRE LOADS
 XW_integ integ vss cparasitic c=10f
 XW_rmid rmid vss cparasitic c=2f
 XW_cmp_out cmp_out vss cparasitic c=3f
 XW_cmp_outb cmp_outb vss cparasitic c=3f
+XW_set set vss cparasitic c=2f
+XW_reset reset vss cparasitic c=2f
 .ends sensor

@@ -25,11 +25,12 @@ echo "gm_us = $&gm_us"
 echo "i_max_na = $&i_max_na"
 
 * LARGE-SIGNAL RATIO AT FRACTIONS OF THE LADDER STEP
-foreach part 1 2 3 4
-  let dv = vdd[0]/40/$part
+* Fractions 1, 3/4, 2/3, 1/2, 1/3 and 1/4 of the step, each printed as ratio_percent_of_step_NN.
+foreach percent 100 75 67 50 33 25
+  let dv = vdd[0]/40*$percent/100
   meas dc i_dv find iout at=$&dv
   let ratio = i_dv/(gm0*dv)
-  echo "ratio_step_over_$part = $&ratio"
+  echo "ratio_percent_of_step_$percent = $&ratio"
 end
 .endc
 .end
