@@ -12,8 +12,17 @@ XM4 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 
 .subckt sensor vdd vss vstepp vstepn vreset vmid irep int_rst cmp_clk sensor_en cmp_out
 
+* INPUT DIVIDER
+* The replica sees half the ladder step. At the full step its output current ran into the
+* fold's standing current, so the ramp stopped following Gm*dV and the trip point moved
+* with the supply (three codes between 1.08 V and 1.32 V).
+XRD1 vstepp half_p vss rppd w=0.5u l=256u  ; 133 kOhm, four across the 26.6 kOhm ladder step
+XRD2 half_p half_mid vss rppd w=0.5u l=256u
+XRD3 half_mid half_n vss rppd w=0.5u l=256u
+XRD4 half_n vstepn vss rppd w=0.5u l=256u
+
 * REPLICA OTA
-Xota vdd vss vstepp vstepn integ irep ota_fc
+Xota vdd vss half_p half_n integ irep ota_fc
 * With the sensor off, the bias pin is tied to vdd, so no node of the replica is left to
 * leakage alone. A floating replica stopped the operating point at slow_cold.
 XMOFF irep sensor_en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on while sensor_en is low
@@ -70,4 +79,6 @@ XW_cmp_out cmp_out vss cparasitic c=3f
 XW_cmp_outb cmp_outb vss cparasitic c=3f
 XW_set set vss cparasitic c=2f
 XW_reset reset vss cparasitic c=2f
+XW_half_p half_p vss cparasitic c=5f
+XW_half_n half_n vss cparasitic c=5f
 .ends sensor
