@@ -1,6 +1,6 @@
 # Calibration sensor
 
-The sensor is an ota_fc replica (inp = vstepp, inn = vstepn, ibias = irep) driving C_S, ten 250 fF cmim units on the integrator node. A reset switch holds the integrator at vreset while int_rst is high. A StrongARM comparator (ip/strongarm.spice) compares the integrator with vmid at the rising cmp_clk edge, and a NAND SR latch holds cmp_out until the next decision.
+The sensor is an ota_fc replica (ibias = irep) driving C_S, ten 250 fF cmim units on the integrator node. Its inputs take half the ladder step from four equal rppd across vstepp and vstepn (see "Trip point against the supply" below). A reset switch holds the integrator at vreset while int_rst is high. A StrongARM comparator (ip/strongarm.spice) compares the integrator with vmid at the rising cmp_clk edge. Each comparator output drives one inverter, and a NOR SR latch behind the inverters holds cmp_out until the next decision.
 
 ## Sizing
 
@@ -58,3 +58,56 @@ Run outside CI: `signoff sim signoff/alacortexamp.toml calibrate --corner slow_c
 The spread of fH at a fixed code is 2% sigma, so most of the 8% sigma after calibration comes from the sensor: the replica's offset on the 30 mV step, with the 2 um2 pair of the first cut. The budget of the design review allows 0.15 mV sigma for the replica, which needs the large input pair.
 
 Without a shunt on every node, 6 of the 30 slow_cold samples failed at an operating point (singular matrix on rppd nodes). The sign-off options now carry `rshunt=1e16` (0.1 fS), and all 60 runs complete.
+
+## Trip point against the supply
+
+The crossings settled three codes apart at the two supply ends of one process (ss, 0 C: code 12 at 1.08 V and 15 at 1.32 V; ff, 70 C: code 4 at 1.32 V and 1 at 1.08 V). The channel's own fH at code 8 moves by under 1% between the supply ends (`calibrate`, fh_precal_hz 166.3 and 167.2 Hz at ss, 0 C), so the sensor was at fault. We found two causes.
+
+### Replica output current
+
+In ota_fc every fold node carries 5 sink units against 4 units from the input pair, so the branch into the output cascode stands at one unit (12 nA at code 8) and the output current cannot pass about two units. `bench/dev/replica_transfer.sp` holds the output at 0.42·VDD, sweeps the differential input at 120 nA and compares the output current with Gm times the input:
+
+| Corner, supply | Gm | Largest output current | Ratio at the full step (VDD/40) | at 3/4 | at 2/3 | at 1/2 | at 1/3 |
+|---|---|---|---|---|---|---|---|
+| tt, 1.08 V | 1.352 uS | 31.3 nA | 0.812 | 0.939 | 0.963 | 0.987 | 1.001 |
+| tt, 1.32 V | 1.359 uS | 32.2 nA | 0.706 | 0.852 | 0.904 | 0.974 | 0.997 |
+| slow_cold, 1.08 V | 1.483 uS | 32.1 nA | 0.773 | 0.909 | 0.950 | 0.982 | 0.998 |
+| slow_cold, 1.32 V | 1.494 uS | 32.8 nA | 0.657 | 0.815 | 0.865 | 0.966 | 0.993 |
+| fast_hot, 1.08 V | 1.175 uS | 29.9 nA | 0.866 | 0.963 | 0.976 | 0.994 | 1.007 |
+| fast_hot, 1.32 V | 1.181 uS | 30.9 nA | 0.774 | 0.907 | 0.947 | 0.984 | 1.003 |
+
+Gm times the full step (27 to 33 mV) is 32 to 49 nA, so the replica runs at its current limit for most of every trial. The ramp then follows the unit current rather than Gm·ΔV, while VTH follows VDD, and the trip point moved 11 to 15% between the supply ends. The output voltage inside the ramp does not change the ratio (0.982 to 0.980 at half the step from 0.38·VDD to 0.5·VDD at slow_cold).
+
+The sensor now feeds the replica from the middle taps of four 133 kOhm rppd (w 0.5 um, l 256 um) in series across vstepp and vstepn, which gives half the step at the same common mode. At half the step the ratio moves by at most 1.7% between the supply ends (slow_cold). Two thirds of the step already moves it by 9%. The string loads the 26.6 kOhm ladder step by about 5%, a resistor ratio that the ladder's VTH/ΔV absorbs.
+
+Half the step doubles the share of the replica's offset in fH. With the 2 um2 pair of the first cut, fH after calibration on 8 samples at tt spreads over 162.7 to 242.2 Hz (27.3 Hz sigma), against 177.1 to 247.1 Hz (22.8 Hz sigma) at the full step (`calibrate --corner tt --samples 8`, ladder as below). The large input pair of the second stage 1 design is needed for the mismatch row either way. A standing fold current of two units or more in ota_fc would let the replica take the full step again.
+
+### Comparator hysteresis
+
+The NAND latch sat straight on outp and outn. Its input capacitance depends on the state that it holds, so the comparator saw unequal loads and favoured the previous decision. `bench/dev/comparator_hysteresis.sp` ramps the input up and then down through the threshold with decisions at 1 MHz (0.25 mV resolution):
+
+| Latch | tt | slow_cold, 1.08 V | slow_cold, 1.32 V | fast_hot |
+|---|---|---|---|---|
+| NAND on outp and outn | ±2.1 mV | ±1.6 mV | ±2.1 mV | ±2.9 mV |
+| inverter on each output, NOR latch | ±0.1 mV | ±0.1 mV | ±0.1 mV | ±0.1 mV |
+
+Both inverters sit low during precharge, so the comparator sees the same load whatever the latch holds. In the channel (`bench/dev/calibrate_trace.sp`, which traces each trial of the calibrate transient) the old latch tripped at ss, 0 C, 1.08 V with the integrator 0.98 mV below vmid after a trip, and did not trip at 1.32 V with it 1.90 mV above vmid after a trial that had not tripped. With the new latch both supplies take the same four decisions and settle on code 13.
+
+### Attempts
+
+`calibrate --samples 0` on the schematic. Every attempt with the half step ran with a test ladder of VTH = 64 units (VTH/ΔV = 4.0) in place of 104 (see below).
+
+| # | Change | tt, 1.08 / 1.2 / 1.32 V | ss, 0 C, 1.08 / 1.32 V | ff, 70 C, 1.08 / 1.32 V |
+|---|---|---|---|---|
+| 0 | first cut | code 7 / 8 / 10 | 12 / 15 | 1 / 4 |
+| 1 | half step, NAND latch | 7 / 7 / 7 | 12 / 14 | 4 / 3 |
+| 2 | full step, new latch (ladder of 104 units) | 6 / not run / 10 | 13 / 15 | 2 / 4 |
+| 3 | half step and new latch | 8 / 8 / 8 | 13 / 13 (at 1.2 V too) | 4 / 4 (at 1.2 V too) |
+
+With attempt 3 fH after calibration is 200.0, 200.5 and 201.0 Hz at tt, 197.5 to 198.8 Hz at ss, 0 C and 202.9 to 204.7 Hz at ff, 70 C over the three supplies. The other two crossings give code 3 and 198.7 Hz (ss, 1.08 V, passives bcs) and code 14 and 200.5 Hz (ff, 1.32 V, passives wcs), and the codes span 3 to 14 over all seven cases. function at tt gives code 8, 46.29 dB and 3.72 uW.
+
+The project's row `fh_cal_hz_supply` runs calibrate at tt with VDD at 1.08 and 1.32 V. The two ends at the slow and fast corners are the slow_cold_high and fast_hot_low crossings.
+
+### Ladder
+
+The half step needs VTH/ΔV near 4.0 instead of 6.5 with the present stage 1, which is a change of structure in the CALIBRATION LADDER section of ip/bias.spice. The test ladder had the RL_th string cut from 11 rungs to 6 (VTH = 8 + 48 + 8 = 64 units) and the 5 rungs moved to the bottom string (RL_bot1 to RL_bot31), so the ladder keeps 640 units. The RL_ta and RL_tb strings still trim by one unit, now about 1.6% each. Without that change the search runs to code 15 (251.4 and 253.4 Hz at tt, 1.08 and 1.32 V).
