@@ -100,7 +100,7 @@ The wider followers lower Vsg of the followers, so each element's gate comes clo
 | gain of stage 2 at 100 Hz (stage2_ac) | 6.64 dB | 6.65 dB | 6.55 dB |
 | channel gain_db (calibrate) | 46.36 dB | 46.35 dB | 46.26 dB |
 | channel fl_hz (calibrate) | 0.62 Hz | 0.35 Hz | 3.14 Hz |
-| pm2_deg at codes 0 and 15 (stability) | | 87.7, 88.0 deg | 86.4, 86.6 deg |
+| pm2_deg at codes 0 and 15 (stability) | 86.9, 87.2 deg | 87.7, 88.0 deg | 86.4, 86.6 deg |
 | thd_pct (thd) | 0.197% | | |
 
 The shared pseudo-resistor gave stage2_drop_mv = 25.7 mV and fL2 = 2.67 Hz at fast_hot. Design 14 gives 16.8 mV and 0.64 Hz. The drop in the channel holds about 6 mV of the 5T's systematic offset (the pair's drains sit at different voltages) on top of the pseudo-resistor's share. At tt and slow_cold R rises to 0.7 and 1.9 TOhm, so the small currents there still give 7 to 11 mV. The channel's fl_hz at fast_hot (3.14 Hz) is now set by stage 1, whose pseudo-resistor is unchanged.
