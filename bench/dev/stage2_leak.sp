@@ -19,6 +19,8 @@ xfb vdd 0 vref2 in sum out ibias2 stage2_feedback
 set num_threads=1
 save all @n.xota.xm2.nsg13_lv_pmos[ige]
 op
+
+* DEVICES ON THE SUMMING NODE
 print @n.xota.xm2.nsg13_lv_pmos[vgs] @n.xota.xm2.nsg13_lv_pmos[vds] @n.xota.xm2.nsg13_lv_pmos[ids] @n.xota.xm2.nsg13_lv_pmos[igs] @n.xota.xm2.nsg13_lv_pmos[igd] @n.xota.xm2.nsg13_lv_pmos[igcs] @n.xota.xm2.nsg13_lv_pmos[igcd] @n.xota.xm2.nsg13_lv_pmos[igb] @n.xota.xm2.nsg13_lv_pmos[ijs] @n.xota.xm2.nsg13_lv_pmos[ijd]
 print @n.xfb.xpr.xe1.nsg13_lv_pmos[vgs] @n.xfb.xpr.xe1.nsg13_lv_pmos[vds] @n.xfb.xpr.xe1.nsg13_lv_pmos[ids] @n.xfb.xpr.xe1.nsg13_lv_pmos[igs] @n.xfb.xpr.xe1.nsg13_lv_pmos[igd] @n.xfb.xpr.xe1.nsg13_lv_pmos[igcs] @n.xfb.xpr.xe1.nsg13_lv_pmos[igcd] @n.xfb.xpr.xe1.nsg13_lv_pmos[igb] @n.xfb.xpr.xe1.nsg13_lv_pmos[ijs] @n.xfb.xpr.xe1.nsg13_lv_pmos[ijd]
 print @n.xfb.xpr.xe2.nsg13_lv_pmos[vgs] @n.xfb.xpr.xe2.nsg13_lv_pmos[vds] @n.xfb.xpr.xe2.nsg13_lv_pmos[ids] @n.xfb.xpr.xe2.nsg13_lv_pmos[igs] @n.xfb.xpr.xe2.nsg13_lv_pmos[igd] @n.xfb.xpr.xe2.nsg13_lv_pmos[igcs] @n.xfb.xpr.xe2.nsg13_lv_pmos[igcd] @n.xfb.xpr.xe2.nsg13_lv_pmos[igb] @n.xfb.xpr.xe2.nsg13_lv_pmos[ijs] @n.xfb.xpr.xe2.nsg13_lv_pmos[ijd]
@@ -41,11 +43,11 @@ meas dc gdrop find g at=$&vzero
 let drop_mv = 1000*($vmid_level - vzero)
 let r0_gohm = 1e-9/abs(g0)
 let r_gohm = 1e-9/abs(gdrop)
+* fL2 against the nominal 2 pF of C2b
 let fl2_hz = abs(gdrop)/(2*3.14159265*2e-12)
 echo "r0_gohm = $&r0_gohm"
 echo "drop_mv = $&drop_mv"
 echo "r_at_drop_gohm = $&r_gohm"
 echo "fl2_hz = $&fl2_hz"
-print isum[0] isum[100] isum[160] isum[200] isum[240] isum[300] isum[400]
 .endc
 .end
