@@ -61,7 +61,7 @@ Without a shunt on every node, 6 of the 30 slow_cold samples failed at an operat
 
 ## Trip point against the supply
 
-The crossings settled three codes apart at the two supply ends of one process (ss, 0 C: code 12 at 1.08 V and 15 at 1.32 V; ff, 70 C: code 4 at 1.32 V and 1 at 1.08 V). The channel's own fH at code 8 moves by under 1% between the supply ends (`calibrate`, fh_precal_hz 166.3 and 167.2 Hz at ss, 0 C), so the sensor was at fault. We found two causes.
+The crossings settled three codes apart at the two supply ends of one process (ss, 0 C: code 12 at 1.08 V and 15 at 1.32 V; ff, 70 C: code 4 at 1.32 V and 1 at 1.08 V). The channel's own fH at code 8 moves by under 1% between the supply ends (`calibrate`, fh_precal_hz 166.3 and 167.2 Hz at ss, 0 C), so the sensor was at fault. The DAC is not: after a step from code 8 to 4 or 12 at slow_cold, irep is within 0.8 to 1.2% of its final value during the integration window at both supply ends alike (`bench/dev/dac_settle.sp`). We found two causes.
 
 ### Replica output current
 
