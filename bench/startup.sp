@@ -65,7 +65,7 @@ vdip dip_us 0 {dip_us}
 
 .control
 set num_threads=1
-save vdd vm1#branch vr#branch tcelsius ramp_us dip_us xbias.kick xbias.vcas
+save vdd vm1#branch vr#branch tcelsius ramp_us dip_us xbias.kick
 run
 
 * EXPECTED CURRENT
@@ -84,7 +84,6 @@ if dip_us[0] gt 0
   meas tran t90 when v(vdd)=0.9*vfin rise=2
   meas tran t_back when v(vdd)=0.1*vfin rise=2
   meas tran kick_back find v(xbias.kick) at=t_back
-  meas tran vcas_back find v(xbias.vcas) at=t_back
   echo "kick_at_return_v = $&kick_back"
 else
   meas tran t90 when v(vdd)=0.9*vfin rise=1

@@ -62,7 +62,7 @@ XMR2 integ int_rst rmid vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1
 * COMPARATOR AND SR LATCH
 * Each comparator output drives one inverter, which is low on both sides during precharge, so
 * the comparator sees the same load whatever the latch holds. A NAND latch straight on outp and
-* outn loaded them by its held state and gave 3 to 4 mV of hysteresis, enough to move the
+* outn loaded them by its held state and gave 3 to 6 mV of hysteresis, enough to move the
 * search by a code with the previous trial's result.
 Xcmp vdd vss integ vmid cmp_clk sensor_en outp outn strongarm
 Xbufn outn set vdd vss sensor_inverter
