@@ -78,7 +78,7 @@ In ota_fc every fold node carries 5 sink units against 4 units from the input pa
 
 Gm times the full step (27 to 33 mV) is 32 to 49 nA, so the replica runs at its current limit for most of every trial. The ramp then follows the unit current rather than Gm·ΔV, while VTH follows VDD, and the trip point moved 11 to 15% between the supply ends. The output voltage inside the ramp does not change the ratio (0.982 to 0.980 at half the step from 0.38·VDD to 0.5·VDD at slow_cold).
 
-The sensor now feeds the replica from the middle taps of four 133 kOhm rppd (w 0.5 um, l 256 um) in series across vstepp and vstepn, which gives half the step at the same common mode. At half the step the ratio moves by at most 1.7% between the supply ends (slow_cold). Two thirds of the step already moves it by 9%. The string loads the 26.6 kOhm ladder step by about 5%, a resistor ratio that the ladder's VTH/ΔV absorbs.
+The sensor now feeds the replica from the middle taps of four 133 kOhm rppd (w 0.5 um, l 256 um) in series across vstepp and vstepn, which gives half the step at the same common mode. At half the step the ratio moves by at most 1.7% between the supply ends (slow_cold). Two thirds of the step already moves it by 9%. The string loads the 26.6 kOhm ladder step by about 5%, a resistor ratio that the ladder's VTH/ΔV absorbs. Each tap has about 100 kOhm behind it, so even the tens of pA of gate current of a large replica pair drop only a few uV there.
 
 Half the step doubles the share of the replica's offset in fH. With the 2 um2 pair of the first cut, fH after calibration on 8 samples at tt spreads over 162.7 to 242.2 Hz (27.3 Hz sigma), against 177.1 to 247.1 Hz (22.8 Hz sigma) at the full step (`calibrate --corner tt --samples 8`, ladder as below). The large input pair of the second stage 1 design is needed for the mismatch row either way. A standing fold current of two units or more in ota_fc would let the replica take the full step again.
 
