@@ -1,14 +1,28 @@
-.subckt sensor_nand a b y vdd vss
+.subckt sensor_inverter a y vdd vss
 XM1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic, minimum length
-XM2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3 y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends sensor_nand
+XM2 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends sensor_inverter
+
+.subckt sensor_nor a b y vdd vss
+XM1 mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; logic, two in series
+XM2 y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM4 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends sensor_nor
 
 .subckt sensor vdd vss vstepp vstepn vreset vmid irep int_rst cmp_clk sensor_en cmp_out
 
+* INPUT DIVIDER
+* The replica sees half the ladder step. At the full step its output current ran into the
+* fold's standing current, so the ramp stopped following Gm*dV and the trip point moved
+* with the supply (three codes between 1.08 V and 1.32 V).
+XRD1 vstepp half_p vss rppd w=0.5u l=256u  ; 133 kOhm, four across the 26.6 kOhm ladder step
+XRD2 half_p half_mid vss rppd w=0.5u l=256u
+XRD3 half_mid half_n vss rppd w=0.5u l=256u
+XRD4 half_n vstepn vss rppd w=0.5u l=256u
+
 * REPLICA OTA
-Xota vdd vss vstepp vstepn integ irep ota_fc
+Xota vdd vss half_p half_n integ irep ota_fc
 * With the sensor off, the bias pin is tied to vdd, so no node of the replica is left to
 * leakage alone. A floating replica stopped the operating point at slow_cold.
 XMOFF irep sensor_en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on while sensor_en is low
@@ -46,14 +60,25 @@ XMR1 rmid int_rst vreset vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=
 XMR2 integ int_rst rmid vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * COMPARATOR AND SR LATCH
+* Each comparator output drives one inverter, which is low on both sides during precharge, so
+* the comparator sees the same load whatever the latch holds. A NAND latch straight on outp and
+* outn loaded them by its held state and gave 3 to 6 mV of hysteresis, enough to move the
+* search by a code with the previous trial's result.
 Xcmp vdd vss integ vmid cmp_clk sensor_en outp outn strongarm
+Xbufn outn set vdd vss sensor_inverter
+Xbufp outp reset vdd vss sensor_inverter
+
 * outn falls when integ is above vmid, which sets cmp_out.
-Xset outn cmp_outb cmp_out vdd vss sensor_nand
-Xreset outp cmp_out cmp_outb vdd vss sensor_nand
+Xset set cmp_out cmp_outb vdd vss sensor_nor
+Xreset reset cmp_outb cmp_out vdd vss sensor_nor
 
 * WIRE LOADS
 XW_integ integ vss cparasitic c=10f
 XW_rmid rmid vss cparasitic c=2f
 XW_cmp_out cmp_out vss cparasitic c=3f
 XW_cmp_outb cmp_outb vss cparasitic c=3f
+XW_set set vss cparasitic c=2f
+XW_reset reset vss cparasitic c=2f
+XW_half_p half_p vss cparasitic c=5f
+XW_half_n half_n vss cparasitic c=5f
 .ends sensor
