@@ -127,8 +127,8 @@ XRV11x vref2_bot10 vref2_bot11 vss bias_segment
 XRV12x vref2_bot11 vss vss bias_segment
 
 * CALIBRATION LADDER
-* 640 units, so dV = VDD/40 is 16 units and VTH = 104 units (VTH/dV = 6.5, set in the
-* whole channel at tt, see the sensor notes).
+* 640 units, so dV = VDD/40 is 16 units and VTH = 64 units (VTH/dV = 4.0, set in the
+* whole channel at tt, see the sensor notes). The replica sees half of dV.
 * VTH/dV moves by 1/16 (about 1%) for each single unit moved across vreset, between the
 * RL_ta and RL_tb strings, keeping 640 in all.
 XRL_top1 ladder_on ladder_top1 vss bias_rung
@@ -177,12 +177,7 @@ XRL_th2 ladder_th1 ladder_th2 vss bias_rung
 XRL_th3 ladder_th2 ladder_th3 vss bias_rung
 XRL_th4 ladder_th3 ladder_th4 vss bias_rung
 XRL_th5 ladder_th4 ladder_th5 vss bias_rung
-XRL_th6 ladder_th5 ladder_th6 vss bias_rung
-XRL_th7 ladder_th6 ladder_th7 vss bias_rung
-XRL_th8 ladder_th7 ladder_th8 vss bias_rung
-XRL_th9 ladder_th8 ladder_th9 vss bias_rung
-XRL_th10 ladder_th9 ladder_th10 vss bias_rung
-XRL_th11 ladder_th10 ladder_th vss bias_rung
+XRL_th6 ladder_th5 ladder_th vss bias_rung
 XRL_ta1 ladder_th ladder_ta1 vss rppd w=0.5u l=3u
 XRL_ta2 ladder_ta1 ladder_ta2 vss rppd w=0.5u l=3u
 XRL_ta3 ladder_ta2 ladder_ta3 vss rppd w=0.5u l=3u
@@ -224,7 +219,12 @@ XRL_bot22 ladder_bot21 ladder_bot22 vss bias_rung
 XRL_bot23 ladder_bot22 ladder_bot23 vss bias_rung
 XRL_bot24 ladder_bot23 ladder_bot24 vss bias_rung
 XRL_bot25 ladder_bot24 ladder_bot25 vss bias_rung
-XRL_bot26 ladder_bot25 vss vss bias_rung
+XRL_bot26 ladder_bot25 ladder_bot26 vss bias_rung
+XRL_bot27 ladder_bot26 ladder_bot27 vss bias_rung
+XRL_bot28 ladder_bot27 ladder_bot28 vss bias_rung
+XRL_bot29 ladder_bot28 ladder_bot29 vss bias_rung
+XRL_bot30 ladder_bot29 ladder_bot30 vss bias_rung
+XRL_bot31 ladder_bot30 vss vss bias_rung
 * The switch sits at the top, so a cut ladder rests at vss with every element at zero
 * bias. Cut at the bottom, it floated at vdd and the operating point failed at slow_cold.
 XMLAD ladder_on sensor_en_b vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u  ; about 1 kOhm on, pA off
