@@ -9,7 +9,8 @@
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(clk) v(rst_n) v(done) v(code3) v(code2) v(code1) v(code0) v(xchannel.vref2) v(xchannel.out2)
+save v(vdd) v(vref) v(out) v(clk) v(rst_n) v(done) v(code3) v(code2) v(code1) v(code0) v(xchannel.vref2) v(xchannel.out2) v(xchannel.out1)
+save @n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids] @n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
 
 * CALIBRATION
 let tstop = 24u + 26*30.52u
@@ -34,6 +35,10 @@ end
 set code_latched = $&code
 set code_next = $&next
 
+* Every operating point from here on must converge as one, so a failed one stops the run
+* with an error where ngspice would otherwise settle it by a transient.
+optran 1 1 1 0 0 0
+
 * BEFORE CALIBRATION
 alterparam acmode = 1
 alterparam code_ac = 8
@@ -51,6 +56,13 @@ echo "code_ac = $&code_ac"
 * Gate current through the stage 2 pseudo-resistor must not pull its output off vref2.
 let stage2_drop_mv = 1000*(v(xchannel.vref2) - v(xchannel.out2))
 echo "stage2_drop_mv = $&stage2_drop_mv"
+* Stage 1 summing node: the DC path must carry the input gate current, not the pseudo-resistor.
+let dcpath_pa = 1e12*@n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids]
+let pseudores_pa = 1e12*@n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
+let out1_offset_mv = 1000*(v(xchannel.out1) - v(vref))
+echo "dcpath_pa = $&dcpath_pa"
+echo "pseudores_pa = $&pseudores_pa"
+echo "out1_offset_mv = $&out1_offset_mv"
 ac dec 20 0.05 20k
 wrdata ac.dat v(out)
 noise v(out) vin dec 20 0.5 1k
