@@ -127,7 +127,7 @@ XRV11x vref2_bot10 vref2_bot11 vss bias_segment
 XRV12x vref2_bot11 vss vss bias_segment
 
 * CALIBRATION LADDER
-* 640 units, so dV = VDD/40 is 16 units and VTH = 104 units (VTH/dV = 6.5, set in the
+* 640 units, so dV = VDD/40 is 16 units and VTH = 108 units (VTH/dV = 6.75, set in the
 * whole channel at tt, see the sensor notes).
 * VTH/dV moves by 1/16 (about 1%) for each single unit moved across vreset, between the
 * RL_ta and RL_tb strings, keeping 640 in all.
@@ -190,15 +190,15 @@ XRL_ta4 ladder_ta3 ladder_ta4 vss rppd w=0.5u l=3u
 XRL_ta5 ladder_ta4 ladder_ta5 vss rppd w=0.5u l=3u
 XRL_ta6 ladder_ta5 ladder_ta6 vss rppd w=0.5u l=3u
 XRL_ta7 ladder_ta6 ladder_ta7 vss rppd w=0.5u l=3u
-XRL_ta8 ladder_ta7 vreset vss rppd w=0.5u l=3u
+XRL_ta8 ladder_ta7 ladder_ta8 vss rppd w=0.5u l=3u
+XRL_ta9 ladder_ta8 ladder_ta9 vss rppd w=0.5u l=3u
+XRL_ta10 ladder_ta9 ladder_ta10 vss rppd w=0.5u l=3u
+XRL_ta11 ladder_ta10 ladder_ta11 vss rppd w=0.5u l=3u
+XRL_ta12 ladder_ta11 vreset vss rppd w=0.5u l=3u
 XRL_tb1 vreset ladder_tb1 vss rppd w=0.5u l=3u
 XRL_tb2 ladder_tb1 ladder_tb2 vss rppd w=0.5u l=3u
 XRL_tb3 ladder_tb2 ladder_tb3 vss rppd w=0.5u l=3u
-XRL_tb4 ladder_tb3 ladder_tb4 vss rppd w=0.5u l=3u
-XRL_tb5 ladder_tb4 ladder_tb5 vss rppd w=0.5u l=3u
-XRL_tb6 ladder_tb5 ladder_tb6 vss rppd w=0.5u l=3u
-XRL_tb7 ladder_tb6 ladder_tb7 vss rppd w=0.5u l=3u
-XRL_tb8 ladder_tb7 ladder_tb vss rppd w=0.5u l=3u
+XRL_tb4 ladder_tb3 ladder_tb vss rppd w=0.5u l=3u
 XRL_bot1 ladder_tb ladder_bot1 vss bias_rung
 XRL_bot2 ladder_bot1 ladder_bot2 vss bias_rung
 XRL_bot3 ladder_bot2 ladder_bot3 vss bias_rung

@@ -4,14 +4,17 @@ channel noise budget at a fixed code: input-referred share of each device, 1 to 
 .include $ROOT/ip/stage2.spice
 .include $ROOT/bench/hookup.inc
 
+* LATCHED STATE
+* code_noise is the code that calibrate latched at the corner (--at code_noise=7).
+.param code_noise = 8
+.param acmode = 1
+.param code_ac = {code_noise}
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 optran 1 1 1 0 0 0
-alterparam acmode = 1
-alterparam code_ac = 8
-reset
 op
 noise v(out) vin dec 20 1 200 1000
 print inoise_total
