@@ -2,7 +2,7 @@
 
 * SERVO AMPLIFIER
 XAT atail ibias vdd vdd sg13_lv_pmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; quarter of the stage bias unit in W/L, 3 nA, 32 um2 for 1/f
-XAP adiode vref atail atail sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; non-inverting input
+XAP adiode vref atail atail sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; non-inverting input, W/L of the inverting one and 64 um2 for 1/f, since its gate current flows into vref
 XAN gate integ atail atail sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverting input, small for its gate current
 XAD adiode adiode vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror diode, 80 um2 for 1/f
 XAM gate adiode vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror output
