@@ -58,3 +58,15 @@ Run outside CI: `signoff sim signoff/alacortexamp.toml calibrate --corner slow_c
 The spread of fH at a fixed code is 2% sigma, so most of the 8% sigma after calibration comes from the sensor: the replica's offset on the 30 mV step, with the 2 um2 pair of the first cut. The budget of the design review allows 0.15 mV sigma for the replica, which needs the large input pair.
 
 Without a shunt on every node, 6 of the 30 slow_cold samples failed at an operating point (singular matrix on rppd nodes). The sign-off options now carry `rshunt=1e16` (0.1 fS), and all 60 runs complete.
+
+## Retune for the second stage 1
+
+The second stage 1 (C2 = 4 pF, a 600 µm² input pair, 12 tail units in ota_fc) raised the effective load, and VTH/dV = 6.5 then calibrated fH to 175.5 Hz at tt. VTH is now 108 units (VTH/dV = 6.75). Calibrate, schematic:
+
+| Corner | Code | fH after calibration | fH at the next code |
+|---|---|---|---|
+| tt | 7 | 205.1 Hz | 212.7 Hz |
+| fast_hot | 3 | 207.7 Hz | 214.9 Hz |
+| slow_cold | 14 | 215.2 Hz | 221.6 Hz |
+
+Under mismatch (8 samples at tt) the codes split into 7 and 14 or 15, and fH reaches 265 Hz, although fH at code 8 spreads by only 4%. In the replica each input device carries 72 nA and the cascode branches only 12 nA, so the 30 mV step (about 30 nA of pair current) cuts one branch off and the replica slews. Its trip point then follows the branch currents, which mismatch moves. With 9 sink units (36 nA in the branches) every run calibrated to code 0 at VTH = 108 units, so the branch current and VTH/dV have to be set again together.

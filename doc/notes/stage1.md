@@ -1,10 +1,120 @@
 # Stage 1 design notes
 
+Stage 1 is a capacitive-feedback amplifier around ota_fc with C1 = 400 units and C2 = 4 units of the 1 pF cap_cmim (w = l = 25.8 µm), so the ratio stays 100 and the gain 40 dB. The larger C1 cuts the gate shot noise of the input device at the summing node. The feedback cell `stage1_feedback` holds C1, C2, the pseudo-resistor across C2, the explicit load of 22 units of 250 fF and the DC path `stage1_dcpath` (ip/stage1_dcpath.spice), which carries the input device's gate current so that the pseudo-resistor carries almost none.
+
+All figures below come from the schematic. Calibrate runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0`, block runs are `signoff sim bench/dev/dev.toml BENCH --corner C --schematic`.
+
+## OTA (ota_fc)
+
+| Item | Value | Reason |
+|---|---|---|
+| Bias | diode of 10 units (2/4 µm) on ibias | 12 nA a unit at code 8 |
+| Tail | 12 units, 144 nA at code 8 | Gm for the larger effective load, calibrated code inside 0 to 15 |
+| Input pair | 4 fingers of 10/15 µm a side (600 µm²), wells at the tail | 1/f noise, gate current out of the gate at every corner |
+| Folding sinks | 7 units of 1/80 µm a side (84 nA) | gm/ID near 10, 560 µm² for 1/f |
+| Cascode branches | 12 nA, cascodes 2/4 µm | as in the first cut |
+| PMOS mirror | 2 fingers of 4/20 µm | 160 µm² for 1/f |
+
+Gm from `ota_gm` with the first sizing of this OTA (10 tail units, 6 sink units, output held at vref, 120 nA): 1.69 µS at tt, 1.47 µS at fast_hot, 1.84 µS at slow_cold, with its 3 dB point at 59 to 79 kHz.
+
+The finger width sets the sign of the net gate current. One-device runs (`input_gate_noise`, gate at vref, 48 nA, drain at each corner's fold node, well at the source) give the net current out of the gate and the gate's short-circuit noise as an equivalent shot current:
+
+| Device, total W/L (fingers) | tt | fast_hot | slow_cold |
+|---|---|---|---|
+| 60/10 µm (1) | 18.2 pA, 32 pA | 13.6 pA, 114 pA | 10.3 pA, 12 pA |
+| 60/10 µm (6) | 5.6 pA, 19 pA | −17.2 pA, 83 pA | 4.1 pA, 6 pA |
+| 40/15 µm (4), chosen | 13.7 pA, 23 pA | 9.8 pA, 77 pA | 7.9 pA, 9 pA |
+| 40/15 µm (4), well at gate | 8.0 pA, 17 pA | −0.5 pA, 67 pA | 4.5 pA, 6 pA |
+
+Fingers of 10 or 15 µm at L = 10 µm reverse the current at fast_hot, which a sink cannot follow. At L = 15 µm the current stays out of the gate with 5 pA of margin at a fold node of 0.15 V, and its equivalent noise at fast_hot is a third below the single 60 µm finger. The drain sensitivity is about 0.1 pA/mV at fast_hot.
+
+## DC path (stage1_dcpath)
+
+A slow servo holds out1 at vref by driving an NMOS sink whose drain is the summing node. The pseudo-resistor stays in parallel, so the residue through it is set by the servo's offset, not by matching pA currents.
+
+- Sink: lv NMOS 0.15/100 µm. It passes about 190 pA at Vgs = 0 at fast_hot (`sink_dc`), so its source sits one PMOS diode (8/40 µm, 3 nA) below vref and its gate can go below its source. Its gate sits 0.07 V above its source at tt and 0.03 V below at fast_hot.
+- Amplifier: PMOS-input 5-transistor stage at 3 nA. The inverting input is 2/2 µm, because its gate current flows through the integrator resistor. The non-inverting input has the same W/L at 8/8 µm, since its gate current flows into vref.
+- Integrator: two pseudores in series from out1 into the inverting input (R_in), C_int = 5 units of 8 pF from the amplifier output, and C_in = 1 pF from out1. The proportional path C_in/C_int adds damping that does not rest on the pseudo-resistor across C2. The loop is s² + s(k·gm/C2 + 1/(R·C2)) + gm/(R_in·C_int·C2), with k = C_in/C_int and gm the sink's.
+
+Calibrate at the latched code (dcpath_pa, pseudores_pa and out1_offset_mv are printed from the operating point of the .ac):
+
+| Corner | Code | dcpath_pa | pseudores_pa | out1 − vref | Pseudo-resistor limit (half its saturation current) |
+|---|---|---|---|---|---|
+| tt | 7 | 19.5 pA | 0.139 pA | −37.7 mV | 0.16 pA |
+| fast_hot | 3 | 23.3 pA | 0.269 pA | −21.8 mV | 0.46 pA |
+| slow_cold | 14 | 11.6 pA | 0.087 pA | −28.8 mV | 0.10 pA |
+
+The offset of out1 is the inverting input's gate current (about 0.1 pA at tt) times R_in, and it uses 85 to 90% of the pseudo-resistor's budget at tt and slow_cold. Under mismatch it goes past it (below).
+
+## Operating point
+
+Calibrate now runs `optran 1 1 1 0 0 0` after the calibration transient. A zero optran step switches the transient fallback off, so an operating point that gmin and source stepping cannot find stops the run with an ngspice error. We checked this on a deck without a DC solution, where the default settings report 'Transient op finished successfully'.
+
+Convergence at gmin = 1e-15 was the main difficulty of this design and it is still marginal:
+- A servo whose 20 cmim units of 1 pF sat on its integrator node never converged. The kit's cap_cmim carries a 55 mΩ series resistor, and many such units on a node of TΩ impedance leave the matrix close to singular. One large unit, or five units of 8 pF (the PCell's largest) with their top plate on the amplifier output, converged.
+- A two-stage servo amplifier with NMOS inputs and a version with NMOS source followers at the inverting input (under 20 fA of gate current at every corner) converged only at fast_hot.
+- The chosen circuit converges at the three corners at their latched codes. In other netlist variants slow_cold failed at codes 8 and 15 while code 14 converged, so the margin is small.
+
+## Calibration
+
+The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. VTH is now 108 units (VTH/dV = 6.75: 4 units moved from RL_tb to RL_ta), and the OTA tail grew from 10 to 12 units so the codes stay inside the range. A first try at VTH = 118 units gave codes 14, 12 and 15 and fH of 259, 287 and 222 Hz, so the code moves about twice as fast as VTH/dV would suggest near the top of the range.
+
+| Corner | Code | fH after calibration | fH at code 8 | fL | Gain at 20 Hz | Noise, 1 to 200 Hz |
+|---|---|---|---|---|---|---|
+| tt | 7 | 205.1 Hz | 212.7 Hz | 0.78 Hz | 46.38 dB | 5.90 µV |
+| fast_hot | 3 | 207.7 Hz | 250.6 Hz | 1.84 Hz | 46.32 dB | 7.15 µV |
+| slow_cold | 14 | 215.2 Hz | 177.0 Hz | 0.44 Hz | 46.37 dB | 5.21 µV |
+
+Under mismatch (8 samples at tt, `--samples 8`) three runs stopped at an operating point and the other five calibrated to codes 7 and 14 or 15, with fH from 201.5 to 265.4 Hz, while fH at code 8 stayed within 208.6 to 217.1 Hz. The spread therefore comes from the sensor. With 7 units of sink and 72 nA in each input device, the cascode branches carry 12 nA, less than the 30 nA that the replica's pair moves on its 30 mV step, so the replica slews and its trip point depends on the cascode currents. Nine units of sink (36 nA in the branches) made every run calibrate to code 0 with VTH = 108 units and six of eight runs failed at an operating point, so that change was not kept. The mismatch samples also put 0.16 to 0.26 pA through the pseudo-resistor, over its 0.16 pA budget at tt.
+
+## Noise budget
+
+From the channel's own .noise summary (`channel_noise`, `noise v(out) vin dec 20 1 200 1000`, at the latched code, each entry the device's input-referred share from 1 to 200 Hz):
+
+| Term | tt, code 7 | fast_hot, code 3 | slow_cold, code 14 |
+|---|---|---|---|
+| OTA1 inverting input device (flicker, channel, gate) | 2.91 | 3.64 | 2.64 |
+| of which its gate term | 1.21 | 2.32 | 0.74 |
+| OTA1 non-inverting input device | 2.63 | 2.77 | 2.52 |
+| OTA1 folding sinks | 2.11 | 2.24 | 1.98 |
+| OTA1 PMOS mirror | 1.35 | 1.31 | 1.36 |
+| OTA1 tail, cascodes and bias | 0.50 | 1.92 | 0.26 |
+| DC path servo amplifier | 2.32 | 2.83 | 1.38 |
+| DC path sink (its shot noise) | 1.16 | 1.37 | 0.79 |
+| DC path sink source level | 0.45 | 0.52 | 0.27 |
+| DC path integrator resistor | 0.17 | 0.47 | 0.07 |
+| Stage 1 pseudo-resistor | 0.16 | 0.37 | 0.12 |
+| Stage 2 | 2.41 | 2.63 | 2.34 |
+| Buffer, bias, electrode and the rest | 0.27 | 0.38 | 0.26 |
+| Total (µV rms) | 5.89 | 7.00 | 5.22 |
+
+The totals agree with calibrate within 0.15 µV (calibrate integrates its own 0.5 Hz to 1 kHz table).
+
+Attempts on the noise row (calibrate):
+
+| Attempt | Change | tt | fast_hot |
+|---|---|---|---|
+| 0 | servo with 0.5/4 µm tail, 1/20 µm mirror, 4/20 µm source diode | 6.71 µV | 7.69 µV |
+| 1 | servo tail 2/16 µm, mirror 2/40 µm, source diode 8/40 µm (same W/L, more area) | 6.13 µV | 7.03 µV |
+| 2 | and 12 tail units in the OTA, VTH = 108 units | 6.23 µV | 7.53 µV |
+| 3 | and servo non-inverting input 8/8 µm | 5.90 µV | 7.15 µV |
+
+The row is met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_hot the inverting input device makes 3.6 µV (its gate term alone 2.3 µV into 360 pF), the servo amplifier 2.8 µV, the OTA's other devices 3.2 µV (the sink bias device XPB1 and the tail give 1.4 and 1.2 µV through imperfect common-mode rejection) and stage 2 2.6 µV. The servo's share reaches the input as the sink's gm times the amplifier's input noise, with a noise gain near one. A larger inverting input would cut it, but its gate current times R_in sets out1's offset, which already uses most of the pseudo-resistor's budget. An NMOS follower at that input leaks under 20 fA and would allow a large device, but that version did not converge at tt and slow_cold.
+
+## Open issues
+
+- fh_cal_hz_mismatch: the replica slews on its 30 mV step (above).
+- Operating point under mismatch: three of eight tt samples fail at gmin = 1e-15.
+- noise_uvrms at fast_hot: 7.15 µV against 6 µV, after three recorded attempts.
+- The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so they need the extracted names once stage 1 is drawn.
+
+## First cut
+
 Stage 1 is a capacitive-feedback amplifier with C1 = 100 units of 1 pF and C2 = 1 unit around ota_fc, an explicit load of 31 units of 250 fF (stage 2's C1b makes up the rest of CL) and a pseudo-resistor across C2. The netlist is split into `stage1_feedback` (capacitors, pseudo-resistor, load) and the OTA, so the stability bench can open the loop at the OTA output with the very same parts.
 
 The first cut runs with a 2 um2 input pair and no gate-current return, with a two-element pseudo-resistor whose gate biases track the corners (see the last sections). Its operating point converges at the three corners, and stage 1 alone gives 39.7 dB at every corner. fL is met at tt and slow_cold and missed at fast_hot. Noise is not met, because the small pair has a large 1/f term. The sections below keep the history, including the return path that was tried first and removed.
 
-## OTA (ota_fc)
+### OTA (ota_fc)
 
 | Item | Value | Reason |
 |---|---|---|
@@ -27,7 +137,7 @@ Figures from the OTA alone (`bench/dev/ota_gm.sp`, inn driven, out held at vref,
 
 Gm at tt is 25% above the 1.4 uS target (gm/ID 29), so fH would be near 250 Hz. A longer input unit at the same area lowers gm/ID and is the planned change.
 
-## Gate current of the input device
+### Gate current of the input device
 
 One-device operating points (60 nA, gate 0.6 V, drain 0.25 V unless stated) gave the gate current that reaches the summing node:
 
@@ -43,13 +153,13 @@ Negative values flow into the gate. Two facts follow:
 - A 900 um2 pair gives 43 pA at tt, so its shot noise alone is about 5.7 uV rms through 100 pF. The 900 um2 plan does not fit the 6 uV row, and the area must come down to a few hundred um2.
 - Below about L = 10 um the gate-drain overlap current flows into the gate and wins at fast_hot, so the net current changes sign with the corner and the drain voltage. A return path that can only sink then fails at fast_hot.
 
-## Pseudo-resistor
+### Pseudo-resistor
 
 Two PMOS elements of 0.15/10 um in parallel, opposite in direction, wells on a. The gate of the element that conducts from a to b follows b through a PMOS follower, and the other gate follows ref, each about 0.2 V above (1 nA followers, gates at 0.798 V for ref = 0.6 V at tt). Ports are `pseudores a b ref vbp vdd vss`, with a on the node that stays at ref (the summing node), vbp the PMOS gate of the stage bias diode.
 
 The DC sweep of the pseudo-resistor alone (R at 0 V and +/-0.1 V at three corners) has not been run yet.
 
-## Gate-current return
+### Gate-current return
 
 A half-size copy D of the inverting input half runs at the same current density. A small PMOS-input servo amplifier holds the copy gate at vref through an NMOS sink N1, and N2 (two units of N1, drain on the summing node) draws twice the copy gate current out of the summing node. N1 and N2 have their sources on the copy drain node (0.24 V), because an NMOS of 0.15/20 um already leaks 2 pA at Vgs = 0.
 
@@ -63,19 +173,19 @@ Power-up transient, 200 ms, code 8 (bench stage1_op):
 
 The return matches to 2% at tt and 19% at slow_cold. At fast_hot the input gate current flows into the gate, the copy cannot source it, and the servo saturates.
 
-## Failures met
+### Failures met
 
 - Fixed-gate pseudo-resistor. With both element gates at vref + 0.2 V, an element whose source is the summing node (held at vref by the loop) can pass at most its leakage, about 0.1 fA at tt. The operating point went to out = 0.09 V. Fixed by referring the gate of the a-to-b element to b.
 - Source-connected return sink. A PMOS sink with its source on the summing node has a conductance of Ig/(n UT), about 30 pS, against about 0.01 pS for the pseudo-resistor. The DC feedback factor fell to about 3e-4 and the output railed. Fixed by a drain-connected NMOS sink (N2).
 - DC operating point. With gmin = 1e-15 the .op of stage 1 fails gmin and source stepping and falls back to a transient operating point with the servo at its rail. Nodesets, rshunt = 1e15 and more steps did not help. The figures above therefore come from a power-up transient, and the .ac, .noise and loop-gain benches are not yet run.
 
-## Open issues
+### Open issues
 
 - Output offset. The residue between the input gate current and the return flows through the pseudo-resistor. With the elements 0.2 V off, the tt leakage is near 0.1 fA, so even 0.04 pA of residue needs out to move by nearly 0.2 V before one element conducts. The limits of 1 TOhm at fast_hot and 0.3 pA of residue together imply this offset at tt. A gate bias that tracks the element leakage over the corners, or a return that is far more exact, is needed.
 - Sign of the gate current at fast_hot. A longer input unit (L of 10 um or more, drain near 0.25 V) keeps the gate current out of the gate at every corner, at the cost of more current and shot noise.
 - Not run: .ac (gain, fL, fH at three corners and codes 0, 8, 15), pseudo-resistor DC sweep, .noise, loop-gain phase margin.
 
-## Second cut: small pair and a tracking pseudo-resistor
+### Second cut: small pair and a tracking pseudo-resistor
 
 The return path above was removed. Its servo never converged at gmin = 1e-15 and could not source current at fast_hot. The first cut instead keeps the input gate current near 0.1 pA with a 2/1 um input device, so the pseudo-resistor alone can carry it.
 
@@ -112,18 +222,18 @@ Stage 1 alone (`bench/dev/stage1_ac.sp`, in driven directly, 2 pF on out for C1b
 
 At fast_hot the input gate current reverses to -0.58 pA (into the gate) and flows in the element's exponential direction, so fL is 8.8 Hz. The 20 Hz gain of stage 1 falls by 0.56 dB there.
 
-## Open issues after the second cut
+### Open issues after the second cut
 
 - fL at fast_hot, 8.8 Hz against 2 Hz. The gate current of the input pair and the element's own gate leakage at fast_hot set it. A second element biased from the output side, a smaller element gate, or C2 = 2 pF with C1 = 200 pF are the candidates.
 - Noise. The 2 um2 pair is far from the 900 um2 that the noise budget assumes, so 1/f noise dominates. The DC path for the gate current of a large pair is still the open design problem of this stage.
 - The replica in the sensor shares the small pair, so its offset (a few mV against a 30 mV step) spreads the calibrated fH under mismatch.
 
-## Rules for the DC path still to be built
+### Rules for the DC path still to be built
 
 - The path must carry the input pair's gate current with at most 0.3 pA left through the pseudo-resistor at every corner, and the sign of that current changes between tt and fast_hot for a short input device.
 - Its own shot noise counts in the noise budget. A matched dummy with a 1:1 mirror adds about 3.8 uV rms at 6 pA, which breaks the 6 uV row. A dummy with four times the gate current and a 4:1 mirror adds about 2.7 uV, and the input area has to be chosen again with that figure in the budget.
 
-## Third cut: two elements in series
+### Third cut: two elements in series
 
 The single element conducts exponentially once out rises a few UT above the summing node, which gave most of the 1.13% THD of the channel (a linear 200 GOhm in its place gave 0.13%) and most of fL at fast_hot, where the input gate current reverses. The pseudo-resistor is now two elements in series. E1 saturates from the summing node towards the middle and is biased from vref as before. E2 saturates from out towards the middle, and its translinear bias starts from a follower whose gate is on out, so the gate of E2 tracks the output without loading it. Attempts, stage 1 alone (`bench/dev/stage1_ac.sp` and `stage1_op.sp`), fL over ibias of 80 to 155 nA:
 
