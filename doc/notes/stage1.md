@@ -80,7 +80,7 @@ From the channel's own .noise summary (`channel_noise`, `noise v(out) vin dec 20
 | OTA1 PMOS mirror | 1.35 | 1.31 | 1.36 |
 | OTA1 tail, cascodes and bias | 0.50 | 1.92 | 0.26 |
 | DC path servo amplifier | 2.32 | 2.83 | 1.38 |
-| DC path sink (its shot noise) | 1.16 | 1.37 | 0.79 |
+| DC path sink | 1.16 | 1.37 | 0.79 |
 | DC path sink source level | 0.45 | 0.52 | 0.27 |
 | DC path integrator resistor | 0.17 | 0.47 | 0.07 |
 | Stage 1 pseudo-resistor | 0.16 | 0.37 | 0.12 |
@@ -96,15 +96,30 @@ Attempts on the noise row (calibrate):
 |---|---|---|---|
 | 0 | servo with 0.5/4 µm tail, 1/20 µm mirror, 4/20 µm source diode | 6.71 µV | 7.69 µV |
 | 1 | servo tail 2/16 µm, mirror 2/40 µm, source diode 8/40 µm (same W/L, more area) | 6.13 µV | 7.03 µV |
-| 2 | and 12 tail units in the OTA, VTH = 108 units | 6.23 µV | 7.53 µV |
-| 3 | and servo non-inverting input 8/8 µm | 5.90 µV | 7.15 µV |
+| 2 | calibration retune (12 tail units in the OTA, VTH = 108 units), not aimed at noise | 6.23 µV | 7.53 µV |
+| 3 | and servo non-inverting input 8/8 µm (in the netlist) | 5.90 µV | 7.15 µV |
+| 4 | and one pseudores for R_in with a 4/4 µm inverting input | 5.61 µV | 6.80 µV |
+
+Attempt 4 halves R_in, so a four times larger inverting input leaves out1's offset where it was (−39.5 mV at tt). Its operating point failed at slow_cold, and so did two variants of it (non-inverting input 16/16 µm, inverting input 3/3 µm), so attempt 3 stays in the netlist.
 
 The row is met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_hot the inverting input device makes 3.6 µV (its gate term alone 2.3 µV into 360 pF), the servo amplifier 2.8 µV, the OTA's other devices 3.2 µV (the sink bias device XPB1 and the tail give 1.4 and 1.2 µV through imperfect common-mode rejection) and stage 2 2.6 µV. The servo's share reaches the input as the sink's gm times the amplifier's input noise, with a noise gain near one. A larger inverting input would cut it, but its gate current times R_in sets out1's offset, which already uses most of the pseudo-resistor's budget. An NMOS follower at that input leaks under 20 fA and would allow a large device, but that version did not converge at tt and slow_cold.
+
+## Other benches
+
+| Bench | Corner | Figure |
+|---|---|---|
+| stability | tt, codes 0 and 15 | pm1 91.6 and 91.7 deg (crossover 145 and 264 Hz), pm2 88.8 and 89.6 deg |
+| stability | fast_hot, codes 0 and 15 | pm1 91.6 and 91.6 deg, pm2 88.3 and 89.1 deg |
+| stability | slow_cold, codes 0 and 15 | code 0 fell back to a transient operating point (no figure), code 15 pm1 91.9 deg |
+| thd | tt | 0.140% |
+| function | tt | 46.37 dB, 3.82 µW, code 7 |
+
+The stability and function runs at tt found their operating points without a transient fallback.
 
 ## Open issues
 
 - fh_cal_hz_mismatch: the replica slews on its 30 mV step (above).
-- Operating point under mismatch: three of eight tt samples fail at gmin = 1e-15.
+- Operating point: three of eight tt mismatch samples and the stability run at slow_cold, code 0, fail at gmin = 1e-15.
 - noise_uvrms at fast_hot: 7.15 µV against 6 µV, after three recorded attempts.
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so they need the extracted names once stage 1 is drawn.
 
