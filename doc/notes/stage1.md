@@ -26,7 +26,7 @@ The finger width sets the sign of the net gate current. One-device runs (`input_
 | 40/15 µm (4), chosen | 13.7 pA, 23 pA | 9.8 pA, 77 pA | 7.9 pA, 9 pA |
 | 40/15 µm (4), well at gate | 8.0 pA, 17 pA | −0.5 pA, 67 pA | 4.5 pA, 6 pA |
 
-Fingers of 10 or 15 µm at L = 10 µm reverse the current at fast_hot, which a sink cannot follow. At L = 15 µm the current stays out of the gate with 5 pA of margin at a fold node of 0.15 V, and its equivalent noise at fast_hot is a third below the single 60 µm finger. The drain sensitivity is about 0.1 pA/mV at fast_hot.
+At L = 10 µm every finger up to 30 µm wide reverses the current at fast_hot (−10.5 pA with two fingers of 30 µm), which a sink cannot follow, and only a single 60 µm finger keeps it out of the gate. At L = 15 µm the current stays out of the gate with 5 pA of margin at a fold node of 0.15 V, and its equivalent noise at fast_hot is a third below the single 60 µm finger. The drain sensitivity is about 0.1 pA/mV at fast_hot.
 
 ## DC path (stage1_dcpath)
 
