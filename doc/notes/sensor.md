@@ -69,4 +69,4 @@ The second stage 1 (C2 = 4 pF, a 600 µm² input pair, 12 tail units in ota_fc) 
 | fast_hot | 3 | 207.7 Hz | 214.9 Hz |
 | slow_cold | 14 | 215.2 Hz | 221.6 Hz |
 
-Under mismatch (8 samples at tt) the codes split into 7 and 14 or 15, and fH reaches 265 Hz, although fH at code 8 spreads by only 4%. In the replica each input device carries 72 nA and the cascode branches only 12 nA, so the 30 mV step (about 30 nA of pair current) cuts one branch off and the replica slews. Its trip point then follows the branch currents, which mismatch moves. With 9 sink units (36 nA in the branches) every run calibrated to code 0 at VTH = 108 units, so the branch current and VTH/dV have to be set again together.
+Under mismatch (8 samples at tt) the codes split into 7 and 14 or 15, and fH reaches 265 Hz, although fH at code 8 spreads by only 4%. The likely cause is slewing. In the replica each input device carries 72 nA and the cascode branches only 12 nA, so the 30 mV step (about 30 nA of pair current) can cut one branch off, and the trip point then follows the branch currents, which mismatch moves. The sensor bench has not been run on this yet. With 9 sink units (36 nA in the branches) every run calibrated to code 0 at VTH = 108 units, so the branch current and VTH/dV have to be set again together.

@@ -78,7 +78,7 @@ Mismatch samples at tt (calibrate `--samples 8`, schematic):
 | 7 | 14 | 253.9 Hz | 208.6 Hz | 0.97 Hz | 0.220 pA | −44.3 mV |
 | 8 | 15 | 265.4 Hz | 212.1 Hz | 1.00 Hz | 0.178 pA | −33.6 mV |
 
-Under mismatch (8 samples at tt, `--samples 8`) three runs stopped at an operating point and the other five calibrated to codes 7 and 14 or 15, with fH from 201.5 to 265.4 Hz, while fH at code 8 stayed within 208.6 to 217.1 Hz. The spread therefore comes from the sensor. With 7 units of sink and 72 nA in each input device, the cascode branches carry 12 nA, less than the 30 nA that the replica's pair moves on its 30 mV step, so the replica slews and its trip point depends on the cascode currents. Nine units of sink (36 nA in the branches) made every run calibrate to code 0 with VTH = 108 units and six of eight runs failed at an operating point, so that change was not kept. The mismatch samples also put 0.16 to 0.26 pA through the pseudo-resistor, over its 0.16 pA budget at tt.
+Under mismatch (8 samples at tt, `--samples 8`) three runs stopped at an operating point and the other five calibrated to codes 7 and 14 or 15, with fH from 201.5 to 265.4 Hz, while fH at code 8 stayed within 208.6 to 217.1 Hz. The spread therefore comes from the sensor. The likely cause is slewing of the replica: with 7 units of sink and 72 nA in each input device, the cascode branches carry 12 nA, less than the 30 nA that the replica's pair moves on its 30 mV step, so its trip point depends on the cascode currents. We have not run the sensor bench on this yet. Nine units of sink (36 nA in the branches) made every run calibrate to code 0 with VTH = 108 units and six of eight runs failed at an operating point, so that change was not kept. The mismatch samples also put 0.16 to 0.26 pA through the pseudo-resistor, over its 0.16 pA budget at tt.
 
 ## Noise budget
 
