@@ -59,6 +59,18 @@ The spread of fH at a fixed code is 2% sigma, so most of the 8% sigma after cali
 
 Without a shunt on every node, 6 of the 30 slow_cold samples failed at an operating point (singular matrix on rppd nodes). The sign-off options now carry `rshunt=1e16` (0.1 fS), and all 60 runs complete.
 
+## Retune for the second stage 1, full step
+
+The second stage 1 (C2 = 4 pF, a 600 µm² input pair, 12 tail units in ota_fc) raised the effective load, and VTH/dV = 6.5 then calibrated fH to 175.5 Hz at tt. VTH is now 108 units (VTH/dV = 6.75). Calibrate, schematic:
+
+| Corner | Code | fH after calibration | fH at the next code |
+|---|---|---|---|
+| tt | 7 | 205.1 Hz | 212.7 Hz |
+| fast_hot | 3 | 207.7 Hz | 214.9 Hz |
+| slow_cold | 14 | 215.2 Hz | 221.6 Hz |
+
+Under mismatch (8 samples at tt) the codes split into 7 and 14 or 15, and fH reaches 265 Hz, although fH at code 8 spreads by only 4%. The likely cause is slewing. In the replica each input device carries 72 nA and the cascode branches only 12 nA, so the 30 mV step (about 30 nA of pair current) can cut one branch off, and the trip point then follows the branch currents, which mismatch moves. The sensor bench has not been run on this yet. With 9 sink units (36 nA in the branches) every run calibrated to code 0 at VTH = 108 units, so the branch current and VTH/dV have to be set again together.
+
 ## Trip point against the supply
 
 The crossings settled three codes apart at the two supply ends of one process (ss, 0 C: code 12 at 1.08 V and 15 at 1.32 V; ff, 70 C: code 4 at 1.32 V and 1 at 1.08 V). The channel's own fH at code 8 moves by under 1% between the supply ends (`calibrate`, fh_precal_hz 166.3 and 167.2 Hz at ss, 0 C), so the sensor was at fault. The DAC is not: after a step from code 8 to 4 or 12 at slow_cold, irep is within 0.8 to 1.2% of its final value during the integration window at both supply ends alike (`bench/dev/dac_settle.sp`). We found two causes.
