@@ -174,10 +174,7 @@ XRL_p vstepp vmid vss bias_rung
 XRL_n vmid vstepn vss bias_rung
 XRL_th1 vstepn ladder_th1 vss bias_rung
 XRL_th2 ladder_th1 ladder_th2 vss bias_rung
-XRL_th3 ladder_th2 ladder_th3 vss bias_rung
-XRL_th4 ladder_th3 ladder_th4 vss bias_rung
-XRL_th5 ladder_th4 ladder_th5 vss bias_rung
-XRL_th6 ladder_th5 ladder_th vss bias_rung
+XRL_th3 ladder_th2 ladder_th vss bias_rung
 XRL_ta1 ladder_th ladder_ta1 vss rppd w=0.5u l=3u
 XRL_ta2 ladder_ta1 ladder_ta2 vss rppd w=0.5u l=3u
 XRL_ta3 ladder_ta2 ladder_ta3 vss rppd w=0.5u l=3u
@@ -224,7 +221,10 @@ XRL_bot27 ladder_bot26 ladder_bot27 vss bias_rung
 XRL_bot28 ladder_bot27 ladder_bot28 vss bias_rung
 XRL_bot29 ladder_bot28 ladder_bot29 vss bias_rung
 XRL_bot30 ladder_bot29 ladder_bot30 vss bias_rung
-XRL_bot31 ladder_bot30 vss vss bias_rung
+XRL_bot31 ladder_bot30 ladder_bot31 vss bias_rung
+XRL_bot32 ladder_bot31 ladder_bot32 vss bias_rung
+XRL_bot33 ladder_bot32 ladder_bot33 vss bias_rung
+XRL_bot34 ladder_bot33 vss vss bias_rung
 * The switch sits at the top, so a cut ladder rests at vss with every element at zero
 * bias. Cut at the bottom, it floated at vdd and the operating point failed at slow_cold.
 XMLAD ladder_on sensor_en_b vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u  ; about 1 kOhm on, pA off

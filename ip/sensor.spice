@@ -13,16 +13,20 @@ XM4 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 .subckt sensor vdd vss vstepp vstepn vreset vmid irep int_rst cmp_clk sensor_en cmp_out
 
 * INPUT DIVIDER
-* The replica sees half the ladder step. At the full step its output current ran into the
-* fold's standing current, so the ramp stopped following Gm*dV and the trip point moved
-* with the supply (three codes between 1.08 V and 1.32 V).
-XRD1 vstepp half_p vss rppd w=0.5u l=256u  ; 133 kOhm, four across the 26.6 kOhm ladder step
-XRD2 half_p half_mid vss rppd w=0.5u l=256u
-XRD3 half_mid half_n vss rppd w=0.5u l=256u
-XRD4 half_n vstepn vss rppd w=0.5u l=256u
+* The replica sees a quarter of the ladder step. At larger steps its output current ran into
+* the fold's standing current (twice one cascode branch), so the ramp stopped following
+* Gm*dV and the trip point moved with the supply.
+XRD1 vstepp step_1 vss rppd w=0.5u l=128u  ; 66 kOhm, eight across the 26.6 kOhm ladder step
+XRD2 step_1 step_2 vss rppd w=0.5u l=128u
+XRD3 step_2 quarter_p vss rppd w=0.5u l=128u
+XRD4 quarter_p step_mid vss rppd w=0.5u l=128u
+XRD5 step_mid quarter_n vss rppd w=0.5u l=128u
+XRD6 quarter_n step_6 vss rppd w=0.5u l=128u
+XRD7 step_6 step_7 vss rppd w=0.5u l=128u
+XRD8 step_7 vstepn vss rppd w=0.5u l=128u
 
 * REPLICA OTA
-Xota vdd vss half_p half_n integ irep ota_fc
+Xota vdd vss quarter_p quarter_n integ irep ota_fc
 * With the sensor off, the bias pin is tied to vdd, so no node of the replica is left to
 * leakage alone. A floating replica stopped the operating point at slow_cold.
 XMOFF irep sensor_en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; on while sensor_en is low
@@ -79,6 +83,6 @@ XW_cmp_out cmp_out vss cparasitic c=3f
 XW_cmp_outb cmp_outb vss cparasitic c=3f
 XW_set set vss cparasitic c=2f
 XW_reset reset vss cparasitic c=2f
-XW_half_p half_p vss cparasitic c=5f
-XW_half_n half_n vss cparasitic c=5f
+XW_quarter_p quarter_p vss cparasitic c=5f
+XW_quarter_n quarter_n vss cparasitic c=5f
 .ends sensor
