@@ -3,9 +3,9 @@ CONFIG := signoff/alacortexamp.toml
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim gmid test signoff tt clean
+.PHONY: all cosim layout layout-plot gmid test signoff tt clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -14,6 +14,19 @@ $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# STAGE 1 LAYOUT
+# The feedback cell is compared with a copy of the pseudo-resistor without its estimated
+# wire loads, which stage 2 keeps until it is drawn.
+layout: build/schematic/pseudores.spice
+	$(PYTHON) layout/stage1.py --out build/gds
+
+build/schematic/pseudores.spice: ip/pseudores.spice
+	mkdir -p $(@D)
+	sed -e '/^\* WIRE LOADS/d' -e '/^XW[0-9]/d' $< > $@
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/ota_fc.gds build/gds/stage1_feedback.gds --out doc/plots/stage1_layout.png
 
 gmid:
 	$(PYTHON) -m alacortexamp.gmid --out build/gmid --summary doc/gmid.md

@@ -1,0 +1,511 @@
+import argparse
+import hashlib
+import json
+import os
+import pathlib
+import subprocess
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "tv2": (133, 0), "tm2": (134, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+
+# via, its size, and the pads it needs below and above
+CUTS = {
+    "m1": ("via1", 0.19, 0.4, 0.4), "m2": ("via2", 0.19, 0.4, 0.4), "m3": ("via3", 0.19, 0.4, 0.4),
+    "m4": ("via4", 0.19, 0.4, 0.4), "m5": ("tv1", 0.42, 0.7, 1.7), "tm1": ("tv2", 0.9, 2.0, 2.0),
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# KIT DEVICES
+
+LOADED = {}
+
+
+def pcell(kind, build, **params):
+    """A kit PCell drawn by KLayout, one run for each size, kept under build/gds/pcells."""
+    key = hashlib.sha1(json.dumps([kind, params], sort_keys=True).encode()).hexdigest()[:10]
+    name = f"{kind}_{key}"
+    if name in LOADED:
+        return LOADED[name]
+    path = build / "pcells" / f"{name}.gds"
+    if not path.exists():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+        subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pcell.py"), "-rd", f"kind={kind}",
+                        "-rd", f"params={json.dumps(params)}", "-rd", f"out={path}", "-rd", f"name={name}"],
+                       check=True, env=environment, capture_output=True)
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    # The PCells' own net texts would name nets in Magic, so only our labels stay.
+    cell.remove(*cell.labels)
+    LOADED[name] = cell
+    return cell
+
+
+class Drawing:
+    def __init__(self, name, build):
+        self.cell = gdstk.Cell(name)
+        self.build = build
+        self.devices = {}
+        self.columns = []  # (x, bottom, top) of each Metal3 riser
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+
+    def box(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, text, metal, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYER[metal][0], texttype=25))
+
+    def via(self, x, y, low, high):
+        """Cuts from metal low up to metal high at one place, with their pads."""
+        for metal in METALS[METALS.index(low):METALS.index(high)]:
+            cut, size, below, above = CUTS[metal]
+            upper = METALS[METALS.index(metal) + 1]
+            self.box(cut, x, y, size)
+            self.box(metal, x, y, below)
+            self.box(upper, x, y, above)
+
+    def place(self, device, x, y, rotation=0, x_reflection=False):
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection))
+
+    def free_column(self, left, right, bottom, top, start=None):
+        """A Metal3 riser position inside [left, right] that keeps clear of the others over [bottom, top]."""
+        bottom, top = sorted((bottom, top))
+        candidates = [snap(left + 0.3 + 0.5 * n) for n in range(int((right - left - 0.6) / 0.5) + 1)]
+        if start is not None:
+            candidates.sort(key=lambda x: abs(x - start))
+        for x in candidates:
+            if all(abs(x - other) >= 0.8 or top < low - 0.5 or bottom > high + 0.5 for other, low, high in self.columns):
+                self.columns.append((x, bottom, top))
+                return x
+        raise RuntimeError(f"no free riser between x = {left} and {right}")
+
+
+# TRANSISTORS
+
+class Mos:
+    """A kit MOS with its gates joined above the channel and its sources and drains on Metal2 below."""
+
+    def __init__(self, drawing, name, model, w, l, ng, x, y, nets, width=None):
+        self.name, self.nets = name, nets
+        self.device = pcell("pmos" if model == "sg13_lv_pmos" else "nmos", drawing.build,
+                            w=f"{w}u", l=f"{l}u", ng=str(ng))
+        drawing.place(self.device, x, y)
+        polygons = self.device.polygons
+        activ = [p.bounding_box() for p in polygons if (p.layer, p.datatype) == LAYER["activ"]]
+        poly = sorted(p.bounding_box() for p in polygons if (p.layer, p.datatype) == LAYER["poly"])
+        metal = [p.bounding_box() for p in polygons if (p.layer, p.datatype) == LAYER["m1"]]
+        stripes = sorted({round((a[0] + b[0]) / 2, 3) for a, b in metal})
+        self.left = x + min(a[0] for a, b in activ)
+        self.right = x + max(b[0] for a, b in activ)
+        self.top = y + max(b[1] for a, b in activ)
+        fingers = sorted({(round(a[0], 3), round(b[0], 3)) for a, b in poly})
+        poly_top = y + max(b[1] for a, b in poly)
+        self.poly_top = poly_top
+        span = (self.left - 0.2, max(self.right + 0.2, self.left - 0.2 + (width or 0)))
+        self.span = span
+
+        # GATES
+        drawing.rect("poly", x + fingers[0][0], poly_top - 0.01, x + fingers[-1][1], poly_top + 0.5)
+        gate_y = poly_top + 0.28
+        drawing.rect("m1", x + fingers[0][0], gate_y - 0.15, x + fingers[-1][1], gate_y + 0.15)
+        for a, b in fingers:
+            count = max(1, int((b - a - 0.6) / 5) + 1)
+            step = (b - a) / count
+            for n in range(count):
+                drawing.box("cont", x + a + step * (n + 0.5), gate_y, 0.16)
+        drawing.rect("m2", span[0], gate_y - 0.15, span[1], gate_y + 0.15)
+        reach = x + fingers[-1][1] - (x + fingers[0][0])
+        for n in range(max(1, int(reach / 2))):
+            drawing.box("via1", x + fingers[0][0] + reach * (n + 0.5) / max(1, int(reach / 2)), gate_y, 0.19)
+        self.buses = {"g": (gate_y, *span)}
+
+        # SOURCES AND DRAINS
+        bottom = y + min(a[1] for a, b in metal)
+        for n, stripe in enumerate(stripes):
+            level = y - 2.0 if n % 2 == 0 else y - 1.0
+            drawing.rect("m1", x + stripe - 0.08, level, x + stripe + 0.08, bottom + 0.1)
+            drawing.box("m1", x + stripe, level, 0.29)
+            drawing.box("via1", x + stripe, level, 0.19)
+        self.buses["s"] = (y - 2.0, *span)
+        self.buses["d"] = (y - 1.0, *span)
+        for level in (y - 2.0, y - 1.0):
+            drawing.rect("m2", span[0], level - 0.15, span[1], level + 0.15)
+        drawing.devices[name] = self
+
+
+def tap(drawing, kind, left, right, y):
+    """A well or substrate tie on Activ, 1 um high, with its Metal2 bus; returns the bus."""
+    drawing.rect("activ", left, y, right, y + 1.0)
+    if kind == "p":
+        drawing.rect("psd", left - 0.1, y - 0.1, right + 0.1, y + 1.1)
+    count = int((right - left - 0.3) / 0.5)
+    for n in range(count):
+        drawing.box("cont", left + 0.3 + 0.5 * n, y + 0.5, 0.16)
+    drawing.rect("m1", left + 0.1, y + 0.1, right - 0.1, y + 0.9)
+    drawing.rect("m2", left + 0.1, y + 0.35, right - 0.1, y + 0.65)
+    for n in range(int((right - left - 0.6) / 2) + 1):
+        drawing.box("via1", left + 0.4 + 2 * n, y + 0.5, 0.19)
+    return (y + 0.5, left + 0.1, right - 0.1)
+
+
+def risers(drawing, channel, taps):
+    """Every bus to its track, the narrowest buses first, so the wide ones take what is left."""
+    wanted = [(device.nets[terminal], device.buses[terminal]) for device in drawing.devices.values()
+              for terminal in ("s", "d", "g")] + list(taps)
+    for net, bus in sorted(wanted, key=lambda pair: pair[1][2] - pair[1][1]):
+        channel.join(net, bus)
+
+
+def well_row(drawing, x, y, groups, kind="n", gap=2.0, width=5.0):
+    """Devices left to right from x, a group to each well (or one substrate tie), with the tie above."""
+    taps = []
+    for net, specs in groups:
+        left, group = x, []
+        for name, model, w, l, ng, d, g, s, b in specs:
+            device = Mos(drawing, name, model, w, l, ng, x, y, {"d": d, "g": g, "s": s}, width=width)
+            group.append(device)
+            x = device.span[1] + gap
+        right = x - gap
+        tap_y = max(device.poly_top for device in group) + 1.2
+        taps.append((net, tap(drawing, kind, left, right, tap_y)))
+        if kind == "n":
+            drawing.rect("nwell", left - 0.8, y - 0.5, right + 0.8, tap_y + 1.5)
+        x += 3.0
+    return taps, x
+
+
+# CHANNEL
+
+class Channel:
+    """Horizontal Metal4 tracks, one a net, reached by Metal3 risers from the Metal2 buses."""
+
+    def __init__(self, drawing, nets, bottom):
+        self.drawing = drawing
+        self.tracks = {net: bottom + n for n, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+
+    def join(self, net, bus, start=None, from_metal="m2"):
+        """A riser from a bus (y, left, right) on from_metal to the net's track."""
+        y, left, right = bus
+        track = self.tracks[net]
+        x = self.drawing.free_column(left, right, y, track, start)
+        if from_metal != "m3":
+            self.drawing.via(x, y, from_metal, "m3")
+        self.drawing.rect("m3", x - 0.15, min(y, track) - 0.15, x + 0.15, max(y, track) + 0.15)
+        self.drawing.via(x, track, "m3", "m4")
+        self.reach[net].append(x)
+        return x
+
+    def finish(self, labels=()):
+        for net, xs in self.reach.items():
+            if xs:
+                left, right = min(xs) - 0.5, max(xs) + 0.5
+                if net in labels:
+                    left -= 3
+                self.drawing.rect("m4", left, self.tracks[net] - 0.15, right, self.tracks[net] + 0.15)
+                if net in labels:
+                    self.drawing.label(labels[net], "m4", left + 1, self.tracks[net])
+
+
+# STAGE 1 FEEDBACK NETWORK
+
+UNIT_PITCH = 28.0
+ARRAY = 22
+C2_UNITS = {(10, 10), (11, 10), (10, 11), (11, 11)}
+LOAD_UNITS = 22
+LOAD_PITCH = 16.0
+
+# name, model, w, l, ng, drain, gate, source, well
+PSEUDORES = [
+    ("XPM", "sg13_lv_pmos", 1, 4, 2, "mid1", "vbp", "vdd", "vdd"),
+    ("XPF", "sg13_lv_pmos", 1, 4, 2, "top2", "vbp", "vdd", "vdd"),
+    ("XPN", "sg13_lv_pmos", 1, 4, 2, "nref", "vbp", "vdd", "vdd"),
+    ("XB", "sg13_lv_pmos", 1, 4, 1, "vss", "low1", "mid1", "mid1"),
+    ("XC", "sg13_lv_pmos", 160, 4, 16, "gate1", "gate1", "mid1", "mid1"),
+    ("XF", "sg13_lv_pmos", 1, 4, 1, "vss", "b", "top2", "top2"),
+    ("XX", "sg13_lv_pmos", 160, 4, 16, "low2", "low2", "top2", "top2"),
+    ("XY", "sg13_lv_pmos", 160, 4, 16, "gate2", "gate2", "low2", "low2"),
+    ("XA", "sg13_lv_pmos", 160, 4, 16, "low1", "low1", "ref", "ref"),
+    ("XE1", "sg13_lv_pmos", 0.5, 2, 1, "m", "gate1", "a", "a"),
+    ("XE2", "sg13_lv_pmos", 0.5, 2, 1, "m", "gate2", "b", "b"),
+    ("XND", "sg13_lv_nmos", 0.3, 100, 2, "nref", "nref", "vss", "vss"),
+    ("XNA", "sg13_lv_nmos", 0.15, 100, 1, "low1", "nref", "vss", "vss"),
+    ("XNC", "sg13_lv_nmos", 0.15, 100, 1, "gate1", "nref", "vss", "vss"),
+    ("XNY", "sg13_lv_nmos", 0.15, 100, 1, "gate2", "nref", "vss", "vss"),
+]
+PSEUDORES_NETS = {"vbp": "ibias", "ref": "vref", "a": "sum", "b": "out"}
+
+
+def feedback_array(drawing, bottom):
+    """C1, C2 and the dummy ring as one 22 x 22 array of 1 pF units."""
+    unit = pcell("cmim", drawing.build, w="25.8u", l="25.8u")
+    last = ARRAY - 1
+    corners = {(0, 0), (0, last), (last, 0), (last, last)}
+
+    def role(i, j):
+        if (i, j) in corners:
+            return "corner"
+        if i in (0, last) or j in (0, last):
+            return "dummy"
+        return "c2" if (i, j) in C2_UNITS else "c1"
+
+    for i in range(ARRAY):
+        for j in range(ARRAY):
+            drawing.place(unit, UNIT_PITCH * i, bottom + UNIT_PITCH * j)
+
+    # TOP PLATES
+    # Neighbours of one role are strapped on TopMetal1 at mid-edge, so C1 forms a mesh,
+    # the four C2 units a block at the centre and each side of the ring a row of dummies.
+    for i in range(ARRAY):
+        for j in range(ARRAY):
+            x, y = UNIT_PITCH * i, bottom + UNIT_PITCH * j
+            if i < last and role(i, j) == role(i + 1, j) and role(i, j) != "corner" and (role(i, j) != "dummy" or j in (0, last)):
+                drawing.rect("tm1", x + 25.4, y + 10.9, x + UNIT_PITCH + 0.4, y + 14.9)
+                if role(i, j) == "dummy":
+                    drawing.box("tv1", x + 26.9, y + 12.9, 0.42)
+            if j < last and role(i, j) == role(i, j + 1) and role(i, j) != "corner" and (role(i, j) != "dummy" or i in (0, last)):
+                drawing.rect("tm1", x + 10.9, y + 25.4, x + 14.9, y + UNIT_PITCH + 0.4)
+                if role(i, j) == "dummy":
+                    drawing.box("tv1", x + 12.9, y + 26.9, 0.42)
+
+    # BOTTOM PLATES
+    # C1 and C2 share sum as their bottom plate, one Metal5 sheet under the inner 20 x 20
+    # units. Each side of the ring has a strip that the TopVia1 ties above join to its top plates.
+    inner, outer = UNIT_PITCH - 0.6, UNIT_PITCH * last - 1.6
+    drawing.rect("m5", inner, bottom + inner, outer, bottom + outer)
+    for low, high in ((-0.6, 26.4), (UNIT_PITCH * last - 0.6, UNIT_PITCH * last + 26.4)):
+        drawing.rect("m5", inner, bottom + low, outer, bottom + high)
+        drawing.rect("m5", low, bottom + inner, high, bottom + outer)
+
+    # CORNERS
+    # The four corner units are C1, since 404 units leave 80 for the ring. Each is joined to
+    # its diagonal neighbour on TopMetal2 (top plate) and on Metal4 (bottom plate), and the
+    # ring's two sides meet under it on Metal4.
+    span = UNIT_PITCH * last + 25.8
+    for i, j in corners:
+        def at(u, v):
+            return (u if i == 0 else span - u, bottom + (v if j == 0 else span - v))
+
+        def area(layer, u0, v0, u1, v1):
+            (x0, y0), (x1, y1) = at(u0, v0), at(u1, v1)
+            drawing.rect(layer, x0, y0, x1, y1)
+
+        for u, v in ((18.0, 18.0), (36.0, 36.0)):
+            drawing.via(*at(u, v), "tm1", "tm2")
+        area("tm2", 16.0, 16.0, 38.0, 38.0)
+        for u, v in ((26.1, 26.1), (27.7, 27.7)):
+            drawing.via(*at(u, v), "m4", "m5")
+        area("m4", 25.9, 25.9, 27.9, 27.9)
+        for u, v in ((27.7, 5.0), (5.0, 27.7)):
+            drawing.via(*at(u, v), "m4", "m5")
+        area("m4", 4.8, 4.8, 27.9, 5.2)
+        area("m4", 4.8, 4.8, 5.2, 27.9)
+
+
+def stage1_feedback(build):
+    drawing = Drawing("stage1_feedback", build)
+    channel_bottom, row_p, loads_y, array_y = 4.5, 21.0, 38.0, 57.0
+
+    # PSEUDO-RESISTOR
+    specs = {row[0]: row for row in PSEUDORES}
+    wells = [("vdd", ["XPM", "XPF", "XPN"]), ("mid1", ["XB", "XC"]), ("top2", ["XF", "XX"]),
+             ("low2", ["XY"]), ("ref", ["XA"]), ("a", ["XE1"]), ("b", ["XE2"])]
+    nets = ["vdd", "vss", "vbp", "ref", "a", "b", "mid1", "top2", "nref", "low1", "gate1", "low2", "gate2", "m"]
+    channel = Channel(drawing, nets, channel_bottom)
+    taps, _ = well_row(drawing, 4.0, row_p, [(well, [specs[name] for name in names]) for well, names in wells])
+    substrate, _ = well_row(drawing, 4.0, 0.0, [("vss", [specs[name] for name in ("XND", "XNA", "XNC", "XNY")])], kind="p")
+    taps += substrate
+
+    # LOAD
+    load = pcell("cmim", build, w="12.91u", l="12.91u")
+    load_x = 100.0
+    for n in range(LOAD_UNITS):
+        drawing.place(load, load_x + LOAD_PITCH * n, loads_y)
+        if n:
+            drawing.rect("tm1", load_x + LOAD_PITCH * n - 3.5, loads_y + 4.5, load_x + LOAD_PITCH * n + 0.5, loads_y + 8.5)
+    load_right = load_x + LOAD_PITCH * (LOAD_UNITS - 1) + 13.51
+    drawing.rect("m5", load_x - 7.0, loads_y - 0.6, load_right, loads_y + 13.51)
+
+    # ARRAY
+    feedback_array(drawing, array_y)
+
+    # VSS
+    drawing.rect("m5", load_x - 7.0, loads_y, load_x - 3.0, array_y - 0.6)
+    vss_x = load_x - 5.0
+    drawing.via(vss_x, loads_y + 6.5, "m3", "m5")
+    channel.join("vss", (loads_y + 6.5, vss_x - 0.6, vss_x + 0.6), start=vss_x, from_metal="m3")
+
+    # OUT
+    load_13 = load_x + LOAD_PITCH * 13 + 6.455
+    out_x = snap(load_13)
+    drawing.rect("tm2", out_x - 2.0, loads_y + 4.0, out_x + 2.0, array_y + UNIT_PITCH * 10 + 15.0)
+    drawing.via(out_x, array_y + UNIT_PITCH * 10 + 12.9, "tm1", "tm2")
+    drawing.via(out_x, loads_y + 6.455, "tm1", "tm2")
+    stack_x = load_right + 4.5
+    drawing.rect("tm1", load_right - 1.5, loads_y + 4.6, stack_x + 1.2, loads_y + 8.3)
+    drawing.via(stack_x, loads_y + 6.455, "m5", "tm1")
+    drawing.rect("m5", stack_x - 0.6, loads_y + 4.6, stack_x + 2.4, loads_y + 8.3)
+    drawing.via(stack_x + 1.8, loads_y + 6.455, "m3", "m5")
+    channel.join("b", (loads_y + 6.455, stack_x + 1.2, stack_x + 2.4), start=stack_x + 1.8, from_metal="m3")
+
+    # SUM
+    sum_x, sum_y = UNIT_PITCH * 2 - 1.1, array_y + UNIT_PITCH * 2 - 1.1
+    drawing.via(sum_x, sum_y, "m3", "m5")
+    channel.join("a", (sum_y, sum_x - 0.6, sum_x + 0.6), start=sum_x, from_metal="m3")
+
+    # IN
+    in_x = UNIT_PITCH * 11 + 12.9
+    top = array_y + UNIT_PITCH * ARRAY
+    drawing.rect("tm2", in_x - 3.0, array_y + UNIT_PITCH * 20 + 8.0, in_x + 3.0, top + 6.0)
+    for dx in (-1.6, 1.6):
+        drawing.via(in_x + dx, array_y + UNIT_PITCH * 20 + 12.9, "tm1", "tm2")
+    drawing.label("in", "tm2", in_x, top + 4.0)
+
+    risers(drawing, channel, taps + [(net, bus) for net, bus in taps if net == "vss"])
+
+    channel.finish({"vdd": "vdd", "vss": "vss", "vbp": "ibias", "ref": "vref", "a": "sum", "b": "out"})
+    return drawing.cell
+
+
+# FOLDED-CASCODE OTA
+
+# name, model, w, l, ng, drain, gate, source, well (sizes of ip/ota_fc.spice)
+OTA = [
+    ("XPD", "sg13_lv_pmos", 20, 4, 10, "ibias", "ibias", "vdd", "vdd"),
+    ("XPT", "sg13_lv_pmos", 16, 4, 8, "tail", "ibias", "vdd", "vdd"),
+    ("XMN1", "sg13_lv_pmos", 2, 1, 1, "foldr", "inn", "tail", "tail"),
+    ("XMP1", "sg13_lv_pmos", 2, 1, 1, "foldl", "inp", "tail", "tail"),
+    ("XNSL", "sg13_lv_nmos", 2.5, 40, 5, "foldl", "vbn", "vss", "vss"),
+    ("XNSR", "sg13_lv_nmos", 2.5, 40, 5, "foldr", "vbn", "vss", "vss"),
+    ("XNCL", "sg13_lv_nmos", 2, 4, 1, "mirror", "vcn", "foldl", "vss"),
+    ("XNCR", "sg13_lv_nmos", 2, 4, 1, "out", "vcn", "foldr", "vss"),
+    ("XPCL", "sg13_lv_pmos", 2, 4, 1, "mirror", "vcp", "topl", "vdd"),
+    ("XPCR", "sg13_lv_pmos", 2, 4, 1, "out", "vcp", "topr", "vdd"),
+    ("XPML", "sg13_lv_pmos", 4, 10, 1, "topl", "mirror", "vdd", "vdd"),
+    ("XPMR", "sg13_lv_pmos", 4, 10, 1, "topr", "mirror", "vdd", "vdd"),
+    ("XPB1", "sg13_lv_pmos", 2, 4, 1, "vbn", "ibias", "vdd", "vdd"),
+    ("XNB1", "sg13_lv_nmos", 0.5, 40, 1, "vbn", "vbn", "vss", "vss"),
+    ("XPB2", "sg13_lv_pmos", 2, 4, 1, "vcn", "ibias", "vdd", "vdd"),
+    ("XNB2", "sg13_lv_nmos", 2, 4, 1, "vcn", "vcn", "ncm", "vss"),
+    ("XNB3", "sg13_lv_nmos", 0.5, 40, 1, "ncm", "ncm", "vss", "vss"),
+    ("XNB4", "sg13_lv_nmos", 0.5, 40, 1, "vcp", "vbn", "vss", "vss"),
+    ("XPB3", "sg13_lv_pmos", 2, 4, 1, "vcp", "vcp", "pcm", "vdd"),
+    ("XPB4", "sg13_lv_pmos", 0.15, 100, 1, "pcm", "vss", "vdd", "vdd"),
+]
+PAIR = ("XMP1", "XMN1")  # A and B of the common-centroid pair
+PAIR_UNITS = 4  # units a side, in two rows ABBA over BAAB, with a dummy at each row's ends
+PAIR_UNIT_NG = 1  # fingers of each unit
+OTA_NETS = ["vdd", "vss", "ibias", "inp", "inn", "out", "tail", "foldl", "foldr", "mirror",
+            "topl", "topr", "vbn", "vcn", "vcp", "ncm", "pcm"]
+
+
+def ring(drawing, kind, left, bottom, right, top):
+    """A 1 um tie around a box, on Activ and Metal1; returns a Metal2 stub on its top side."""
+    for x0, y0, x1, y1 in ((left, bottom, right, bottom + 1.0), (left, top - 1.0, right, top),
+                           (left, bottom, left + 1.0, top), (right - 1.0, bottom, right, top)):
+        drawing.rect("activ", x0, y0, x1, y1)
+        drawing.rect("m1", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+        if kind == "p":
+            drawing.rect("psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    for x0, y0, x1, y1 in ((left, bottom, right, bottom + 1.0), (left, top - 1.0, right, top)):
+        for n in range(int((x1 - x0 - 0.6) / 0.5) + 1):
+            drawing.box("cont", x0 + 0.3 + 0.5 * n, y0 + 0.5, 0.16)
+    for x0, y0, x1, y1 in ((left, bottom + 1.0, left + 1.0, top - 1.0), (right - 1.0, bottom + 1.0, right, top - 1.0)):
+        for n in range(int((y1 - y0 - 0.6) / 0.5) + 1):
+            drawing.box("cont", x0 + 0.5, y0 + 0.3 + 0.5 * n, 0.16)
+    drawing.rect("m2", left + 0.1, top - 0.65, right - 0.1, top - 0.35)
+    for n in range(int((right - left - 0.6) / 2) + 1):
+        drawing.box("via1", left + 0.4 + 2 * n, top - 0.5, 0.19)
+    return (top - 0.5, left + 0.1, right - 0.1)
+
+
+def pair_block(drawing, specs, x, y):
+    """The input pair as two rows of units, ABBA over BAAB, with dummies, inside its guard rings."""
+    a, b = (specs[name] for name in PAIR)
+    pattern = ["D", "A", "B", "B", "A", "D"], ["D", "B", "A", "A", "B", "D"]
+    units = []
+    row_y = y + 4.5
+    for row in pattern:
+        column = x + 3.5
+        for role in row:
+            name, model, w, l, ng, d, g, s, well = {"A": a, "B": b, "D": a}[role]
+            if role == "D":
+                d = g = s = well
+                name = "dummy"
+            unit = Mos(drawing, f"{name}_{len(units)}", model, w / PAIR_UNITS, l, PAIR_UNIT_NG, column, row_y,
+                       {"d": d, "g": g, "s": s}, width=8)
+            units.append(unit)
+            column = unit.span[1] + 1.5
+        row_y = max(unit.poly_top for unit in units) + 3.0
+    right = max(unit.span[1] for unit in units) + 1.5
+    top = row_y - 1.0
+    well_tie = ring(drawing, "n", x + 1.0, y + 0.5, right + 2.5, top + 1.0)
+    drawing.rect("nwell", x + 0.5, y, right + 3.0, top + 1.5)
+    substrate = ring(drawing, "p", x - 1.5, y - 2.0, right + 5.0, top + 4.0)
+    return units, [(a[8], well_tie), ("vss", substrate)], right + 5.0
+
+
+def ota_fc(build):
+    drawing = Drawing("ota_fc", build)
+    specs = {row[0]: row for row in OTA}
+    channel_bottom = 4.5
+    row_p = channel_bottom + len(OTA_NETS) + 4.0
+    channel = Channel(drawing, OTA_NETS, channel_bottom)
+
+    # NMOS
+    nmos = [specs[name] for name in ("XNSL", "XNCL", "XNB1", "XNB2", "XNB3", "XNB4", "XNCR", "XNSR")]
+    taps, right_n = well_row(drawing, 4.0, 0.0, [("vss", nmos)], kind="p")
+
+    # PMOS
+    pmos = [specs[name] for name in ("XPD", "XPB1", "XPB2", "XPB3", "XPB4", "XPT", "XPML", "XPCL", "XPCR", "XPMR")]
+    more, right_p = well_row(drawing, 4.0, row_p, [("vdd", pmos)])
+    taps += more
+
+    # INPUT PAIR
+    units, more, right = pair_block(drawing, specs, right_p + 4.0, row_p - 3.0)
+    taps += more
+
+    risers(drawing, channel, taps)
+    channel.finish({net: net for net in ("vdd", "vss", "inp", "inn", "out", "ibias")})
+    return drawing.cell
+
+
+# OUTPUT
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--cells", nargs="*", default=["ota_fc", "stage1_feedback"])
+    args = parser.parse_args()
+    build = ROOT / args.out
+    build.mkdir(parents=True, exist_ok=True)
+    makers = {"ota_fc": ota_fc, "stage1_feedback": stage1_feedback}
+    for name in args.cells:
+        top = makers[name](build)
+        library = gdstk.Library(name)
+        library.add(top, *top.dependencies(True))
+        library.write_gds(str(build / f"{name}.gds"))
+        print(f"wrote {build / name}.gds")
+
+
+if __name__ == "__main__":
+    main()
