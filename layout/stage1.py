@@ -391,29 +391,35 @@ def stage1_feedback(build):
 # name, model, w, l, ng, drain, gate, source, well (sizes of ip/ota_fc.spice)
 OTA = [
     ("XPD", "sg13_lv_pmos", 20, 4, 10, "ibias", "ibias", "vdd", "vdd"),
-    ("XPT", "sg13_lv_pmos", 16, 4, 8, "tail", "ibias", "vdd", "vdd"),
-    ("XMN1", "sg13_lv_pmos", 2, 1, 1, "foldr", "inn", "tail", "tail"),
-    ("XMP1", "sg13_lv_pmos", 2, 1, 1, "foldl", "inp", "tail", "tail"),
-    ("XNSL", "sg13_lv_nmos", 2.5, 40, 5, "foldl", "vbn", "vss", "vss"),
-    ("XNSR", "sg13_lv_nmos", 2.5, 40, 5, "foldr", "vbn", "vss", "vss"),
+    ("XPT", "sg13_lv_pmos", 20, 4, 10, "tail", "ibias", "vdd", "vdd"),
+    ("XMN1", "sg13_lv_pmos", 40, 15, 4, "foldr", "inn", "tail", "tail"),
+    ("XMP1", "sg13_lv_pmos", 40, 15, 4, "foldl", "inp", "tail", "tail"),
+    ("XNSL", "sg13_lv_nmos", 6, 80, 6, "foldl", "vbn", "vss", "vss"),
+    ("XNSR", "sg13_lv_nmos", 6, 80, 6, "foldr", "vbn", "vss", "vss"),
     ("XNCL", "sg13_lv_nmos", 2, 4, 1, "mirror", "vcn", "foldl", "vss"),
     ("XNCR", "sg13_lv_nmos", 2, 4, 1, "out", "vcn", "foldr", "vss"),
     ("XPCL", "sg13_lv_pmos", 2, 4, 1, "mirror", "vcp", "topl", "vdd"),
     ("XPCR", "sg13_lv_pmos", 2, 4, 1, "out", "vcp", "topr", "vdd"),
-    ("XPML", "sg13_lv_pmos", 4, 10, 1, "topl", "mirror", "vdd", "vdd"),
-    ("XPMR", "sg13_lv_pmos", 4, 10, 1, "topr", "mirror", "vdd", "vdd"),
+    ("XPML", "sg13_lv_pmos", 8, 20, 2, "topl", "mirror", "vdd", "vdd"),
+    ("XPMR", "sg13_lv_pmos", 8, 20, 2, "topr", "mirror", "vdd", "vdd"),
     ("XPB1", "sg13_lv_pmos", 2, 4, 1, "vbn", "ibias", "vdd", "vdd"),
-    ("XNB1", "sg13_lv_nmos", 0.5, 40, 1, "vbn", "vbn", "vss", "vss"),
+    ("XNB1", "sg13_lv_nmos", 1, 80, 1, "vbn", "vbn", "vss", "vss"),
     ("XPB2", "sg13_lv_pmos", 2, 4, 1, "vcn", "ibias", "vdd", "vdd"),
     ("XNB2", "sg13_lv_nmos", 2, 4, 1, "vcn", "vcn", "ncm", "vss"),
-    ("XNB3", "sg13_lv_nmos", 0.5, 40, 1, "ncm", "ncm", "vss", "vss"),
-    ("XNB4", "sg13_lv_nmos", 0.5, 40, 1, "vcp", "vbn", "vss", "vss"),
+    ("XNB3", "sg13_lv_nmos", 1, 80, 1, "ncm", "ncm", "vss", "vss"),
+    ("XNB4", "sg13_lv_nmos", 1, 80, 1, "vcp", "vbn", "vss", "vss"),
     ("XPB3", "sg13_lv_pmos", 2, 4, 1, "vcp", "vcp", "pcm", "vdd"),
     ("XPB4", "sg13_lv_pmos", 0.15, 100, 1, "pcm", "vss", "vdd", "vdd"),
 ]
 PAIR = ("XMP1", "XMN1")  # A and B of the common-centroid pair
 PAIR_UNITS = 4  # units a side, in two rows ABBA over BAAB, with a dummy at each row's ends
-PAIR_UNIT_NG = 1  # fingers of each unit
+
+# Rows from the channel down. A name with a part number is one of the parallel halves of a
+# long device, so the two folding sinks also interleave.
+OTA_NMOS_ROWS = [["XNSL.0", "XNSR.0"], ["XNSR.1", "XNSL.1"],
+                 ["XNB1", "XNB3", "XNB4", "XNCL", "XNB2", "XNCR"]]
+OTA_PMOS_ROW = ["XPD", "XPB1", "XPB2", "XPB3", "XPB4", "XPT", "XPML", "XPCL", "XPCR", "XPMR"]
+OTA_PARTS = 2
 OTA_NETS = ["vdd", "vss", "ibias", "inp", "inn", "out", "tail", "foldl", "foldr", "mirror",
             "topl", "topr", "vbn", "vcn", "vcp", "ncm", "pcm"]
 
@@ -451,7 +457,7 @@ def pair_block(drawing, specs, x, y):
             if role == "D":
                 d = g = s = well
                 name = "dummy"
-            unit = Mos(drawing, f"{name}_{len(units)}", model, w / PAIR_UNITS, l, PAIR_UNIT_NG, column, row_y,
+            unit = Mos(drawing, f"{name}_{len(units)}", model, w / PAIR_UNITS, l, ng // PAIR_UNITS, column, row_y,
                        {"d": d, "g": g, "s": s}, width=8)
             units.append(unit)
             column = unit.span[1] + 1.5
@@ -467,17 +473,27 @@ def pair_block(drawing, specs, x, y):
 def ota_fc(build):
     drawing = Drawing("ota_fc", build)
     specs = {row[0]: row for row in OTA}
-    channel_bottom = 4.5
+
+    def part(entry):
+        name, _, number = entry.partition(".")
+        spec = specs[name]
+        if not number:
+            return spec
+        return (entry, spec[1], spec[2] / OTA_PARTS, spec[3], spec[4] // OTA_PARTS, *spec[5:])
+
+    # NMOS
+    # Rows are placed upwards from the last, each clear of the tie below it.
+    taps, y = [], 0.0
+    for row in reversed(OTA_NMOS_ROWS):
+        more, _ = well_row(drawing, 4.0, y, [("vss", [part(entry) for entry in row])], kind="p")
+        taps += more
+        y = more[0][1][0] + 0.5 + 2.6
+    channel_bottom = y
     row_p = channel_bottom + len(OTA_NETS) + 4.0
     channel = Channel(drawing, OTA_NETS, channel_bottom)
 
-    # NMOS
-    nmos = [specs[name] for name in ("XNSL", "XNCL", "XNB1", "XNB2", "XNB3", "XNB4", "XNCR", "XNSR")]
-    taps, right_n = well_row(drawing, 4.0, 0.0, [("vss", nmos)], kind="p")
-
     # PMOS
-    pmos = [specs[name] for name in ("XPD", "XPB1", "XPB2", "XPB3", "XPB4", "XPT", "XPML", "XPCL", "XPCR", "XPMR")]
-    more, right_p = well_row(drawing, 4.0, row_p, [("vdd", pmos)])
+    more, right_p = well_row(drawing, 4.0, row_p, [("vdd", [part(entry) for entry in OTA_PMOS_ROW])])
     taps += more
 
     # INPUT PAIR
