@@ -26,7 +26,7 @@ build/schematic/pseudores.spice: ip/pseudores.spice
 	sed -e '/^\* WIRE LOADS/d' -e '/^XW[0-9]/d' $< > $@
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/gds/ota_fc.gds build/gds/stage1_feedback.gds --out doc/plots/stage1_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/stage1_feedback.gds build/gds/ota_fc.gds --out doc/plots/stage1_layout.png
 
 gmid:
 	$(PYTHON) -m alacortexamp.gmid --out build/gmid --summary doc/gmid.md

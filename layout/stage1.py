@@ -336,8 +336,10 @@ def stage1_feedback(build):
     taps += substrate
 
     # LOAD
+    # Unit 13 of the load row lies under column 11, whose in straps shield the out trunk from sum.
     load = pcell("cmim", build, w="12.91u", l="12.91u")
-    load_x = 100.0
+    out_x = UNIT_PITCH * 11 + 12.9
+    load_x = out_x - LOAD_PITCH * 13 - 6.455
     for n in range(LOAD_UNITS):
         drawing.place(load, load_x + LOAD_PITCH * n, loads_y)
         if n:
@@ -355,8 +357,6 @@ def stage1_feedback(build):
     channel.join("vss", (loads_y + 6.5, vss_x - 0.6, vss_x + 0.6), start=vss_x, from_metal="m3")
 
     # OUT
-    load_13 = load_x + LOAD_PITCH * 13 + 6.455
-    out_x = snap(load_13)
     drawing.rect("tm2", out_x - 2.0, loads_y + 4.0, out_x + 2.0, array_y + UNIT_PITCH * 10 + 15.0)
     drawing.via(out_x, array_y + UNIT_PITCH * 10 + 12.9, "tm1", "tm2")
     drawing.via(out_x, loads_y + 6.455, "tm1", "tm2")
