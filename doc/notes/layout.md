@@ -1,0 +1,65 @@
+# Stage 1 layout notes
+
+Stage 1 is drawn as its two leaf cells, ota_fc and stage1_feedback, so the loop-gain bench can still open the loop between them and the sensor's replica can place the same OTA. The parent subcircuit stage1 (ip/stage1.spice) is not drawn. Both cells come from one script, layout/stage1.py, run by `make layout`, which writes build/gds/ota_fc.gds and build/gds/stage1_feedback.gds. `make layout-plot` draws doc/plots/stage1_layout.png (the feedback cell above, the OTA below).
+
+## How the cells are drawn
+
+Every device is a kit PCell (sg13_lv_nmos, sg13_lv_pmos, cap_cmim). layout/pcell.py is run by KLayout in batch, once for each size, and the result is kept under build/gds/pcells, so a rebuild only calls KLayout for sizes it has not seen. The PCells' own texts are dropped, because Magic would take them as net names. Everything else is drawn by the script with gdstk:
+
+- Each MOS gets its gate fingers joined by a poly bar above the channel, with contacts and a Metal2 gate bus, and its sources and drains taken down on Metal1 to two Metal2 buses below it (even stripes to the source bus, odd ones to the drain bus).
+- Devices stand in rows. A PMOS row is split into one n-well for each well net, each with its own n+ tie above the devices. An NMOS row has a p+ substrate tie above it, within the 20 um of LU.b.
+- Between the rows runs a channel of horizontal Metal4 tracks, one a net. Each bus reaches its track through one Metal3 riser. Risers keep 0.8 um apart wherever they overlap in height, and the narrowest buses pick their place first.
+- Ports are labelled on Metal4 at the end of their track (TopMetal2 for `in`).
+
+The OTA's sizes are a table in the script (OTA), copied from ip/ota_fc.spice, so a new sizing only needs that table edited. Long devices can be split into parallel parts (OTA_PARTS), which LVS merges again.
+
+## stage1_feedback
+
+The array is 22 x 22 units of 1 pF (cap_cmim 25.8 x 25.8 um) on a 28 um pitch. The four C2 units are the 2 x 2 block at its centre, so their centroid is the array's. The outer ring holds the dummies. Because 404 units do not fit in the 20 x 20 inner units, the four corner units of the ring are C1 and the ring keeps 80 dummies.
+
+| Layer | Net | Use |
+|---|---|---|
+| Metal5 (bottom plates) | sum | one sheet under the inner 20 x 20 units; the corner units join it on Metal4 |
+| Metal5 (bottom plates) | vss | a strip under each side of the ring, the sides joined on Metal4 under the corners |
+| TopMetal1 (top plates) | in | C1 straps at every mid-edge between two C1 units, a mesh |
+| TopMetal1 (top plates) | out | C2 straps inside the centre block |
+| TopMetal1 (top plates) | vss | dummy straps along each side, tied to the side's Metal5 by a TopVia1 in every gap |
+| TopMetal2 | out | trunk from the C2 block down to the load row, over the in straps of column 11 |
+| TopMetal2 | in | stub from row 20 up out of the array, and one jumper to each corner unit |
+
+Below the array are the explicit load (22 units of 250 fF in a row, top plates to out on TopMetal1, bottom plates a vss sheet on Metal5), then the pseudo-resistor's PMOS in seven n-wells (vdd, mid1, top2, low2, ref, sum, out), the channel and the NMOS row. The dummies have both plates on vss, so LVS drops them.
+
+| Port | Label |
+|---|---|
+| vdd, vss, vref, ibias, sum, out | Metal4, on the channel track |
+| in | TopMetal2, at the top of the array |
+
+## ota_fc
+
+The input pair is 2 x 4 units of 10/15 um (one finger each), drawn as two rows, ABBA over BAAB, with a dummy at both ends of each row. The dummies have gate, source and drain on the tail, so LVS drops them. The pair's n-well sits on the tail and is enclosed by an n+ ring (tail) and a p+ ring (vss). The folding sinks (6/80 um, 6 fingers) are split into halves of 3 fingers and interleaved on two rows (XNSL, XNSR over XNSR, XNSL). The bias devices and cascodes fill a third NMOS row, and every PMOS with its well on vdd shares one n-well.
+
+| Port | Label |
+|---|---|
+| vdd, vss, inp, inn, out, ibias | Metal4, on the channel track |
+
+## Results
+
+From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.toml` on the extracted netlists (C only):
+
+| Cell | Area | Wiring | DRC | LVS | Own row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|---|
+| stage1_feedback | 418,938 um2 | 5386 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.55 | 99.50 | 99.45 |
+| ota_fc | 35,730 um2 | 1263 fF | clean | match | DC gain, at least 72 dB | 73.29 | | 72.59 |
+
+The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents from in and from out), and it is 100.00 on the schematic at tt. The extracted ratio is 0.5% low because each unit's MIM edge adds about 4 fF to its bottom plate, which scales both capacitors alike, and C2 gets about 18 fF more from its straps, its TopVia2 and the out trunk. The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
+
+The planted fault tests/faults/layout_c1.patch gives the C1 unit beside the C2 block (column 12, row 10) the C2 role, so its top plate is strapped to out. LVS catches it as 399 units of C1 and 5 of C2.
+
+## DRC and LVS failures met
+
+- V1.a (Via1 width). Via centres computed from finger positions fell between grid points, and snapping each edge apart made some cuts 0.185 or 0.195 um wide. The centre is now snapped first, and the edges are placed from it.
+- M1.b (Metal1 space) between two NMOS rows of the OTA. The rows were 6.5 um apart, but a row of 2 um fingers puts its tie 2 um higher than a row of 1 um fingers. The rows are now placed upwards, each 2.6 um above the tie of the row below.
+- Risers. The long NMOS rows took the riser places under the input pair first, and the pair's risers found no room. Buses are now served narrowest first.
+- LVS refused the schematics while they held cparasitic wire loads (ideal elements). ip/ota_fc.spice has lost its wire loads. The pseudo-resistor is shared with stage 2, which is not drawn yet, so `make layout` writes build/schematic/pseudores.spice without its wire loads, and signoff/stage1_feedback.toml compares against that copy.
+- C1 count. The 20 x 20 inner units hold only 396 units of C1 beside C2, and LVS found 396 against 400. The corner units of the ring are now C1.
+- MIM.gR, open. The kit's recommended rule allows 174,800 um2 of MIM on a whole chip. The feedback cell alone holds 325,836 um2 (484 units of 1 pF and 22 of 250 fF), so its DRC cannot pass while C1 is 400 pF. At 1.5 fF/um2, 174,800 um2 is about 262 pF for the whole chip, dummies included.
