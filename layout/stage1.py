@@ -167,9 +167,9 @@ def tap(drawing, kind, left, right, y):
     return (y + 0.5, left + 0.1, right - 0.1)
 
 
-def risers(drawing, channel, taps):
+def risers(channel, devices, taps):
     """Every bus to its track, the narrowest buses first, so the wide ones take what is left."""
-    wanted = [(device.nets[terminal], device.buses[terminal]) for device in drawing.devices.values()
+    wanted = [(device.nets[terminal], device.buses[terminal]) for device in devices
               for terminal in ("s", "d", "g")] + list(taps)
     for net, bus in sorted(wanted, key=lambda pair: pair[1][2] - pair[1][1]):
         channel.join(net, bus)
@@ -252,7 +252,29 @@ PSEUDORES = [
     ("XNC", "sg13_lv_nmos", 0.15, 100, 1, "gate1", "nref", "vss", "vss"),
     ("XNY", "sg13_lv_nmos", 0.15, 100, 1, "gate2", "nref", "vss", "vss"),
 ]
-PSEUDORES_NETS = {"vbp": "ibias", "ref": "vref", "a": "sum", "b": "out"}
+PSEUDORES_WELLS = [("vdd", ["XPM", "XPF", "XPN"]), ("mid1", ["XB", "XC"]), ("top2", ["XF", "XX"]),
+                   ("low2", ["XY"]), ("ref", ["XA"]), ("a", ["XE1"]), ("b", ["XE2"])]
+PSEUDORES_NMOS = ["XND", "XNA", "XNC", "XNY"]
+PSEUDORES_TRACKS = ["vdd", "vss", "vbp", "ref", "a", "b", "mid1", "top2", "nref", "low1", "gate1", "low2", "gate2", "m"]
+
+
+def pseudores_block(drawing, x, y, ports, prefix=""):
+    """One pseudores from its NMOS row at y up to its PMOS row; ports names the nets of a, b, ref and vbp."""
+    specs = {row[0]: row for row in PSEUDORES}
+
+    def net(name):
+        return ports.get(name, name if name in ("vdd", "vss") else prefix + name)
+
+    def spec(name):
+        row = specs[name]
+        return (prefix + name, *row[1:5], *(net(terminal) for terminal in row[5:]))
+
+    channel = Channel(drawing, [net(name) for name in PSEUDORES_TRACKS], y + 4.5)
+    before = set(drawing.devices)
+    taps, right = well_row(drawing, x, y + 21.0, [(net(well), [spec(name) for name in names]) for well, names in PSEUDORES_WELLS])
+    substrate, right_n = well_row(drawing, x, y, [("vss", [spec(name) for name in PSEUDORES_NMOS])], kind="p")
+    devices = [device for name, device in drawing.devices.items() if name not in before]
+    return channel, devices, taps + substrate * 2, max(right, right_n)
 
 
 def feedback_array(drawing, bottom):
@@ -323,17 +345,10 @@ def feedback_array(drawing, bottom):
 
 def stage1_feedback(build):
     drawing = Drawing("stage1_feedback", build)
-    channel_bottom, row_p, loads_y, array_y = 4.5, 21.0, 38.0, 57.0
+    loads_y, array_y = 38.0, 57.0
 
     # PSEUDO-RESISTOR
-    specs = {row[0]: row for row in PSEUDORES}
-    wells = [("vdd", ["XPM", "XPF", "XPN"]), ("mid1", ["XB", "XC"]), ("top2", ["XF", "XX"]),
-             ("low2", ["XY"]), ("ref", ["XA"]), ("a", ["XE1"]), ("b", ["XE2"])]
-    nets = ["vdd", "vss", "vbp", "ref", "a", "b", "mid1", "top2", "nref", "low1", "gate1", "low2", "gate2", "m"]
-    channel = Channel(drawing, nets, channel_bottom)
-    taps, _ = well_row(drawing, 4.0, row_p, [(well, [specs[name] for name in names]) for well, names in wells])
-    substrate, _ = well_row(drawing, 4.0, 0.0, [("vss", [specs[name] for name in ("XND", "XNA", "XNC", "XNY")])], kind="p")
-    taps += substrate
+    channel, devices, taps, _ = pseudores_block(drawing, 4.0, 0.0, {"a": "sum", "b": "out", "ref": "vref", "vbp": "ibias"})
 
     # LOAD
     # Unit 13 of the load row lies under column 11, whose in straps shield the out trunk from sum.
@@ -365,12 +380,12 @@ def stage1_feedback(build):
     drawing.via(stack_x, loads_y + 6.455, "m5", "tm1")
     drawing.rect("m5", stack_x - 0.6, loads_y + 4.6, stack_x + 2.4, loads_y + 8.3)
     drawing.via(stack_x + 1.8, loads_y + 6.455, "m3", "m5")
-    channel.join("b", (loads_y + 6.455, stack_x + 1.2, stack_x + 2.4), start=stack_x + 1.8, from_metal="m3")
+    channel.join("out", (loads_y + 6.455, stack_x + 1.2, stack_x + 2.4), start=stack_x + 1.8, from_metal="m3")
 
     # SUM
     sum_x, sum_y = UNIT_PITCH * 2 - 1.1, array_y + UNIT_PITCH * 2 - 1.1
     drawing.via(sum_x, sum_y, "m3", "m5")
-    channel.join("a", (sum_y, sum_x - 0.6, sum_x + 0.6), start=sum_x, from_metal="m3")
+    channel.join("sum", (sum_y, sum_x - 0.6, sum_x + 0.6), start=sum_x, from_metal="m3")
 
     # IN
     in_x = UNIT_PITCH * 11 + 12.9
@@ -380,9 +395,9 @@ def stage1_feedback(build):
         drawing.via(in_x + dx, array_y + UNIT_PITCH * 20 + 12.9, "tm1", "tm2")
     drawing.label("in", "tm2", in_x, top + 4.0)
 
-    risers(drawing, channel, taps + [(net, bus) for net, bus in taps if net == "vss"])
+    risers(channel, devices, taps)
 
-    channel.finish({"vdd": "vdd", "vss": "vss", "vbp": "ibias", "ref": "vref", "a": "sum", "b": "out"})
+    channel.finish({net: net for net in ("vdd", "vss", "ibias", "vref", "sum", "out")})
     return drawing.cell
 
 
@@ -500,7 +515,7 @@ def ota_fc(build):
     units, more, right = pair_block(drawing, specs, right_p + 4.0, row_p - 3.0)
     taps += more
 
-    risers(drawing, channel, taps)
+    risers(channel, drawing.devices.values(), taps)
     channel.finish({net: net for net in ("vdd", "vss", "inp", "inn", "out", "ibias")})
     return drawing.cell
 
