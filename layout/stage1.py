@@ -433,7 +433,7 @@ PAIR_UNITS = 4  # units a side, in two rows ABBA over BAAB, with a dummy at each
 # long device, so the two folding sinks also interleave.
 OTA_NMOS_ROWS = [["XNSL.0", "XNSR.0"], ["XNSR.1", "XNSL.1"],
                  ["XNB1", "XNB3", "XNB4", "XNCL", "XNB2", "XNCR"]]
-OTA_PMOS_ROW = ["XPD", "XPB1", "XPB2", "XPB3", "XPB4", "XPT", "XPML", "XPCL", "XPCR", "XPMR"]
+OTA_PMOS_ROW = ["XPB4", "XPB3", "XPB2", "XPB1", "XPD", "XPT", "XPCL", "XPML", "XPMR", "XPCR"]
 OTA_PARTS = 2
 OTA_NETS = ["vdd", "vss", "ibias", "inp", "inn", "out", "tail", "foldl", "foldr", "mirror",
             "topl", "topr", "vbn", "vcn", "vcp", "ncm", "pcm"]
