@@ -16,12 +16,14 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # STAGE 1 LAYOUT
-# The feedback cell is compared with a copy of the pseudo-resistor without its estimated
-# wire loads, which stage 2 keeps until it is drawn.
-layout: build/schematic/pseudores.spice
+# The feedback cell is compared with copies of the blocks it instantiates without their
+# estimated wire loads, since stage 2 keeps those of the pseudo-resistor until it is drawn.
+SCHEMATIC_COPIES := $(patsubst ip/%,build/schematic/%,$(wildcard ip/pseudores.spice ip/stage1_dcpath.spice))
+
+layout: $(SCHEMATIC_COPIES)
 	$(PYTHON) layout/stage1.py --out build/gds
 
-build/schematic/pseudores.spice: ip/pseudores.spice
+build/schematic/%.spice: ip/%.spice
 	mkdir -p $(@D)
 	sed -e '/^\* WIRE LOADS/d' -e '/^XW[0-9]/d' $< > $@
 

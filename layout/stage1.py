@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import math
 import os
 import pathlib
 import subprocess
@@ -209,7 +210,8 @@ class Channel:
         track = self.tracks[net]
         x = self.drawing.free_column(left, right, y, track, start)
         if from_metal != "m3":
-            self.drawing.via(x, y, from_metal, "m3")
+            low, high = sorted((from_metal, "m3"), key=METALS.index)
+            self.drawing.via(x, y, low, high)
         self.drawing.rect("m3", x - 0.15, min(y, track) - 0.15, x + 0.15, max(y, track) + 0.15)
         self.drawing.via(x, track, "m3", "m4")
         self.reach[net].append(x)
@@ -343,6 +345,104 @@ def feedback_array(drawing, bottom):
         area("m4", 4.8, 4.8, 5.2, 27.9)
 
 
+# GATE CURRENT RETURN (stage1_dcpath)
+
+def read_subcircuit(path, name, ports):
+    """MOS rows, pseudores instances and groups of cap_cmim units of a hand-written subcircuit,
+    flattened through the subcircuits that its file defines. Ports take the nets in ports and
+    inner nets are prefixed dc_."""
+    definitions, current = {}, None
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() == ".subckt":
+            current = definitions[words[1]] = (words[2:], [])
+        elif words and words[0].lower() == ".ends":
+            current = None
+        elif words and current and words[0].upper().startswith("X"):
+            current[1].append(words)
+    mos, resistors, caps = [], [], {}
+
+    def flatten(cell, nets, prefix):
+        inner, lines = definitions[cell]
+        names = dict(zip(inner, nets))
+        for words in lines:
+            values = {key: value.rstrip("u") for key, _, value in (word.partition("=") for word in words if "=" in word)}
+            terminals = [word for word in words[1:] if "=" not in word]
+            model = terminals.pop()
+            terminals = [names.get(net, f"{prefix}{net}") for net in terminals]
+            if model in definitions:
+                flatten(model, terminals, f"{prefix}{words[0]}_")
+            elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                mos.append((f"{prefix}{words[0]}", model, float(values["w"]), float(values["l"]), int(values.get("ng", 1)), *terminals))
+            elif model == "pseudores":
+                resistors.append(dict(zip(("a", "b", "ref", "vbp"), terminals[:4])))
+            elif model == "cap_cmim":
+                key = (float(values["w"]), terminals[0], terminals[1])
+                caps[key] = caps.get(key, 0) + 1
+            elif model != "cparasitic":
+                raise RuntimeError(f"{cell} holds {model}, which the script does not draw")
+
+    flatten(name, ports, "dc_")
+    return mos, resistors, [(count, side, top, base) for (side, top, base), count in caps.items()]
+
+
+def dcpath_instance():
+    """The nets on the feedback cell's instance of stage1_dcpath, if it has one."""
+    for line in (ROOT / "ip" / "stage1_feedback.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].upper().startswith("X") and words[-1] == "stage1_dcpath":
+            return words[1:-1]
+    return None
+
+
+def dcpath_block(drawing, x, y, rows, caps):
+    """The servo's own devices: NMOS row at y, channel, PMOS in one n-well for each well net."""
+    nets = list(dict.fromkeys([net for row in rows for net in row[5:]] + [net for group in caps for net in group[2:4]]))
+    channel = Channel(drawing, nets, y + 4.5)
+    before = set(drawing.devices)
+    pmos = [row for row in rows if row[1] == "sg13_lv_pmos"]
+    wells = list(dict.fromkeys(row[8] for row in pmos))
+    taps, right = well_row(drawing, x, y + 4.5 + len(nets) + 4.0, [(well, [row for row in pmos if row[8] == well]) for well in wells])
+    substrate, right_n = well_row(drawing, x, y, [("vss", [row for row in rows if row[1] == "sg13_lv_nmos"])], kind="p")
+    devices = [device for name, device in drawing.devices.items() if name not in before]
+    return channel, devices, taps + substrate, max(right, right_n)
+
+
+def link(drawing, net, channels, start):
+    """One Metal3 riser through the tracks of a net in several channels."""
+    levels = [channel.tracks[net] for channel in channels]
+    x = drawing.free_column(0.0, 800.0, min(levels), max(levels), start)
+    drawing.rect("m3", x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
+    for channel in channels:
+        drawing.via(x, channel.tracks[net], "m3", "m4")
+        channel.reach[net].append(x)
+
+
+def cap_block(drawing, x, y, count, side, columns):
+    """Units of cap_cmim in columns from (x, y); returns Metal3 points of the top and bottom plates."""
+    unit = pcell("cmim", drawing.build, w=f"{side}u", l=f"{side}u")
+    pitch, middle = side + 2.2, side / 2
+    rows = -(-count // columns)
+    for n in range(count):
+        i, j = n % columns, n // columns
+        ux, uy = x + pitch * i, y + pitch * j
+        drawing.place(unit, ux, uy)
+        if i < columns - 1 and n + 1 < count:
+            drawing.rect("tm1", ux + side - 0.4, uy + middle - 2.0, ux + pitch + 0.4, uy + middle + 2.0)
+        if n + columns < count:
+            drawing.rect("tm1", ux + middle - 2.0, uy + side - 0.4, ux + middle + 2.0, uy + pitch + 0.4)
+        right = 2.2 if i < columns - 1 and n + 1 < count else 0.0
+        up = 2.2 if n + columns < count else 0.0
+        drawing.rect("m5", ux - 0.6, uy - 0.6, ux + side + 0.6 + right, uy + side + 0.6 + up)
+    width = pitch * (min(columns, count) - 1) + side
+
+    # The top plate leaves through a TopVia1 onto a Metal5 island left of the block.
+    drawing.rect("tm1", x - 12.0, y + middle - 2.0, x + 1.0, y + middle + 2.0)
+    drawing.rect("m5", x - 12.0, y + middle - 2.0, x - 2.6, y + middle + 2.0)
+    drawing.via(x - 11.0, y + middle, "m5", "tm1")
+    return (y + middle, x - 10.2, x - 3.0), (y - 0.3, x, x + width), pitch * (rows - 1) + side
+
+
 def stage1_feedback(build):
     drawing = Drawing("stage1_feedback", build)
     loads_y, array_y = 38.0, 57.0
@@ -397,7 +497,38 @@ def stage1_feedback(build):
 
     risers(channel, devices, taps)
 
-    channel.finish({net: net for net in ("vdd", "vss", "ibias", "vref", "sum", "out")})
+    # GATE CURRENT RETURN
+    # The servo's devices and its pseudo-resistors stand below as blocks of their own, and its
+    # capacitors right of the array. Nets shared between blocks go through one riser each.
+    blocks = [channel]
+    ports = dcpath_instance()
+    if ports:
+        rows, resistors, caps = read_subcircuit(ROOT / "ip" / "stage1_dcpath.spice", "stage1_dcpath", ports)
+        servo, servo_devices, servo_taps, right = dcpath_block(drawing, 4.0, -50.0, rows, caps)
+        blocks.append(servo)
+        for n, nets in enumerate(resistors):
+            block = pseudores_block(drawing, 4.0, -50.0 - 44.0 * (n + 1), nets, prefix=f"r{n + 1}_")
+            risers(*block[:3])
+            blocks.append(block[0])
+            right = max(right, block[3])
+        cap_x, cap_y = UNIT_PITCH * ARRAY + 12.0, loads_y
+        for count, side, top, base in caps:
+            columns = math.ceil(count / max(1, int(UNIT_PITCH * ARRAY // (side + 2.2))))
+            top_bus, base_bus, height = cap_block(drawing, cap_x, cap_y, count, side, columns)
+            servo.join(top, top_bus, from_metal="m5")
+            servo.join(base, base_bus, from_metal="m5")
+            cap_y += height + 8.0
+        risers(servo, servo_devices, servo_taps)
+        shared = {}
+        for block in blocks:
+            for net in block.tracks:
+                shared.setdefault(net, []).append(block)
+        for net, channels in shared.items():
+            if len(channels) > 1:
+                link(drawing, net, channels, start=right)
+
+    for block in blocks:
+        block.finish({net: net for net in ("vdd", "vss", "ibias", "vref", "sum", "out")} if block is channel else {})
     return drawing.cell
 
 

@@ -11,11 +11,12 @@ ibias ibias 0 12n
 xfb vdd 0 vref in sum out ibias stage1_feedback
 .control
 set num_threads=1
-ac lin 1 1k 1k
+* 10 kHz lies well above the corners of the pseudo-resistor and of the summing node's DC path
+ac lin 1 10k 10k
 let c1_current = mag(i(vsum))
 alter vin acmag=0
 alter vout acmag=1
-ac lin 1 1k 1k
+ac lin 1 10k 10k
 let c2_current = mag(i(vsum))
 let c1_c2_ratio = ac1.c1_current / c2_current
 print c1_c2_ratio
