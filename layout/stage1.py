@@ -257,7 +257,8 @@ PSEUDORES = [
 PSEUDORES_WELLS = [("vdd", ["XPM", "XPF", "XPN"]), ("mid1", ["XB", "XC"]), ("top2", ["XF", "XX"]),
                    ("low2", ["XY"]), ("ref", ["XA"]), ("a", ["XE1"]), ("b", ["XE2"])]
 PSEUDORES_NMOS = ["XND", "XNA", "XNC", "XNY"]
-PSEUDORES_TRACKS = ["vdd", "vss", "vbp", "ref", "a", "b", "mid1", "top2", "nref", "low1", "gate1", "low2", "gate2", "m"]
+# The summing node's track lies at the channel's edge beside vss, away from out.
+PSEUDORES_TRACKS = ["a", "vss", "vdd", "vbp", "ref", "mid1", "top2", "nref", "low1", "gate1", "low2", "gate2", "m", "b"]
 
 
 def pseudores_block(drawing, x, y, ports, prefix=""):
@@ -397,7 +398,7 @@ def dcpath_instance():
 
 def dcpath_block(drawing, x, y, rows, caps):
     """The servo's own devices: NMOS row at y, channel, PMOS in one n-well for each well net."""
-    nets = list(dict.fromkeys([net for row in rows for net in row[5:]] + [net for group in caps for net in group[2:4]]))
+    nets = list(dict.fromkeys(["sum", "vss", "vdd"] + [net for row in rows for net in row[5:]] + [net for group in caps for net in group[2:4]]))
     channel = Channel(drawing, nets, y + 4.5)
     before = set(drawing.devices)
     pmos = [row for row in rows if row[1] == "sg13_lv_pmos"]
