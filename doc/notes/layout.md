@@ -13,6 +13,8 @@ Every device is a kit PCell (sg13_lv_nmos, sg13_lv_pmos, cap_cmim). layout/pcell
 
 The OTA's sizes are a table in the script (OTA), copied from ip/ota_fc.spice, so a new sizing only needs that table edited. Long devices can be split into parallel parts (OTA_PARTS), which LVS merges again.
 
+The summing node's DC path is drawn from its netlist. When ip/stage1_feedback.spice instantiates stage1_dcpath, the script reads ip/stage1_dcpath.spice, flattens the subcircuits that file defines and draws the result below the pseudo-resistor: one block with the servo's MOS, one pseudo-resistor block for each pseudores instance, and the cmim units of each capacitor (grouped by size and plates) in blocks right of the array. Each block has its own channel, and a net shared between blocks goes through one Metal3 riser across their tracks. Without that instance nothing is drawn there.
+
 ## stage1_feedback
 
 The array is 22 x 22 units of 1 pF (cap_cmim 25.8 x 25.8 um) on a 28 um pitch. The four C2 units are the 2 x 2 block at its centre, so their centroid is the array's. The outer ring holds the dummies. Because 404 units do not fit in the 20 x 20 inner units, the four corner units of the ring are C1 and the ring keeps 80 dummies.
@@ -27,7 +29,7 @@ The array is 22 x 22 units of 1 pF (cap_cmim 25.8 x 25.8 um) on a 28 um pitch. T
 | TopMetal2 | out | trunk from the C2 block down to the load row, over the in straps of column 11 |
 | TopMetal2 | in | stub from row 20 up out of the array, and one jumper to each corner unit |
 
-Below the array are the explicit load (22 units of 250 fF in a row, top plates to out on TopMetal1, bottom plates a vss sheet on Metal5), then the pseudo-resistor's PMOS in seven n-wells (vdd, mid1, top2, low2, ref, sum, out), the channel and the NMOS row. The dummies have both plates on vss, so LVS drops them.
+Below the array are the explicit load (22 units of 250 fF in a row, top plates to out on TopMetal1, bottom plates a vss sheet on Metal5), then the pseudo-resistor's PMOS in seven n-wells (vdd, mid1, top2, low2, ref, sum, out), the channel and the NMOS row. The dummies have both plates on vss, so LVS drops them. The sum track is the channel's lowest, beside vss, and out is its highest.
 
 | Port | Label |
 |---|---|
@@ -48,10 +50,10 @@ From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.
 
 | Cell | Area | Wiring | DRC | LVS | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| stage1_feedback | 418,938 um2 | 5386 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.55 | 99.50 | 99.45 |
-| ota_fc | 35,730 um2 | 1263 fF | clean | match | DC gain, at least 72 dB | 73.29 | | 72.59 |
+| stage1_feedback | 418,938 um2 | 5397 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.98 | 99.98 | 99.97 |
+| ota_fc | 35,730 um2 | 1263 fF | clean | match | DC gain, at least 72 dB | 73.29 | 73.11 | 72.59 |
 
-The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents from in and from out), and it is 100.00 on the schematic at tt. The extracted ratio is 0.5% low because each unit's MIM edge adds about 4 fF to its bottom plate, which scales both capacitors alike, and C2 gets about 18 fF more from its straps, its TopVia2 and the out trunk. The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
+The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
 
 The planted fault tests/faults/layout_c1.patch gives the C1 unit beside the C2 block (column 12, row 10) the C2 role, so its top plate is strapped to out. LVS catches it as 399 units of C1 and 5 of C2.
 
@@ -61,5 +63,6 @@ The planted fault tests/faults/layout_c1.patch gives the C1 unit beside the C2 b
 - M1.b (Metal1 space) between two NMOS rows of the OTA. The rows were 6.5 um apart, but a row of 2 um fingers puts its tie 2 um higher than a row of 1 um fingers. The rows are now placed upwards, each 2.6 um above the tie of the row below.
 - Risers. The long NMOS rows took the riser places under the input pair first, and the pair's risers found no room. Buses are now served narrowest first.
 - LVS refused the schematics while they held cparasitic wire loads (ideal elements). ip/ota_fc.spice has lost its wire loads. The pseudo-resistor is shared with stage 2, which is not drawn yet, so `make layout` writes build/schematic/pseudores.spice without its wire loads, and signoff/stage1_feedback.toml compares against that copy.
+- C1/C2 at 99.45 to 99.55 in the first extraction. The out and sum tracks were neighbours in the channel under the pseudo-resistor, and their 0.7 um gap added about 17 fF to C2. Moving sum to the channel's edge beside vss and out to its far side gave 99.97 to 99.98.
 - C1 count. The 20 x 20 inner units hold only 396 units of C1 beside C2, and LVS found 396 against 400. The corner units of the ring are now C1.
 - MIM.gR, open. The kit's recommended rule allows 174,800 um2 of MIM on a whole chip. The feedback cell alone holds 325,836 um2 (484 units of 1 pF and 22 of 250 fF), so its DRC cannot pass while C1 is 400 pF. At 1.5 fF/um2, 174,800 um2 is about 262 pF for the whole chip, dummies included.
