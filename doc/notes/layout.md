@@ -51,7 +51,7 @@ From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.
 | Cell | Area | Wiring | DRC | LVS | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
 | stage1_feedback | 418,938 um2 | 5397 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.98 | 99.98 | 99.97 |
-| ota_fc | 35,730 um2 | 1263 fF | clean | match | DC gain, at least 72 dB | 73.29 | 73.11 | 72.59 |
+| ota_fc | 35,730 um2 | 1252 fF | clean | match | DC gain, at least 72 dB | 73.29 | 73.11 | 72.59 |
 
 The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
 
