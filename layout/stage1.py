@@ -55,6 +55,47 @@ def pcell(kind, build, **params):
     return cell
 
 
+# NETLISTS
+
+def read_subcircuit(path, name, ports, prefix="dc_"):
+    """MOS rows, pseudores instances and groups of cap_cmim units of a hand-written subcircuit,
+    flattened through the subcircuits that its file defines. Ports take the nets in ports and
+    inner nets get the prefix."""
+    definitions, current = {}, None
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() == ".subckt":
+            current = definitions[words[1]] = (words[2:], [])
+        elif words and words[0].lower() == ".ends":
+            current = None
+        elif words and current and words[0].upper().startswith("X"):
+            current[1].append(words)
+    mos, resistors, caps = [], [], {}
+
+    def flatten(cell, nets, prefix):
+        inner, lines = definitions[cell]
+        names = dict(zip(inner, nets))
+        for words in lines:
+            values = {key: value.rstrip("u") for key, _, value in (word.partition("=") for word in words if "=" in word)}
+            terminals = [word for word in words[1:] if "=" not in word]
+            model = terminals.pop()
+            terminals = [names.get(net, f"{prefix}{net}") for net in terminals]
+            if model in definitions:
+                flatten(model, terminals, f"{prefix}{words[0]}_")
+            elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                mos.append((f"{prefix}{words[0]}", model, float(values["w"]), float(values["l"]), int(values.get("ng", 1)), *terminals))
+            elif model == "pseudores":
+                resistors.append(dict(zip(("a", "b", "ref", "vbp"), terminals[:4])))
+            elif model == "cap_cmim":
+                key = (float(values["w"]), terminals[0], terminals[1])
+                caps[key] = caps.get(key, 0) + 1
+            elif model != "cparasitic":
+                raise RuntimeError(f"{cell} holds {model}, which the script does not draw")
+
+    flatten(name, ports, prefix)
+    return mos, resistors, [(count, side, top, base) for (side, top, base), count in caps.items()]
+
+
 class Drawing:
     def __init__(self, name, build):
         self.cell = gdstk.Cell(name)
@@ -84,8 +125,8 @@ class Drawing:
             self.box(metal, x, y, below)
             self.box(upper, x, y, above)
 
-    def place(self, device, x, y, rotation=0, x_reflection=False):
-        self.cell.add(gdstk.Reference(device, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection))
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
 
     def free_column(self, left, right, bottom, top, start=None):
         """A Metal3 riser position inside [left, right] that keeps clear of the others over [bottom, top]."""
@@ -107,6 +148,9 @@ class Mos:
 
     def __init__(self, drawing, name, model, w, l, ng, x, y, nets, width=None):
         self.name, self.nets = name, nets
+        finger = round(w / ng * 1000)
+        if finger < 150 or finger < 300 and finger % 10:
+            raise ValueError(f"{name}: fingers of {finger} nm, which the kit's PCell draws without contacts")
         self.device = pcell("pmos" if model == "sg13_lv_pmos" else "nmos", drawing.build,
                             w=f"{w}u", l=f"{l}u", ng=str(ng))
         drawing.place(self.device, x, y)
@@ -117,7 +161,6 @@ class Mos:
         stripes = sorted({round((a[0] + b[0]) / 2, 3) for a, b in metal})
         self.left = x + min(a[0] for a, b in activ)
         self.right = x + max(b[0] for a, b in activ)
-        self.top = y + max(b[1] for a, b in activ)
         fingers = sorted({(round(a[0], 3), round(b[0], 3)) for a, b in poly})
         poly_top = y + max(b[1] for a, b in poly)
         self.poly_top = poly_top
@@ -236,24 +279,6 @@ C2_UNITS = {(10, 10), (11, 10), (10, 11), (11, 11)}
 LOAD_UNITS = 22
 LOAD_PITCH = 16.0
 
-# name, model, w, l, ng, drain, gate, source, well
-PSEUDORES = [
-    ("XPM", "sg13_lv_pmos", 1, 4, 2, "mid1", "vbp", "vdd", "vdd"),
-    ("XPF", "sg13_lv_pmos", 1, 4, 2, "top2", "vbp", "vdd", "vdd"),
-    ("XPN", "sg13_lv_pmos", 1, 4, 2, "nref", "vbp", "vdd", "vdd"),
-    ("XB", "sg13_lv_pmos", 1, 4, 1, "vss", "low1", "mid1", "mid1"),
-    ("XC", "sg13_lv_pmos", 160, 4, 16, "gate1", "gate1", "mid1", "mid1"),
-    ("XF", "sg13_lv_pmos", 1, 4, 1, "vss", "b", "top2", "top2"),
-    ("XX", "sg13_lv_pmos", 160, 4, 16, "low2", "low2", "top2", "top2"),
-    ("XY", "sg13_lv_pmos", 160, 4, 16, "gate2", "gate2", "low2", "low2"),
-    ("XA", "sg13_lv_pmos", 160, 4, 16, "low1", "low1", "ref", "ref"),
-    ("XE1", "sg13_lv_pmos", 0.5, 2, 1, "m", "gate1", "a", "a"),
-    ("XE2", "sg13_lv_pmos", 0.5, 2, 1, "m", "gate2", "b", "b"),
-    ("XND", "sg13_lv_nmos", 0.3, 100, 2, "nref", "nref", "vss", "vss"),
-    ("XNA", "sg13_lv_nmos", 0.15, 100, 1, "low1", "nref", "vss", "vss"),
-    ("XNC", "sg13_lv_nmos", 0.15, 100, 1, "gate1", "nref", "vss", "vss"),
-    ("XNY", "sg13_lv_nmos", 0.15, 100, 1, "gate2", "nref", "vss", "vss"),
-]
 PSEUDORES_WELLS = [("vdd", ["XPM", "XPF", "XPN"]), ("mid1", ["XB", "XC"]), ("top2", ["XF", "XX"]),
                    ("low2", ["XY"]), ("ref", ["XA"]), ("a", ["XE1"]), ("b", ["XE2"])]
 PSEUDORES_NMOS = ["XND", "XNA", "XNC", "XNY"]
@@ -263,7 +288,8 @@ PSEUDORES_TRACKS = ["a", "vss", "vdd", "vbp", "ref", "mid1", "top2", "nref", "lo
 
 def pseudores_block(drawing, x, y, ports, prefix=""):
     """One pseudores from its NMOS row at y up to its PMOS row; ports names the nets of a, b, ref and vbp."""
-    specs = {row[0]: row for row in PSEUDORES}
+    rows = read_subcircuit(ROOT / "ip" / "pseudores.spice", "pseudores", ["a", "b", "ref", "vbp", "vdd", "vss"], "")[0]
+    specs = {row[0]: row for row in rows}
 
     def net(name):
         return ports.get(name, name if name in ("vdd", "vss") else prefix + name)
@@ -347,45 +373,6 @@ def feedback_array(drawing, bottom):
 
 
 # GATE CURRENT RETURN (stage1_dcpath)
-
-def read_subcircuit(path, name, ports):
-    """MOS rows, pseudores instances and groups of cap_cmim units of a hand-written subcircuit,
-    flattened through the subcircuits that its file defines. Ports take the nets in ports and
-    inner nets are prefixed dc_."""
-    definitions, current = {}, None
-    for line in pathlib.Path(path).read_text().splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0].lower() == ".subckt":
-            current = definitions[words[1]] = (words[2:], [])
-        elif words and words[0].lower() == ".ends":
-            current = None
-        elif words and current and words[0].upper().startswith("X"):
-            current[1].append(words)
-    mos, resistors, caps = [], [], {}
-
-    def flatten(cell, nets, prefix):
-        inner, lines = definitions[cell]
-        names = dict(zip(inner, nets))
-        for words in lines:
-            values = {key: value.rstrip("u") for key, _, value in (word.partition("=") for word in words if "=" in word)}
-            terminals = [word for word in words[1:] if "=" not in word]
-            model = terminals.pop()
-            terminals = [names.get(net, f"{prefix}{net}") for net in terminals]
-            if model in definitions:
-                flatten(model, terminals, f"{prefix}{words[0]}_")
-            elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                mos.append((f"{prefix}{words[0]}", model, float(values["w"]), float(values["l"]), int(values.get("ng", 1)), *terminals))
-            elif model == "pseudores":
-                resistors.append(dict(zip(("a", "b", "ref", "vbp"), terminals[:4])))
-            elif model == "cap_cmim":
-                key = (float(values["w"]), terminals[0], terminals[1])
-                caps[key] = caps.get(key, 0) + 1
-            elif model != "cparasitic":
-                raise RuntimeError(f"{cell} holds {model}, which the script does not draw")
-
-    flatten(name, ports, "dc_")
-    return mos, resistors, [(count, side, top, base) for (side, top, base), count in caps.items()]
-
 
 def dcpath_instance():
     """The nets on the feedback cell's instance of stage1_dcpath, if it has one."""
@@ -620,6 +607,10 @@ def pair_block(drawing, specs, x, y):
 def ota_fc(build):
     drawing = Drawing("ota_fc", build)
     specs = {row[0]: row for row in OTA}
+    netlist = read_subcircuit(ROOT / "ip" / "ota_fc.spice", "ota_fc", ["vdd", "vss", "inp", "inn", "out", "ibias"], "")[0]
+    if sorted(netlist) != sorted(OTA):
+        raise ValueError("the OTA table differs from ip/ota_fc.spice: "
+                         + ", ".join(sorted({row[0] for row in set(netlist) ^ set(OTA)})))
 
     def part(entry):
         name, _, number = entry.partition(".")
