@@ -57,7 +57,7 @@ def pcell(kind, build, **params):
 
 # NETLISTS
 
-def read_subcircuit(path, name, ports, prefix="dc_"):
+def read_subcircuit(path, name, ports, prefix="dc_", others=()):
     """MOS rows, pseudores instances and groups of cap_cmim units of a hand-written subcircuit,
     flattened through the subcircuits that its file defines. Ports take the nets in ports and
     inner nets get the prefix."""
@@ -89,7 +89,7 @@ def read_subcircuit(path, name, ports, prefix="dc_"):
             elif model == "cap_cmim":
                 key = (float(values["w"]), terminals[0], terminals[1])
                 caps[key] = caps.get(key, 0) + 1
-            elif model != "cparasitic":
+            elif model != "cparasitic" and model not in others:
                 raise RuntimeError(f"{cell} holds {model}, which the script does not draw")
 
     flatten(name, ports, prefix)
@@ -276,7 +276,7 @@ class Channel:
 UNIT_PITCH = 28.0
 ARRAY = 22
 C2_UNITS = {(10, 10), (11, 10), (10, 11), (11, 11)}
-LOAD_UNITS = 22
+LOAD_ROW = 22  # load units a row
 LOAD_PITCH = 16.0
 
 PSEUDORES_WELLS = [("vdd", ["XPM", "XPF", "XPN"]), ("mid1", ["XB", "XC"]), ("top2", ["XF", "XX"]),
@@ -433,22 +433,35 @@ def cap_block(drawing, x, y, count, side, columns):
 
 def stage1_feedback(build):
     drawing = Drawing("stage1_feedback", build)
-    loads_y, array_y = 38.0, 57.0
+    loads_y = 38.0
+    units = dict(((side, top, base), count) for count, side, top, base in
+                 read_subcircuit(ROOT / "ip" / "stage1_feedback.spice", "stage1_feedback",
+                                 ["vdd", "vss", "vref", "in", "sum", "out", "ibias"], "", {"stage1_dcpath"})[2])
+    c1, c2 = units.get((25.8, "in", "sum"), 0), units.get((25.8, "out", "sum"), 0)
+    if (c1, c2) != (ARRAY * ARRAY - 4 * (ARRAY - 2) - len(C2_UNITS), len(C2_UNITS)):
+        raise ValueError(f"ip/stage1_feedback.spice has {c1} units of C1 and {c2} of C2, which the array does not hold")
 
     # PSEUDO-RESISTOR
     channel, devices, taps, _ = pseudores_block(drawing, 4.0, 0.0, {"a": "sum", "b": "out", "ref": "vref", "vbp": "ibias"})
 
     # LOAD
-    # Unit 13 of the load row lies under column 11, whose in straps shield the out trunk from sum.
+    # Unit 13 of the first load row lies under column 11, whose in straps shield the out trunk
+    # from sum. Further rows stack towards the array.
     load = pcell("cmim", build, w="12.91u", l="12.91u")
+    count = units.get((12.91, "out", "vss"), 0)
+    rows = -(-count // LOAD_ROW)
+    array_y = loads_y + LOAD_PITCH * (rows - 1) + 19.0
     out_x = UNIT_PITCH * 11 + 12.9
     load_x = out_x - LOAD_PITCH * 13 - 6.455
-    for n in range(LOAD_UNITS):
-        drawing.place(load, load_x + LOAD_PITCH * n, loads_y)
-        if n:
-            drawing.rect("tm1", load_x + LOAD_PITCH * n - 3.5, loads_y + 4.5, load_x + LOAD_PITCH * n + 0.5, loads_y + 8.5)
-    load_right = load_x + LOAD_PITCH * (LOAD_UNITS - 1) + 13.51
-    drawing.rect("m5", load_x - 7.0, loads_y - 0.6, load_right, loads_y + 13.51)
+    for n in range(count):
+        ux, uy = load_x + LOAD_PITCH * (n % LOAD_ROW), loads_y + LOAD_PITCH * (n // LOAD_ROW)
+        drawing.place(load, ux, uy)
+        if n % LOAD_ROW:
+            drawing.rect("tm1", ux - 3.5, uy + 4.5, ux + 0.5, uy + 8.5)
+        if n >= LOAD_ROW:
+            drawing.rect("tm1", ux + 4.455, uy - 3.5, ux + 8.455, uy + 0.5)
+    load_right = load_x + LOAD_PITCH * (min(count, LOAD_ROW) - 1) + 13.51
+    drawing.rect("m5", load_x - 7.0, loads_y - 0.6, load_right, array_y - 5.49)
 
     # ARRAY
     feedback_array(drawing, array_y)

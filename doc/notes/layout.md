@@ -11,7 +11,7 @@ Every device is a kit PCell (sg13_lv_nmos, sg13_lv_pmos, cap_cmim). layout/pcell
 - Between the rows runs a channel of horizontal Metal4 tracks, one a net. Each bus reaches its track through one Metal3 riser. Risers keep 0.8 um apart wherever they overlap in height, and the narrowest buses pick their place first.
 - Ports are labelled on Metal4 at the end of their track (TopMetal2 for `in`).
 
-The OTA's sizes are a table in the script (OTA), copied from ip/ota_fc.spice, so a new sizing only needs that table edited. The script stops when the table and the netlist differ. Long devices can be split into parallel parts (OTA_PARTS), which LVS merges again. The pseudo-resistor's sizes are read from ip/pseudores.spice, and its placement (which devices share a well) is in the script. Every MOS is checked against the PCell's limit on finger width (0.15 um, and a multiple of 10 nm under 0.3 um).
+The OTA's sizes are a table in the script (OTA), copied from ip/ota_fc.spice, so a new sizing only needs that table edited. The script stops when the table and the netlist differ. Long devices can be split into parallel parts (OTA_PARTS), which LVS merges again. The pseudo-resistor's sizes are read from ip/pseudores.spice, and its placement (which devices share a well) is in the script. The number of explicit load units is read from ip/stage1_feedback.spice (rows of 22, stacked towards the array), and the script stops unless that file holds the 400 and 4 units that the array is drawn for. Every MOS is checked against the PCell's limit on finger width (0.15 um, and a multiple of 10 nm under 0.3 um).
 
 The summing node's DC path is drawn from its netlist. When ip/stage1_feedback.spice instantiates stage1_dcpath, the script reads ip/stage1_dcpath.spice, flattens the subcircuits that file defines and draws the result below the pseudo-resistor: one block with the servo's MOS, one pseudo-resistor block for each pseudores instance, and the cmim units of each capacitor (grouped by size and plates) in blocks right of the array. Each block has its own channel, and a net shared between blocks goes through one Metal3 riser across their tracks. Without that instance nothing is drawn there.
 
