@@ -168,9 +168,11 @@ class Mos:
         self.span = span
 
         # GATES
-        drawing.rect("poly", x + fingers[0][0], poly_top - 0.01, x + fingers[-1][1], poly_top + 0.5)
+        # The bar runs 0.1 um past the outer fingers, so a contact on a short finger stays enclosed.
+        bar = (x + fingers[0][0] - 0.1, x + fingers[-1][1] + 0.1)
+        drawing.rect("poly", bar[0], poly_top - 0.01, bar[1], poly_top + 0.5)
         gate_y = poly_top + 0.28
-        drawing.rect("m1", x + fingers[0][0], gate_y - 0.15, x + fingers[-1][1], gate_y + 0.15)
+        drawing.rect("m1", bar[0], gate_y - 0.15, bar[1], gate_y + 0.15)
         for a, b in fingers:
             count = max(1, int((b - a - 0.6) / 5) + 1)
             step = (b - a) / count
