@@ -51,7 +51,7 @@ From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.
 | Cell | Area | Wiring | DRC | LVS | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
 | stage1_feedback | 418,938 um2 | 5397 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.98 | 99.98 | 99.97 |
-| ota_fc | 35,730 um2 | 1252 fF | clean | match | DC gain, at least 72 dB | 73.29 | 73.11 | 72.59 |
+| ota_fc | 35,730 um2 | 1253 fF | clean | match | DC gain, at least 72 dB | 73.29 | 73.11 | 72.59 |
 
 The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
 
@@ -61,6 +61,7 @@ The planted fault tests/faults/layout_c1.patch gives the C1 unit beside the C2 b
 
 - V1.a (Via1 width). Via centres computed from finger positions fell between grid points, and snapping each edge apart made some cuts 0.185 or 0.195 um wide. The centre is now snapped first, and the edges are placed from it.
 - M1.b (Metal1 space) between two NMOS rows of the OTA. The rows were 6.5 um apart, but a row of 2 um fingers puts its tie 2 um higher than a row of 1 um fingers. The rows are now placed upwards, each 2.6 um above the tie of the row below.
+- Cnt.d and M1.a on a test row of small sizes (L = 0.13 um, one finger), drawn with the same functions to see how they serve sizes that a new netlist may bring. The gate bar was only as wide as the finger, so its contact stuck out of the poly and its Metal1 was 0.13 um wide. The bar and its Metal1 now run 0.1 um past the outer fingers. The test row is then clean in both of the kit's decks.
 - Risers. The long NMOS rows took the riser places under the input pair first, and the pair's risers found no room. Buses are now served narrowest first.
 - LVS refused the schematics while they held cparasitic wire loads (ideal elements). ip/ota_fc.spice has lost its wire loads. The pseudo-resistor is shared with stage 2, which is not drawn yet, so `make layout` writes build/schematic/pseudores.spice without its wire loads, and signoff/stage1_feedback.toml compares against that copy.
 - C1/C2 at 99.45 to 99.55 in the first extraction. The out and sum tracks were neighbours in the channel under the pseudo-resistor, and their 0.7 um gap added about 17 fF to C2. Moving sum to the channel's edge beside vss and out to its far side gave 99.97 to 99.98.
