@@ -409,7 +409,7 @@ def link(drawing, net, channels, start):
 
 
 def cap_block(drawing, x, y, count, side, columns):
-    """Units of cap_cmim in columns from (x, y); returns Metal3 points of the top and bottom plates."""
+    """Units of cap_cmim in columns from (x, y); returns the Metal5 buses of the top and bottom plates and the height."""
     unit = pcell("cmim", drawing.build, w=f"{side}u", l=f"{side}u")
     pitch, middle = side + 2.2, side / 2
     rows = -(-count // columns)
