@@ -2,7 +2,7 @@
 
 * BIAS INPUT AND TAIL
 XPD ibias ibias vdd vdd sg13_lv_pmos w=20u l=4u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u ; diode of 10 units, so every unit carries ibias/10 (12 nA at code 8) and Gm puts 200 Hz near code 8
-XPT tail ibias vdd vdd sg13_lv_pmos w=20u l=4u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u ; tail, 10 units (120 nA at code 8), so Gm covers the larger effective load
+XPT tail ibias vdd vdd sg13_lv_pmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u ; tail, 12 units (144 nA at code 8), so the calibrated code stays inside 0 to 15 with the larger effective load
 
 * INPUT PAIR
 * Wells sit at the tail node. A well at inp forward-biases the source junction, whose pA
@@ -12,8 +12,8 @@ XMN1 foldr inn tail tail sg13_lv_pmos w=40u l=15u ng=4 as=13.6p ad=13.6p ps=82.7
 XMP1 foldl inp tail tail sg13_lv_pmos w=40u l=15u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u ; 4 fingers of 10/15
 
 * FOLDING SINKS
-XNSL foldl vbn vss vss sg13_lv_nmos w=6u l=80u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u ; 6 units of 1/80 at 12 nA, gm/ID near 10 and 480 um2 for low noise
-XNSR foldr vbn vss vss sg13_lv_nmos w=6u l=80u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u ; 6 units of 1/80
+XNSL foldl vbn vss vss sg13_lv_nmos w=7u l=80u ng=7 as=2.38p ad=2.38p ps=18.76u pd=18.76u ; 7 units of 1/80 at 12 nA, gm/ID near 10 and 560 um2 for low noise
+XNSR foldr vbn vss vss sg13_lv_nmos w=7u l=80u ng=7 as=2.38p ad=2.38p ps=18.76u pd=18.76u ; 7 units of 1/80
 
 * CASCODES AND MIRROR
 XNCL mirror vcn foldl vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 12 nA, weak inversion for low Vds

@@ -540,11 +540,11 @@ def stage1_feedback(build):
 # name, model, w, l, ng, drain, gate, source, well (sizes of ip/ota_fc.spice)
 OTA = [
     ("XPD", "sg13_lv_pmos", 20, 4, 10, "ibias", "ibias", "vdd", "vdd"),
-    ("XPT", "sg13_lv_pmos", 20, 4, 10, "tail", "ibias", "vdd", "vdd"),
+    ("XPT", "sg13_lv_pmos", 24, 4, 12, "tail", "ibias", "vdd", "vdd"),
     ("XMN1", "sg13_lv_pmos", 40, 15, 4, "foldr", "inn", "tail", "tail"),
     ("XMP1", "sg13_lv_pmos", 40, 15, 4, "foldl", "inp", "tail", "tail"),
-    ("XNSL", "sg13_lv_nmos", 6, 80, 6, "foldl", "vbn", "vss", "vss"),
-    ("XNSR", "sg13_lv_nmos", 6, 80, 6, "foldr", "vbn", "vss", "vss"),
+    ("XNSL", "sg13_lv_nmos", 7, 80, 7, "foldl", "vbn", "vss", "vss"),
+    ("XNSR", "sg13_lv_nmos", 7, 80, 7, "foldr", "vbn", "vss", "vss"),
     ("XNCL", "sg13_lv_nmos", 2, 4, 1, "mirror", "vcn", "foldl", "vss"),
     ("XNCR", "sg13_lv_nmos", 2, 4, 1, "out", "vcn", "foldr", "vss"),
     ("XPCL", "sg13_lv_pmos", 2, 4, 1, "mirror", "vcp", "topl", "vdd"),
@@ -563,8 +563,8 @@ OTA = [
 PAIR = ("XMP1", "XMN1")  # A and B of the common-centroid pair
 PAIR_UNITS = 4  # units a side, in two rows ABBA over BAAB, with a dummy at each row's ends
 
-# Rows from the channel down. A name with a part number is one of the parallel halves of a
-# long device, so the two folding sinks also interleave.
+# Rows from the channel down. A name with a part number is one of the parallel parts of a
+# long device (the first parts take the odd finger), so the two folding sinks also interleave.
 OTA_NMOS_ROWS = [["XNSL.0", "XNSR.0"], ["XNSR.1", "XNSL.1"],
                  ["XNB1", "XNB3", "XNB4", "XNCL", "XNB2", "XNCR"]]
 OTA_PMOS_ROW = ["XPB4", "XPB3", "XPB2", "XPB1", "XPD", "XPT", "XPCL", "XPML", "XPMR", "XPCR"]
@@ -632,7 +632,8 @@ def ota_fc(build):
         spec = specs[name]
         if not number:
             return spec
-        return (entry, spec[1], spec[2] / OTA_PARTS, spec[3], spec[4] // OTA_PARTS, *spec[5:])
+        fingers = spec[4] // OTA_PARTS + (int(number) < spec[4] % OTA_PARTS)
+        return (entry, spec[1], spec[2] / spec[4] * fingers, spec[3], fingers, *spec[5:])
 
     # NMOS
     # Rows are placed upwards from the last, each clear of the tie below it.
