@@ -38,7 +38,7 @@ Below the array are the explicit load (22 units of 250 fF in a row, top plates t
 
 ## ota_fc
 
-The input pair is 2 x 4 units of 10/15 um (one finger each), drawn as two rows, ABBA over BAAB, with a dummy at both ends of each row. The dummies have gate, source and drain on the tail, so LVS drops them. The pair's n-well sits on the tail and is enclosed by an n+ ring (tail) and a p+ ring (vss). The folding sinks (6/80 um, 6 fingers) are split into halves of 3 fingers and interleaved on two rows (XNSL, XNSR over XNSR, XNSL). The bias devices and cascodes fill a third NMOS row, and every PMOS with its well on vdd shares one n-well.
+The input pair is 2 x 4 units of 10/15 um (one finger each), drawn as two rows, ABBA over BAAB, with a dummy at both ends of each row. The dummies have gate, source and drain on the tail, so LVS drops them. The pair's n-well sits on the tail and is enclosed by an n+ ring (tail) and a p+ ring (vss). The folding sinks (7/80 um, 7 fingers) are split into parts of 4 and 3 fingers and interleaved on two rows (XNSL, XNSR over XNSR, XNSL), so both sinks have the same centroid height and mirrored centroids across the row. The bias devices and cascodes fill a third NMOS row, and every PMOS with its well on vdd shares one n-well.
 
 | Port | Label |
 |---|---|
@@ -51,7 +51,7 @@ From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.
 | Cell | Area | Wiring | DRC | LVS | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
 | stage1_feedback | 418,938 um2 | 5397 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.98 | 99.98 | 99.97 |
-| ota_fc | 35,730 um2 | 1253 fF | clean | match | DC gain, at least 72 dB | 73.29 | 73.11 | 72.59 |
+| ota_fc | 47,481 um2 | 1347 fF | clean | match | DC gain, at least 72 dB | 73.35 | 73.16 | 72.75 |
 
 The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
 
