@@ -1,7 +1,7 @@
 .subckt stage1_feedback vdd vss vref in sum out ibias
 
 * INPUT CAPACITOR C1
-XC1_1 in sum cap_cmim w=25.8u l=25.8u ; 400 units of 1 pF, gain 40 dB against C2
+XC1_1 in sum cap_cmim w=25.8u l=25.8u ; 400 units of 1 pF, gain 40 dB with C2, gate shot noise into 360 pF at bcs
 XC1_2 in sum cap_cmim w=25.8u l=25.8u
 XC1_3 in sum cap_cmim w=25.8u l=25.8u
 XC1_4 in sum cap_cmim w=25.8u l=25.8u
@@ -403,11 +403,14 @@ XC1_399 in sum cap_cmim w=25.8u l=25.8u
 XC1_400 in sum cap_cmim w=25.8u l=25.8u
 
 * FEEDBACK
-XC2_1 out sum cap_cmim w=25.8u l=25.8u ; 4 units of 1 pF at the array's centre, shot noise of the gate current into 400 pF
+XC2_1 out sum cap_cmim w=25.8u l=25.8u ; 4 units of 1 pF, ratio 100 to C1
 XC2_2 out sum cap_cmim w=25.8u l=25.8u
 XC2_3 out sum cap_cmim w=25.8u l=25.8u
 XC2_4 out sum cap_cmim w=25.8u l=25.8u
 XPR sum out vref ibias vdd vss pseudores
+
+* GATE CURRENT RETURN
+XDC vdd vss vref sum out ibias stage1_dcpath
 
 * LOAD
 XCL1 out vss cap_cmim w=12.91u l=12.91u ; 22 units of 250 fF, with the 18 units of stage 2 C1b, CL = 40 units (10 pF)

@@ -1,0 +1,36 @@
+.subckt stage1_dcpath vdd vss vref sum out ibias
+
+* SERVO AMPLIFIER
+XAT atail ibias vdd vdd sg13_lv_pmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; quarter of the stage bias unit in W/L, 3 nA, 32 um2 for 1/f
+XAP adiode vref atail atail sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; non-inverting input, W/L of the inverting one and 64 um2 for 1/f, since its gate current flows into vref
+XAN gate integ atail atail sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inverting input, small for its gate current
+XAD adiode adiode vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror diode, 80 um2 for 1/f
+XAM gate adiode vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror output
+
+* INTEGRATOR
+* Proportional path C_in/C_int and integral path R_in*C_int, so the damping of the low
+* cut-off rests on a capacitor ratio and not only on the pseudo-resistor across C2.
+XRI1 integ rin vref ibias vdd vss pseudores
+XRI2 rin out vref ibias vdd vss pseudores
+XCN out integ cap_cmim w=25.8u l=25.8u ; C_in, 1 pF
+XCI1 gate integ cap_cmim w=73u l=73u ; C_int, 5 units of 8 pF
+XCI2 gate integ cap_cmim w=73u l=73u
+XCI3 gate integ cap_cmim w=73u l=73u
+XCI4 gate integ cap_cmim w=73u l=73u
+XCI5 gate integ cap_cmim w=73u l=73u
+
+* SINK
+* The lv NMOS passes about 190 pA at Vgs = 0 at fast_hot, so the sink source sits one
+* PMOS diode below vref and its gate can go below its source.
+XSK sum gate source vss sg13_lv_nmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long and narrow, 12 pA near Vgs = 0.01 V at tt
+XSD source source vref vref sg13_lv_pmos w=8u l=40u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; source level diode, 320 um2 for 1/f
+XSI source adiode vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode current, equal to one amplifier branch
+
+* WIRE LOADS
+XW1 integ vss cparasitic c=10f
+XW2 gate vss cparasitic c=10f
+XW3 atail vss cparasitic c=3f
+XW4 adiode vss cparasitic c=2f
+XW5 source vss cparasitic c=3f
+XW6 rin vss cparasitic c=2f
+.ends
