@@ -31,6 +31,8 @@ The array is 22 x 22 units of 1 pF (cap_cmim 25.8 x 25.8 um) on a 28 um pitch. T
 
 Below the array are the explicit load (22 units of 250 fF in a row, top plates to out on TopMetal1, bottom plates a vss sheet on Metal5), then the pseudo-resistor's PMOS in seven n-wells (vdd, mid1, top2, low2, ref, sum, out), the channel and the NMOS row. The dummies have both plates on vss, so LVS drops them. The sum track is the channel's lowest, beside vss, and out is its highest.
 
+The DC path (stage1_dcpath of stage1 commit 304ac8a) comes next down: the servo block (amplifier, sink and source diode, seven MOS in three n-wells and one NMOS row), then one block for each of its two pseudo-resistors (XRI1, XRI2). Its capacitors stand right of the array, C_in (one 1 pF unit) at the bottom and C_int (five 8 pF units of 73 um) above it.
+
 | Port | Label |
 |---|---|
 | vdd, vss, vref, ibias, sum, out | Metal4, on the channel track |
@@ -50,10 +52,10 @@ From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.
 
 | Cell | Area | Wiring | DRC | LVS | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| stage1_feedback | 418,938 um2 | 5397 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.98 | 99.98 | 99.97 |
+| stage1_feedback | 575,242 um2 | 8208 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.91 | 99.92 | 99.90 |
 | ota_fc | 47,481 um2 | 1347 fF | clean | match | DC gain, at least 72 dB | 73.35 | 73.16 | 72.75 |
 
-The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
+The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). Before the DC path was drawn the cell measured 418,938 um2 and gave 99.97 to 99.98. The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
 
 The planted fault tests/faults/layout_c1.patch gives the C1 unit beside the C2 block (column 12, row 10) the C2 role, so its top plate is strapped to out. LVS catches it as 399 units of C1 and 5 of C2.
 
@@ -66,4 +68,4 @@ The planted fault tests/faults/layout_c1.patch gives the C1 unit beside the C2 b
 - LVS refused the schematics while they held cparasitic wire loads (ideal elements). ip/ota_fc.spice has lost its wire loads. The pseudo-resistor is shared with stage 2, which is not drawn yet, so `make layout` writes build/schematic/pseudores.spice without its wire loads, and signoff/stage1_feedback.toml compares against that copy.
 - C1/C2 at 99.45 to 99.55 in the first extraction. The out and sum tracks were neighbours in the channel under the pseudo-resistor, and their 0.7 um gap added about 17 fF to C2. Moving sum to the channel's edge beside vss and out to its far side gave 99.97 to 99.98.
 - C1 count. The 20 x 20 inner units hold only 396 units of C1 beside C2, and LVS found 396 against 400. The corner units of the ring are now C1.
-- MIM.gR, open. The kit's recommended rule allows 174,800 um2 of MIM on a whole chip. The feedback cell alone holds 325,836 um2 (484 units of 1 pF and 22 of 250 fF), so its DRC cannot pass while C1 is 400 pF. At 1.5 fF/um2, 174,800 um2 is about 262 pF for the whole chip, dummies included.
+- MIM.gR, open. The kit's recommended rule allows 174,800 um2 of MIM on a whole chip. The feedback cell alone holds 353,147 um2 (484 units of 1 pF in the array, 22 of 250 fF, and 41 pF in the DC path), so its DRC cannot pass while C1 is 400 pF. C1 and C2 alone take 268,900 um2. At 1.5 fF/um2, 174,800 um2 is about 262 pF for the whole chip, dummies included.
