@@ -59,6 +59,20 @@ The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held
 
 The planted fault tests/faults/layout_c1.patch gives the C1 unit beside the C2 block (column 12, row 10) the C2 role, so its top plate is strapped to out. LVS catches it as 399 units of C1 and 5 of C2.
 
+## The drawn cells in the channel
+
+We ran calibrate at tt (`signoff sim`, one run) on a copy of signoff/alacortexamp.toml that adds the two layout keys, with the frozen netlists of both cells and the bias and sensor files of this branch (the calibration ladder is not retuned here, so fH sits near 170 Hz on the schematic too).
+
+| Netlists | Operating point | gain_db | fh_hz | noise_uvrms | stage2_drop_mv |
+|---|---|---|---|---|---|
+| both schematic | converges | 46.363 | 173.23 | 5.820 | 12.56 |
+| stage1_feedback drawn | converges | 46.358 | 169.74 | 5.841 | 12.56 |
+| ota_fc drawn (Magic's netlist) | gmin and source stepping fail, transient fallback | no fH | | | |
+| both drawn | gmin and source stepping fail, transient fallback | 46.358 | 169.68 | 89131 | -115.35 |
+| ota_fc drawn, its netlist with pre_layout=1 | converges | 46.362 | 173.17 | 5.816 | 12.56 |
+
+Magic's netlist gives every MOS pre_layout=0, the kit's switch for extracted devices, which shortens the modelled gate overlap (lov, dlq) and with it the overlap tunnelling current. With it the channel's operating point after calibration (sensor off) is not found, although stage 1 alone converges and gives the schematic's noise (5.43 against 5.42 uV rms, stage 1 closed loop at tt). We have not isolated the node further. The sensor's replica is the other ota_fc in the channel, and its inputs float once sensor_en falls.
+
 ## DRC and LVS failures met
 
 - V1.a (Via1 width). Via centres computed from finger positions fell between grid points, and snapping each edge apart made some cuts 0.185 or 0.195 um wide. The centre is now snapped first, and the edges are placed from it.
