@@ -3,9 +3,9 @@ CONFIG := signoff/alacortexamp.toml
 COSIM := build/cosim/cal_sar_cosim.so
 RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 
-.PHONY: all cosim deps gmid test signoff tt clean
+.PHONY: all cosim deps layout layout-plot gmid test signoff tt clean
 
-all: cosim
+all: cosim layout
 
 # Python packages of the scripts, plots and tests, from the package registry
 DEPS := build/python-deps.stamp
@@ -24,6 +24,13 @@ $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# STAGE 1 LAYOUT
+layout: $(DEPS)
+	$(PYTHON) layout/stage1.py --out build/gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/stage1_feedback.gds build/gds/ota_fc.gds --out doc/plots/stage1_layout.png
 
 gmid: $(DEPS)
 	$(PYTHON) -m alacortexamp.gmid --out build/gmid --summary doc/gmid.md

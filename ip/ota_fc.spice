@@ -33,16 +33,4 @@ XNB4 vcp vbn vss vss sg13_lv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XPB3 vcp vcp pcm vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode replica
 XPB4 pcm vss vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; triode drop near 0.15 V sets mirror Vds
 
-* WIRE LOADS
-XW1 tail vdd cparasitic c=5f
-XW2 foldl vss cparasitic c=3f
-XW3 foldr vss cparasitic c=3f
-XW4 mirror vss cparasitic c=3f
-XW5 out vss cparasitic c=5f
-XW6 ibias vdd cparasitic c=5f
-XW7 vbn vss cparasitic c=3f
-XW8 vcn vss cparasitic c=2f
-XW9 vcp vss cparasitic c=2f
-XW10 inn vss cparasitic c=3f
-XW11 inp vss cparasitic c=3f
 .ends

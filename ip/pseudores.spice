@@ -31,13 +31,4 @@ XY gate2 gate2 low2 low2 sg13_lv_pmos w=160u l=4u ng=16 as=54.4p ad=54.4p ps=330
 XE1 m gate1 a a sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; saturates from a to m
 XE2 m gate2 b b sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; saturates from b to m
 
-* WIRE LOADS
-XW1 gate1 vss cparasitic c=3f
-XW2 gate2 vss cparasitic c=3f
-XW3 mid1 vss cparasitic c=5f
-XW4 top2 vss cparasitic c=5f
-XW5 low1 vss cparasitic c=5f
-XW6 low2 vss cparasitic c=5f
-XW7 nref vss cparasitic c=2f
-XW8 m vss cparasitic c=2f
 .ends

@@ -26,11 +26,4 @@ XSK sum gate source vss sg13_lv_nmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=
 XSD source source vref vref sg13_lv_pmos w=8u l=40u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; source level diode, 320 um2 for 1/f
 XSI source adiode vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode current, equal to one amplifier branch
 
-* WIRE LOADS
-XW1 integ vss cparasitic c=10f
-XW2 gate vss cparasitic c=10f
-XW3 atail vss cparasitic c=3f
-XW4 adiode vss cparasitic c=2f
-XW5 source vss cparasitic c=3f
-XW6 rin vss cparasitic c=2f
 .ends

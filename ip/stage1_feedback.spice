@@ -435,9 +435,4 @@ XCL19 out vss cap_cmim w=12.91u l=12.91u
 XCL20 out vss cap_cmim w=12.91u l=12.91u
 XCL21 out vss cap_cmim w=12.91u l=12.91u
 XCL22 out vss cap_cmim w=12.91u l=12.91u
-
-* WIRE LOADS
-XW1 sum vss cparasitic c=40f
-XW2 out vss cparasitic c=20f
-XW3 in vss cparasitic c=40f
 .ends
