@@ -5,12 +5,14 @@
 .include $ROOT/ip/stage2.spice
 .include $ROOT/bench/hookup.inc
 
+.param probe_devices = 0
+vprobe probe_flag 0 {probe_devices}
+
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(out) v(clk) v(rst_n) v(done) v(code3) v(code2) v(code1) v(code0) v(xchannel.vref2) v(xchannel.out2) v(xchannel.out1)
-save @n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids] @n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
+save v(vdd) v(vref) v(out) v(clk) v(rst_n) v(done) v(code3) v(code2) v(code1) v(code0) v(xchannel.vref2) v(xchannel.out2) v(xchannel.out1) v(probe_flag)
 
 * CALIBRATION
 let tstop = 24u + 26*30.52u
@@ -34,6 +36,8 @@ if next gt 15
 end
 set code_latched = $&code
 set code_next = $&next
+let probe_value = v(probe_flag)[0]
+set probe_devices_on = $&probe_value
 
 * Every operating point from here on must converge as one, so a failed one stops the run
 * with an error where ngspice would otherwise settle it by a transient.
@@ -57,11 +61,7 @@ echo "code_ac = $&code_ac"
 let stage2_drop_mv = 1000*(v(xchannel.vref2) - v(xchannel.out2))
 echo "stage2_drop_mv = $&stage2_drop_mv"
 * Stage 1 summing node: the DC path must carry the input gate current, not the pseudo-resistor.
-let dcpath_pa = 1e12*@n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids]
-let pseudores_pa = 1e12*@n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
 let out1_offset_mv = 1000*(v(xchannel.out1) - v(vref))
-echo "dcpath_pa = $&dcpath_pa"
-echo "pseudores_pa = $&pseudores_pa"
 echo "out1_offset_mv = $&out1_offset_mv"
 ac dec 20 0.05 20k
 wrdata ac.dat v(out)
@@ -75,5 +75,19 @@ alterparam code_ac = $code_next
 reset
 ac dec 20 0.05 20k
 wrdata next.dat v(out)
+
+* SUMMING NODE CURRENTS AT THE LATCHED CODE
+* Device probes need the schematic, since an extracted cell renumbers its devices
+* (signoff sim ... calibrate --schematic --at probe_devices=1).
+if $probe_devices_on gt 0.5
+  alterparam code_ac = $code_latched
+  reset
+  save @n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids] @n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
+  op
+  let dcpath_pa = 1e12*@n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids]
+  let pseudores_pa = 1e12*@n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
+  echo "dcpath_pa = $&dcpath_pa"
+  echo "pseudores_pa = $&pseudores_pa"
+end
 .endc
 .end
