@@ -55,6 +55,46 @@ Convergence at gmin = 1e-15 was the main difficulty of this design and it is sti
 - A two-stage servo amplifier with NMOS inputs and a version with NMOS source followers at the inverting input (under 20 fA of gate current at every corner) converged only at fast_hot.
 - The chosen circuit converges at the three corners at their latched codes. In other netlist variants slow_cold failed at codes 8 and 15 while code 14 converged, so the margin is small.
 
+### Cause of the failures
+
+The operating point fails because of the integrator resistor R_in, the two pseudores between out1 and the inverting input `integ`. We found this with the stage 1 deck `stage1_op_sweep` (stage 1 alone, ibias from 70 to 160 nA in ten steps, options of the sign-off configuration, transient fallback off) and with the op-only deck of one calibrate run at slow_cold (codes 0, 6, 8, 14 and 15). Both reproduce the failures. `signoff sim bench/dev/dev.toml stage1_op_sweep --corner slow_cold --schematic` converged at 6 of 10 currents, and so did the tt run.
+
+- Stage 1 alone fails as the whole channel does. With stage 1 replaced by a source on out1 the channel converges, and without the sensor, or without stage 2 and the buffer, it still fails.
+- With R_in replaced by an ideal 400 GΩ resistor every point converges: 10 of 10 currents at each of the three corners, and codes 0, 6, 8, 14 and 15 of the whole channel at slow_cold. The out1 offset is then about −15 mV at slow_cold and tt.
+- An ideal saturating element in place of R_in (a behavioural tanh of the same R(0)) fails as the pseudores do. Its linear range decides it: a width of 50 mV converged at 3 of 10 currents, 0.1 V at 6 and 0.3 V at 10.
+- Dynamic gmin stepping stops near 3.5e-10 S. With a shunt of that size on every node (rshunt from 1 to 4 GΩ), integ sits within 30 mV of ground and out1 at 0.95 V, because the element E1 of the first pseudores has its gate referred to vref and cuts off once integ and its middle node fall. At 10 GΩ integ is back at 0.525 V. The homotopy therefore has to cross a fold, and it fails there, or passes it only by chance.
+- The same set of node voltages, taken from a converged run at the same bias, gives direct convergence without any stepping. Taken from another bias or code, nodesets of the bias nodes (OTA, servo amplifier, sink source) made stage 1 alone converge at every point, but they did not help the whole channel (1 of 5 codes at slow_cold).
+
+### Attempts
+
+Stage 1 alone at slow_cold unless stated, 10 bias currents, figures are the number of currents that converged. Every change below was made on a copy of the netlist of these runs and none of them is in the netlist.
+
+| Change | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| none | 8 | 6 | 10 |
+| DC path removed | 3 | | |
+| sink gate held at 0.343 V (servo loop open) | 0 | | |
+| stage 1 pseudo-resistor replaced by a 200 GΩ resistor | 0 | | |
+| R_in one pseudores in place of two | 0 | | |
+| R_in a 400 GΩ resistor | 10 | 10 | 10 |
+| R_in a behavioural tanh, 0.1 pA, 50 mV wide | 3 | 5 | |
+| and a 10 fS conductance in parallel | 6 | | |
+| and a sinh floor of 0.1 or 1 fA | 6 and 9 | | |
+| R_in a behavioural sinh, 400 GΩ at zero | 6 | 5 | 10 |
+| R_in a behavioural tanh, 0.25 pA, 0.1 V wide | 6 | | |
+| R_in a behavioural tanh, 0.75 pA, 0.3 V wide | 10 | | |
+| anti-parallel PMOS diodes (0.15/20 µm) from integ and the middle node to vref | 9 | 5 | |
+| servo amplifier replaced by an ideal gain of 30 with a low-impedance output | 8 | | |
+| the same with a gain of 300 | 1 | | |
+| both pseudores of R_in turned round | 0 | 1 | 9 |
+| only the first, or only the second, turned round | 7 and 7 | | |
+| ref of both R_in pseudores on out1 in place of vref | 3 | | |
+| R_in four pseudores with 1/2 µm elements | 7 | | |
+| R_in six pseudores with 1.5/2 µm elements | 8 | 0 | |
+| nodesets at vdd/2 on sum, out1, integ, the middle nodes, without noopiter | 7 | | |
+
+A pseudo-resistor saturates within a few UT for each element, so a chain that is linear over 0.3 V needs six or more elements in series at three times the current, with the bias of each. The real six-element chain did not converge, so the cut-off of E1 at the floating nodes matters as well as the width. The fix still to be made is an R_in whose elements keep their gate drive when integ and the middle nodes are pulled away, so that the gmin homotopy has no fold.
+
 ## Calibration
 
 The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. VTH is now 108 units (VTH/dV = 6.75: 4 units moved from RL_tb to RL_ta), and the OTA tail grew from 10 to 12 units so the codes stay inside the range. A first try at VTH = 118 units gave codes 14, 12 and 15 and fH of 259, 287 and 222 Hz, so the code moves about twice as fast as VTH/dV would suggest near the top of the range.
@@ -132,7 +172,7 @@ The stability and function runs at tt found their operating points without a tra
 ## Open issues
 
 - fh_cal_hz_mismatch: the replica slews on its 30 mV step (above).
-- Operating point: three of eight tt mismatch samples and the stability run at slow_cold, code 0, fail at gmin = 1e-15.
+- Operating point: three of eight tt mismatch samples and the stability run at slow_cold, code 0, fail at gmin = 1e-15. The cause is R_in (see Operating point), and the netlist is unchanged.
 - noise_uvrms at fast_hot: 7.15 µV against 6 µV, after three recorded attempts.
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so they need the extracted names once stage 1 is drawn.
 
