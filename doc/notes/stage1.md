@@ -67,7 +67,7 @@ The operating point fails because of the integrator resistor R_in, the two pseud
 
 ### Attempts
 
-Stage 1 alone at slow_cold unless stated, 10 bias currents, figures are the number of currents that converged. Every change below was made on a copy of the netlist of these runs and none of them is in the netlist.
+Stage 1 alone at slow_cold unless stated, 10 bias currents, figures are the number of currents that converged. Every change below was made on a copy of the netlist that signoff wrote for calibrate at slow_cold, with the corner lines swapped for tt and fast_hot, and none of them is in the netlist. On that copy the unchanged circuit converged at 8 of 10 currents at slow_cold, against 6 of 10 in the `stage1_op_sweep` run, so the count moves between netlists that differ only in their order.
 
 | Change | slow_cold | tt | fast_hot |
 |---|---|---|---|
@@ -91,9 +91,11 @@ Stage 1 alone at slow_cold unless stated, 10 bias currents, figures are the numb
 | ref of both R_in pseudores on out1 in place of vref | 3 | | |
 | R_in four pseudores with 1/2 µm elements | 7 | | |
 | R_in six pseudores with 1.5/2 µm elements | 8 | 0 | |
+| R_in two pseudores, each with a second one turned round in parallel | 0 | 0 | |
+| R_in four such parallel pairs in series | 0 | | |
 | nodesets at vdd/2 on sum, out1, integ, the middle nodes, without noopiter | 7 | | |
 
-A pseudo-resistor saturates within a few UT for each element, so a chain that is linear over 0.3 V needs six or more elements in series at three times the current, with the bias of each. The real six-element chain did not converge, so the cut-off of E1 at the floating nodes matters as well as the width. The fix still to be made is an R_in whose elements keep their gate drive when integ and the middle nodes are pulled away, so that the gmin homotopy has no fold.
+A pseudo-resistor saturates within a few UT for each element, so a chain that is linear over 0.3 V needs six or more elements in series at three times the current, with the bias of each. The real six-element chain did not converge, and every added pseudores made it worse, so the bias loops of the elements matter as well as the width. At slow_cold the follower F of an element whose b side is pulled towards vdd runs out of headroom (1.08 V supply), its gate bias collapses and E2 turns fully on, which is a second change of regime on the homotopy path. fast_hot, with 1.32 V, converged at nearly every point in every variant. The fix still to be made is an R_in whose elements keep their gate drive when integ and the middle nodes are pulled away, so that the gmin homotopy has no fold.
 
 ## Calibration
 
