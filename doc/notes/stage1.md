@@ -61,7 +61,7 @@ The operating point fails because of the integrator resistor R_in, the two pseud
 
 - Stage 1 alone fails as the whole channel does. With stage 1 replaced by a source on out1 the channel converges, and without the sensor, or without stage 2 and the buffer, it still fails.
 - With R_in replaced by an ideal 400 GΩ resistor every point converges: 10 of 10 currents at each of the three corners, and codes 0, 6, 8, 14 and 15 of the whole channel at slow_cold. The out1 offset is then about −15 mV at slow_cold and tt.
-- An ideal saturating element in place of R_in (a behavioural tanh of the same R(0)) fails as the pseudores do. Its linear range decides it: a width of 50 mV converged at 3 of 10 currents, 0.1 V at 6 and 0.3 V at 10.
+- An ideal saturating element in place of R_in (a behavioural tanh of the same R(0)) fails as the pseudores do. A wider linear range helps but does not settle it: a width of 50 mV converged at 3 of 10 currents, 0.1 V at 6 and 0.3 V at 10 (8 at tt). Of all the elements we tried, only the linear one converged at every point.
 - Dynamic gmin stepping stops near 3.5e-10 S. With a shunt of that size on every node (rshunt from 1 to 4 GΩ), integ sits within 30 mV of ground and out1 at 0.95 V, because the element E1 of the first pseudores has its gate referred to vref and cuts off once integ and its middle node fall. At 10 GΩ integ is back at 0.525 V. The homotopy therefore has to cross a fold, and it fails there, or passes it only by chance.
 - The same set of node voltages, taken from a converged run at the same bias, gives direct convergence without any stepping. Taken from another bias or code, nodesets of the bias nodes (OTA, servo amplifier, sink source) made stage 1 alone converge at every point, but they did not help the whole channel (1 of 5 codes at slow_cold).
 
@@ -79,10 +79,10 @@ Stage 1 alone at slow_cold unless stated, 10 bias currents, figures are the numb
 | R_in a 400 GΩ resistor | 10 | 10 | 10 |
 | R_in a behavioural tanh, 0.1 pA, 50 mV wide | 3 | 5 | |
 | and a 10 fS conductance in parallel | 6 | | |
-| and a sinh floor of 0.1 or 1 fA | 6 and 9 | | |
+| and a sinh floor of 0.1, 1, 10 or 100 fA (60 mV scale) | 6, 9, 10 and 8 | 10 with 10 fA, 4 with 100 fA | |
 | R_in a behavioural sinh, 400 GΩ at zero | 6 | 5 | 10 |
 | R_in a behavioural tanh, 0.25 pA, 0.1 V wide | 6 | | |
-| R_in a behavioural tanh, 0.75 pA, 0.3 V wide | 10 | | |
+| R_in a behavioural tanh, 0.75 pA, 0.3 V wide | 10 | 8 | 10 |
 | anti-parallel PMOS diodes (0.15/20 µm) from integ and the middle node to vref | 9 | 5 | |
 | servo amplifier replaced by an ideal gain of 30 with a low-impedance output | 8 | | |
 | the same with a gain of 300 | 1 | | |
