@@ -63,7 +63,7 @@ The operating point fails because of the integrator resistor R_in, the two pseud
 - With R_in replaced by an ideal 400 GΩ resistor every point converges: 10 of 10 currents at each of the three corners, and codes 0, 6, 8, 14 and 15 of the whole channel at slow_cold. The out1 offset is then about −15 mV at slow_cold and tt.
 - An ideal saturating element in place of R_in (a behavioural tanh of the same R(0)) fails as the pseudores do. A wider linear range helps but does not settle it: a width of 50 mV converged at 3 of 10 currents, 0.1 V at 6 and 0.3 V at 10 (8 at tt). Of all the elements we tried, only the linear one converged at every point.
 - Dynamic gmin stepping stops near 3.5e-10 S. With a shunt of that size on every node (rshunt from 1 to 4 GΩ), integ sits within 30 mV of ground and out1 at 0.95 V, because the element E1 of the first pseudores has its gate referred to vref and cuts off once integ and its middle node fall. At 10 GΩ integ is back at 0.525 V. The homotopy therefore has to cross a fold, and it fails there, or passes it only by chance.
-- The same set of node voltages, taken from a converged run at the same bias, gives direct convergence without any stepping. Taken from another bias or code, nodesets of the bias nodes (OTA, servo amplifier, sink source) made stage 1 alone converge at every point, but they did not help the whole channel (1 of 5 codes at slow_cold).
+- The same set of node voltages, taken from a converged run at the same bias, gives direct convergence without any stepping. Taken from another bias or code, nodesets of the bias nodes (OTA, servo amplifier, sink source) made stage 1 alone converge at every point tried (5 currents at each corner), but they did not help the whole channel (1 of 5 codes at slow_cold, without noopiter).
 
 ### Attempts
 
