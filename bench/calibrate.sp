@@ -38,21 +38,39 @@ set code_latched = $&code
 set code_next = $&next
 let probe_value = v(probe_flag)[0]
 set probe_devices_on = $&probe_value
+let vdd_value = v(vdd)[0]
+set vdd_corner = $&vdd_value
 
 * Every operating point from here on must converge as one, so a failed one stops the run
 * with an error where ngspice would otherwise settle it by a transient.
 optran 1 1 1 0 0 0
 
 * BEFORE CALIBRATION
+* The small-signal passes put sources at the code levels in place of the logic, which needs
+* one reset. From there the code sources are altered in place, so each operating point
+* starts from the one before.
 alterparam acmode = 1
 alterparam code_ac = 8
 reset
+
+* The transient needs reltol = 1e-4 with these models, but at 1e-4 the operating point of
+* the servo is found only by chance below about 1.3 V. The small-signal passes take
+* ngspice's default of 1e-3, set after the reset, which would restore the deck's options.
+option reltol=1e-3
+op
 ac dec 20 0.05 20k
 wrdata precal.dat v(out)
 
 * AT THE LATCHED CODE
-alterparam code_ac = $code_latched
-reset
+let code_value = $code_latched
+let level3 = $vdd_corner*(1 - (floor(code_value/8) - 2*floor(code_value/16)))
+let level2 = $vdd_corner*(1 - (floor(code_value/4) - 2*floor(code_value/8)))
+let level1 = $vdd_corner*(1 - (floor(code_value/2) - 2*floor(code_value/4)))
+let level0 = $vdd_corner*(1 - (code_value - 2*floor(code_value/2)))
+alter vcode3_n dc = $&level3
+alter vcode2_n dc = $&level2
+alter vcode1_n dc = $&level1
+alter vcode0_n dc = $&level0
 op
 let vhalf = v(vdd)/2
 let code_ac = 8*(v(code3) gt vhalf) + 4*(v(code2) gt vhalf) + 2*(v(code1) gt vhalf) + (v(code0) gt vhalf)
@@ -63,6 +81,14 @@ echo "stage2_drop_mv = $&stage2_drop_mv"
 * Stage 1 summing node: the DC path must carry the input gate current, not the pseudo-resistor.
 let out1_offset_mv = 1000*(v(xchannel.out1) - v(vref))
 echo "out1_offset_mv = $&out1_offset_mv"
+* Device probes need the schematic, since an extracted cell renumbers its devices
+* (signoff sim ... calibrate --schematic --at probe_devices=1).
+if $probe_devices_on gt 0.5
+  let dcpath_pa = 1e12*@n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids]
+  let pseudores_pa = 1e12*@n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
+  echo "dcpath_pa = $&dcpath_pa"
+  echo "pseudores_pa = $&pseudores_pa"
+end
 ac dec 20 0.05 20k
 wrdata ac.dat v(out)
 noise v(out) vin dec 20 0.5 1k
@@ -71,23 +97,16 @@ wrdata noise.dat inoise_spectrum
 
 * NEXT CODE UP
 * At code 15 the next code is 15 again.
-alterparam code_ac = $code_next
-reset
+let code_value = $code_next
+let level3 = $vdd_corner*(1 - (floor(code_value/8) - 2*floor(code_value/16)))
+let level2 = $vdd_corner*(1 - (floor(code_value/4) - 2*floor(code_value/8)))
+let level1 = $vdd_corner*(1 - (floor(code_value/2) - 2*floor(code_value/4)))
+let level0 = $vdd_corner*(1 - (code_value - 2*floor(code_value/2)))
+alter vcode3_n dc = $&level3
+alter vcode2_n dc = $&level2
+alter vcode1_n dc = $&level1
+alter vcode0_n dc = $&level0
 ac dec 20 0.05 20k
 wrdata next.dat v(out)
-
-* SUMMING NODE CURRENTS AT THE LATCHED CODE
-* Device probes need the schematic, since an extracted cell renumbers its devices
-* (signoff sim ... calibrate --schematic --at probe_devices=1).
-if $probe_devices_on gt 0.5
-  alterparam code_ac = $code_latched
-  reset
-  save @n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids] @n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
-  op
-  let dcpath_pa = 1e12*@n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos[ids]
-  let pseudores_pa = 1e12*@n.xchannel.xstage1.xfb.xpr.xe1.nsg13_lv_pmos[ids]
-  echo "dcpath_pa = $&dcpath_pa"
-  echo "pseudores_pa = $&pseudores_pa"
-end
 .endc
 .end

@@ -8,7 +8,8 @@
 .param acmode = 1
 .param code_ac = 8
 
-.options method=gear reltol=1e-4
+* No transient here, so ngspice's default reltol of 1e-3 stands. At 1e-4 the servo's
+* operating point is found only by chance below about 1.3 V.
 
 .control
 set num_threads=1

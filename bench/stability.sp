@@ -38,7 +38,8 @@ iinject2 0 out2 dc 0 ac {i2}
 xbuffer vdd 0 out2 out ibuf buffer
 cadc out 0 2p
 
-.options method=gear reltol=1e-4
+* No transient here, so ngspice's default reltol of 1e-3 stands. At 1e-4 the servo's
+* operating point is found only by chance below about 1.3 V.
 
 .control
 set num_threads=1

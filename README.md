@@ -3,18 +3,19 @@
 alacortexamp is an electrocorticogram recording channel for IHP SG13G2 at 1.2 V. It amplifies the signal of a capacitively coupled cortical-surface electrode by 46 dB and limits it to a high cut-off of 200 Hz, which it calibrates at every power-up with a 4-bit bias code found by a successive-approximation search. It is meant for a multi-channel implant that multiplexes its channels into one ADC, and drives that ADC's 2 pF sampling capacitor.
 
 ```
- electrode    C1 100 pF   C2 1 pF + pseudo-R          C1b 2.25 pF  C2b 1 pF + pseudo-R
- (Rs, Cs) ----||-----+----||----+                  +----||----+----||----+
-                     |          |                  |          |          |
-                     +--[-  OTA1  ]--+-- out1 -----+     +--[-  OTA2 ]---+-- out2 --[PMOS SF]-- out (2 pF)
-              VREF -----[+ fold. casc.]  |  CL 10 pF    VREF2 --[+  5T  ]
+ electrode    C1 400 pF   C2 4 pF + pseudo-R + DC servo   C1b 4.5 pF  C2b 2 pF + pseudo-R
+ (Rs, Cs) ----||-----+----||----+                       +----||----+----||----+
+                     |          |                       |          |          |
+                     +--[-  OTA1  ]--+-- out1 ----------+     +--[-  OTA2 ]---+-- out2 --[PMOS SF]-- out (2 pF)
+              VREF -----[+ fold. casc.]  |  CL 10 pF         VREF2 --[+  5T  ]
                           Gm(code)       |
+ DC servo: out1 -> pseudo-R into an integrator -> NMOS sink on the summing node (carries the input gate current)
  bias: beta multiplier + start-up, 4-bit DAC -> I_OTA1 = I_u(16 + code), I_rep, fixed currents, VREF2
- sensor: OTA1 replica, dV step -> C_S = CL/4 for T/2 -> StrongARM vs VMID -> SR latch -> cmp_out
+ sensor: OTA1 replica, dV/4 step -> C_S = CL/4 for T/2 -> StrongARM vs VMID -> latch -> cmp_out
  cal_sar (SystemVerilog): clk, rst_n, cmp_out -> code[3:0], int_rst, cmp_clk, sensor_en, done
 ```
 
-The high cut-off of stage 1 is Gm·C2/(C1·CL). At power-up a replica of the stage 1 OTA integrates a 30 mV step onto a quarter of CL for one clock half-period, and a StrongARM comparator tells the logic whether the result crossed a threshold set by a resistor ladder. Four such trials find the code, the code is latched, the sensor and its ladder are switched off and the clock is gated.
+The high cut-off of stage 1 is Gm·C2/(C1·CL). At power-up a replica of the stage 1 OTA integrates a quarter of a 30 mV ladder step onto a quarter of CL for one clock half-period, and a StrongARM comparator tells the logic whether the result crossed a threshold set by a resistor ladder. Four such trials find the code, the code is latched, the sensor and its ladder are switched off and the clock is gated.
 
 ## Results
 
