@@ -8,7 +8,9 @@
 .param probe_devices = 0
 vprobe probe_flag 0 {probe_devices}
 
-.options method=gear reltol=1e-4
+* Gear integration, since trapezoidal rings on the bias lines. The default reltol of 1e-3
+* stands: at 1e-4 the operating point of stage 1's servo is found only by chance.
+.options method=gear
 
 .control
 set num_threads=1
@@ -53,10 +55,24 @@ alterparam acmode = 1
 alterparam code_ac = 8
 reset
 
-* The transient needs reltol = 1e-4 with these models, but at 1e-4 the operating point of
-* the servo is found only by chance below about 1.3 V. The small-signal passes take
-* ngspice's default of 1e-3, set after the reset, which would restore the deck's options.
-option reltol=1e-3
+* SUPPLY CONTINUATION
+* From scratch the servo's operating point is still missed on some mismatch samples, where
+* the gmin homotopy crosses a fold as the integrator's pseudo-resistor cuts off. At 1.32 V
+* it converges, and steps of 60 mV down to the corner's supply keep each op next to the last.
+alter vdd dc = 1.32
+alter vref_source dc = 0.66
+op
+foreach vstep 1.26 1.20 1.14
+  if $vstep gt $vdd_corner
+    let vhalf = $vstep/2
+    alter vdd dc = $vstep
+    alter vref_source dc = $&vhalf
+    op
+  end
+end
+let vhalf = $vdd_corner/2
+alter vdd dc = $vdd_corner
+alter vref_source dc = $&vhalf
 op
 ac dec 20 0.05 20k
 wrdata precal.dat v(out)
