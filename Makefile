@@ -38,12 +38,12 @@ gmid: $(DEPS)
 test: cosim $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 # One run of the channel at tt, then its main plots. The plots are
 # drawn even when a row is missed, and make still returns the run's status.
-tt: cosim $(DEPS)
+tt: cosim layout $(DEPS)
 	signoff sim $(CONFIG) calibrate function --corner tt --samples 0 --out build/signoff/tt; \
 	status=$$?; \
 	$(PYTHON) -m alacortexamp.plots --calibrate build/signoff/tt/spec/calibrate/tt \

@@ -9,7 +9,9 @@
 .param fin = 20
 .param tin = 1m
 
-.options method=gear reltol=1e-4
+* Gear integration, since trapezoidal rings on the bias lines. The default reltol of 1e-3
+* stands: at 1e-4 the operating point of stage 1's servo is found only by chance.
+.options method=gear
 
 .control
 set num_threads=1

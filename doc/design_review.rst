@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, the fix that the design carries and the test or run that covers it. A run named here is one of the benches of ``signoff/alacortexamp.toml``, or a block-level deck of ``bench/dev/dev.toml``. Rows 12 and 13 are the two cases of a second review of the plan. Where no test covers a finding yet, the row says so and the item stands in ``signoff/pending``.
+The plan of the channel was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, the fix that the design carries and the test or run that covers it. A run named here is one of the benches of ``signoff/alacortexamp.toml``, or a block-level deck of ``bench/dev/dev.toml``. Rows 12 and 13 are the two cases of a second review of the plan, and rows R1 to R5 those of the review of its revision after the first cut. Where no test covers a finding yet, the row says so and the item stands in ``signoff/pending``. Figures marked extracted come from runs with both stage 1 cells drawn.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 1
      - Gate current of the thin-oxide input pair flows into stage 1's summing node, whose only DC path is the pseudo-resistor. The element then falls to n·UT/Ig, so fL rises to about 100 Hz with C2 = 200 fF, and the gate shot noise reaches about 10 µV rms through C1 = 20 pF.
      - high
-     - C2 = 1 pF and C1 = 100 pF. The first cut keeps the input pair at 2 µm², so its gate current stays within about 0.1 pA at tt and slow_cold, and its pseudo-resistor elements are biased by translinear loops. The DC path for the gate current of a large pair is not built yet (``summing_node_dc_path`` in ``signoff/pending``). At fast_hot the gate current reverses to -0.71 pA and fL is 4.45 Hz, open in ``signoff/pending``.
-     - Gate current per µm² in the gm/ID tables (``make gmid``, summary in ``doc/gmid.md``). ``bench/dev/stage1_op.sp`` prints the input gate current and the pseudo-resistor's current (0.085 and 0.091 pA at tt, -0.71 and 0.56 pA at fast_hot), and ``bench/dev/stage2_ac.sp`` the same for stage 2. ``calibrate`` prints fl_hz and noise_uvrms at every corner.
+     - C2 = 4 pF and C1 = 400 pF (second design). The input pair is 600 µm² a device (four 10/15 µm fingers, so the net gate current leaves the gate at every corner), and a slow servo of out1 onto an NMOS sink on the summing node carries its 10 to 30 pA, so the pseudo-resistor carries about 0.13 pA.
+     - Gate current per µm² in the gm/ID tables (``make gmid``). ``calibrate --schematic --at probe_devices=1`` prints the DC path's and the pseudo-resistor's currents (18.5 and 0.134 pA at tt), and every calibrate run prints out1_offset_mv. ``calibrate`` fl_hz at every corner, extracted: 0.57, 0.32 and 1.35 Hz at tt, slow_cold and fast_hot. noise_uvrms is open (R1).
    * - 2
      - One lv PMOS pseudo-resistor element is about 750 GΩ at tt but 10 GΩ at fast_hot, so fL reaches tens of Hz there. ngspice's default gmin of 1e-12 S hides the true value.
      - high
      - Two elements in series, each biased by a translinear loop of weak-inversion PMOS of one length, so threshold and slope cancel. R at 0 V is 155, 225 and 49 GΩ at tt, slow_cold and fast_hot, where a fixed gate offset moved it by two decades. gmin is 1e-15 in the ``[spice]`` options of every run.
-     - ``bench/dev/pseudores_dc.sp`` at the three corners (current at 0 V and ±0.1 V). ``calibrate`` fl_hz at fast_hot (4.45 Hz, open), and 4.68 Hz at the fast-hot-at-1.08 V crossing (``bench/dev/crossings.toml``).
+     - ``bench/dev/pseudores_dc.sp`` at the three corners (current at 0 V and ±0.1 V). ``calibrate`` fl_hz at fast_hot, extracted: 1.35 Hz, and 1.37 Hz at the fast-hot-at-1.08 V crossing (``bench/dev/crossings.toml``).
    * - 3
      - An .ac or .noise after the transient recomputes the operating point with the logic back in reset, so fH is that of code 8. A free-running bench clock through the 150 ms tone costs 10 to 35 CPU-minutes a run.
      - high
@@ -31,7 +31,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The SAR keeps the largest code that does not trip, so quantization is 0 to −1 step, not ±½ step. With the replica's offset this stacks to −12.5 % of fH at fast_hot.
      - medium
      - The ladder's VTH/ΔV carries half a step more. The replica is the stage 1 OTA with its full-size input pair.
-     - ``fh_cal_hz_mismatch`` (8 samples). ``calibrate`` prints fH at the chosen code and at the next one (fh_next_hz). The 30-sample run outside CI at tt and slow_cold gives 17.6 and 15.3 Hz sigma after calibration, so the row stands open in ``signoff/pending`` (notes in ``doc/notes/sensor.md``).
+     - ``fh_cal_hz_mismatch`` (8 samples). ``calibrate`` prints fH at the chosen code and at the next one (fh_next_hz). With the 600 µm² pair and a quarter of the ladder step on the replica, five samples give 179.9 to 207.1 Hz (extracted); three find no small-signal operating point, so the row stands open in ``signoff/pending``.
    * - 5
      - A settling time taken against the run's own final current passes a bias that never starts.
      - medium
@@ -50,8 +50,8 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 8
      - 1/f noise cannot meet its share with Cin ≤ 1 pF: the kit's PMOS flicker coefficient needs about 630 µm² a device.
      - medium
-     - C1 = 100 pF tolerates an input capacitance of a few pF. Not met in the first cut: the 2 µm² pair, kept until the DC path exists, gives 52 to 57 µV rms, open in ``signoff/pending``.
-     - ``bench/dev/input_noise.sp``, the input device alone: 37.1 µV rms at tt and 38.7 µV at fast_hot for the first cut's 2/1 µm device, which matches the channel's 53 µV for the pair. ``calibrate`` noise_uvrms at every corner.
+     - C1 = 400 pF tolerates the 600 µm² pair's input capacitance. The row is met at slow_cold (5.70 µV) and missed at tt (6.31 µV) and fast_hot (7.71 µV), extracted, open in ``signoff/pending``.
+     - ``bench/dev/input_noise.sp``, the input device alone. ``bench/dev/channel_noise.sp``, the channel's .noise summary by device at three corners (table in ``doc/notes/stage1.md``). ``calibrate`` noise_uvrms at every corner.
    * - 9
      - The model's fH from Gm and the cap ratios alone leaves out β and the effective load, about −8.6 %.
      - medium
@@ -70,10 +70,35 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 12
      - Gate current through stage 2's pseudo-resistor pulls its output below VREF2, by up to 170 mV at slow_cold, out of the available swing.
      - high
-     - Stage 2's input pair is 0.3 µm², and its pseudo-resistor has two elements in series, the second biased from the output itself. The drop is bounded to ±20 mV at every corner by a row of the project's own configuration.
-     - ``stage2_drop_mv`` (calibrate, every corner): 12.6 mV at tt, 6.3 mV at slow_cold, 25.7 mV at fast_hot, where the elements' own gate leakage on the summing node dominates. The row stands open in ``signoff/pending``.
+     - Stage 2's input pair is 0.15/1 µm with its wells at VREF2, and it has a pseudo-resistor of its own (``ip/pseudores_stage2.spice``, elements 0.15/12 µm). The drop is bounded to ±20 mV at every corner by a row of the project's own configuration.
+     - ``stage2_drop_mv`` (calibrate, every corner, extracted): 13.8 mV at tt, 8.8 mV at slow_cold and 16.7 mV at fast_hot, met.
    * - 13
      - A gate-current mirror at 6 pA adds its own shot noise, about 3.8 µV with a 1:1 mirror and a matched dummy, and breaks the noise limit.
      - medium
-     - Not built yet: the first cut has no gate-current mirror. Its noise goes into the budget when it is built, with a dummy of four times the gate current and a 4:1 mirror (about 2.7 µV), and the input area is chosen again then. The item stands in ``signoff/pending`` (``summing_node_dc_path``).
-     - ``calibrate`` noise_uvrms at every corner, once the path exists.
+     - The DC path is a servo, not a mirror, so no device matches pA currents. The sink's shot noise and the servo amplifier's noise are in the noise budget (1.2 and 2.3 µV at tt).
+     - ``bench/dev/channel_noise.sp`` (noise by device) and ``calibrate`` noise_uvrms at every corner.
+   * - R1
+     - Each part of the input device's gate current makes its own shot noise, so a 60/10 µm device at fast_hot draws 15 pA net and makes the noise of 116 pA. With C1 = 200 pF at bcs that term alone is 5.4 µV.
+     - high
+     - C1 = 400 units and C2 = 4 units. The pair is four 10/15 µm fingers a side, whose gate noise at fast_hot is 77 pA equivalent (``bench/dev/input_gate_noise.sp``). Four recorded attempts on the servo's noise. The row is still missed at tt and fast_hot and stands in ``signoff/pending`` with its analysis.
+     - ``bench/dev/input_gate_noise.sp`` at the three corners (gate short-circuit noise). ``bench/dev/channel_noise.sp`` at tt, fast_hot and slow_cold. ``calibrate`` noise_uvrms, extracted: 6.31, 5.70 and 7.71 µV at tt, slow_cold and fast_hot.
+   * - R2
+     - The device table was taken at tt's node voltages. At fast_hot a 150/4 µm device reverses its gate current, and the net current moves 0.14 pA per mV of drain voltage.
+     - high
+     - L = 15 µm in 10 µm fingers, so the current leaves the gate with 5 pA of margin at a fold node of 0.15 V. The DC path does not copy the input device, so no drain voltage must match.
+     - ``bench/dev/input_gate_noise.sp`` at each corner's own fold node. ``calibrate`` at the three corners and the four crossings (``bench/dev/crossings.toml``), all converged with the sink carrying the current.
+   * - R3
+     - A plain copy of the input device with a mirror sits with its gate near vss, draws 50.8 pA at fast_hot against 15 pA and rails the output.
+     - high
+     - A slow servo of out1 onto an NMOS sink on the summing node (``ip/stage1_dcpath.spice``), with the pseudo-resistor in parallel.
+     - ``calibrate --schematic --at probe_devices=1``: 18.5 pA through the sink and 0.134 pA through the pseudo-resistor at tt. ``calibrate`` fl_hz and gain_db at every corner, extracted: met. On three of eight mismatch samples the operating point is not found (R5).
+   * - R4
+     - Stage 2's elements leak about 0.39 pA onto its summing node at fast_hot, which fixes fL2 at 1.64 Hz or more at a 20 mV drop.
+     - high
+     - A pseudo-resistor of stage 2's own with 0.15/12 µm elements and 8/4 µm followers, and a 0.15/1 µm input pair with its wells at VREF2: 0.093 pA on the summing node at fast_hot. C1b = 18 and C2b = 8 units.
+     - ``bench/dev/stage2_leak.sp`` at fast_hot (summing-node current against the pseudo-resistor's DC sweep). ``stage2_drop_mv`` and ``fl_hz`` at every corner: 16.7 mV and 1.35 Hz at fast_hot, extracted.
+   * - R5
+     - The .ac, .noise and loop-gain benches linearise at .op, and a failed .op silently falls back to a transient operating point with the servo at its rail.
+     - medium
+     - ``calibrate`` switches the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance, and calibrate steps the supply from 1.32 V to the corner's. Three of eight mismatch samples at tt still find no op, so the three mismatch rows stand in ``signoff/pending``.
+     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 5 of 8.

@@ -19,37 +19,49 @@ The high cut-off of stage 1 is Gm·C2/(C1·CL). At power-up a replica of the sta
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alacortexamp.toml` on the schematic netlists of this commit (with the bench that printed it), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Rows marked open stand in `signoff/pending`.
+Every figure below comes from `signoff run signoff/alacortexamp.toml` of this commit (with the bench that printed it), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Stage 1 is simulated extracted from its layout (both of its cells, ota_fc and stage1_feedback, also in the sensor's replica). The other blocks are simulated from their schematics with estimated wire loads, which signoff's table calls "on the schematic". Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Midband gain at 20 Hz | 45 to 47 dB | 46.33 | 46.32 | 46.18 | calibrate | met |
-| fH after calibration | 176 to 224 Hz | 201.3 | 191.9 | 206.1 | calibrate | met |
-| fH after calibration, 8 samples at tt | 176 to 224 Hz | 189.0 to 255.4 | | | calibrate | open |
-| Code found | 0 to 15 | 8 | 12 | 4 | calibrate | |
-| fH before calibration (code 8) | | 201.3 | 166.9 | 240.5 | calibrate | |
+| Midband gain at 20 Hz | 45 to 47 dB | 46.40 | 46.38 | 46.34 | calibrate | met |
+| Midband gain, 8 samples at tt | 45 to 47 dB | 46.38 to 46.41 on 5 samples | | | calibrate | open: no operating point on 3 samples |
+| fH after calibration | 176 to 224 Hz | 193.2 | 199.3 | 202.3 | calibrate | met |
+| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 192.7, 193.7 | | | calibrate | met |
+| fH after calibration, 8 samples at tt | 176 to 224 Hz | 179.9 to 207.1 on 5 samples | | | calibrate | open: no operating point on 3 samples |
+| Code found | 0 to 15 | 6 | 12 | 3 | calibrate | |
+| fH before calibration (code 8) | | 208.5 | 173.7 | 244.1 | calibrate | |
 | Calibration cycles | at most 40 | 20 | 20 | 20 | calibrate | met |
-| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 53.3 | 52.4 | 55.6 | calibrate | open |
-| Low cut-off | at most 2 Hz | 1.11 | 0.62 | 4.45 | calibrate | open |
-| Low cut-off, 8 samples at tt | at most 2 Hz | 0.96 to 1.24 | | | calibrate | met |
-| Power after calibration | at most 12 uW | 3.72 | | | function | met |
-| THD at 100 Hz, 1 mV peak | at most 1 % | 0.11 | | | thd | met |
-| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.31 | 46.31 | 46.15 | function | met |
-| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.5 | 91.7, 91.7 | 90.9, 91.0 | stability | met |
-| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 85.5, 85.6 | 86.5, 86.6 | 84.8, 84.8 | stability | met |
+| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 6.31 | 5.70 | 7.71 | calibrate | open |
+| Low cut-off | at most 2 Hz | 0.57 | 0.32 | 1.35 | calibrate | met |
+| Low cut-off, 8 samples at tt | at most 2 Hz | 0.52 to 0.61 on 5 samples | | | calibrate | open: no operating point on 3 samples |
+| Stage 2 output against vref2 | within 20 mV | 13.8 | 8.8 | 16.7 | calibrate | met |
+| Power after calibration | at most 12 uW | 3.80 | | | function | met |
+| THD at 100 Hz, 1 mV peak | at most 1 % | 0.10 | | | thd | met |
+| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.25 | 46.37 | 45.36 | function | met |
+| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.6 | 91.6, 91.8 | 91.5, 91.5 | stability | met |
+| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 88.0, 88.6 | 88.7, 89.3 | 87.6, 88.1 | stability | met |
 | Bias start-up, 10 us ramp | at most 100 us | 51.2 | 54.3 | 47.9 | startup | met |
-| PSRR at 100 Hz (stretch) | at least 50 dB | 75.2 | 73.5 | 76.5 | psrr | met |
-| Stage 2 output against vref2 | within 20 mV | 12.6 | 6.3 | 25.7 | calibrate | open |
+| Bias start-up after a 20 us dip to 0 V, 10 us ramp | at most 100 us | 49.3 | 53.3 | 42.9 | startup | met |
+| PSRR at 100 Hz (stretch) | at least 50 dB | 78.1 | 76.3 | 82.0 | psrr | met |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | logic | met |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner. The Verilog-A model and its agreement row are not built yet. Every figure is from the schematic netlists, since stage 1 is not drawn yet.
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The Verilog-A model and its agreement row are not built yet.
+
+The drawn cells, from `signoff run signoff/ota_fc.toml` and `signoff run signoff/stage1_feedback.toml` (DRC, LVS and extraction by signoff, with one row of our own on each cell):
+
+| Cell | Area | Extracted wiring | DRC | LVS | Own row, tt / slow_cold / fast_hot |
+|---|---|---|---|---|---|
+| ota_fc | 47,481 um2 | 1347 fF | clean | match | open-loop DC gain 73.35 / 73.16 / 72.75 dB (at least 72) |
+| stage1_feedback | 575,242 um2 | 8208 fF | MIM.gR only (open) | match | C1/C2 99.91 / 99.92 / 99.90 (99 to 101) |
+
+MIM.gR is the kit's recommended total MIM area for a whole chip (174,800 um2), which the feedback cell alone exceeds twice over (353,147 um2 of MIM), since C1 = 400 pF is sized from the noise row. A chip of several channels needs a smaller C1 or the foundry's consent. `make layout-plot` draws `doc/plots/stage1_layout.png`.
 
 The plots in `doc/plots` come from `make tt`: the transfer before and after calibration, the input-referred noise density and the 20 Hz tone.
 
 ## Use
 
-Build the cosimulation library, run the channel at tt and draw its main plots:
+Build the cosimulation library and the stage 1 layout, run the channel at tt and draw its main plots:
 
     make tt
 
@@ -63,18 +75,19 @@ Both commands install the Python packages of `requirements.txt` with pip first. 
 
 The project needs the `signoff` command of this machine, which judges the benches against the locked limits in `signoff/alacortexamp.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
-The kit (IHP SG13G2) is expected under `$PDK_ROOT`, and ngspice 45, Verilator, Icarus Verilog and the OpenROAD flow scripts (`$FLOW_HOME`) on the path.
+The kit (IHP SG13G2) is expected under `$PDK_ROOT`, and ngspice 45, Verilator, Icarus Verilog, KLayout (for the kit's PCells), Magic and netgen (for signoff's LVS and extraction) and the OpenROAD flow scripts (`$FLOW_HOME`) on the path.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block: stage1, ota_fc, pseudores, stage2, ota5t, buffer, bias, sensor, strongarm, and the channel top |
+| `ip/` | one SPICE subcircuit a block: ota_fc, stage1_feedback, stage1_dcpath, pseudores, ota5t, stage2_feedback, pseudores_stage2, buffer, bias, sensor, strongarm, and the parents stage1, stage2 and channel |
+| `layout/` | the gdstk script that draws stage 1 (`make layout`) and its plot |
 | `rtl/` | cal_sar.sv and its d_cosim hookup |
 | `tb/` | the logic's self-checking testbench (Verilator) and reset test (Icarus) |
-| `bench/` | ngspice decks of the sign-off benches, and `bench/dev/` for block-level runs |
+| `bench/` | ngspice decks of the sign-off benches, `bench/blocks/` for the drawn cells' own rows, and `bench/dev/` for block-level runs |
 | `flow/` | the OpenROAD flow of the logic on ihp-sg13g2 |
 | `alacortexamp/` | Python: waveform measurements, gm/ID tables, plots |
 | `tests/` | pytest cases, planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel, ota_fc, stage1_feedback), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, gm/ID summary, plots |

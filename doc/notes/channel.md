@@ -13,13 +13,15 @@ The channel top (`ip/channel.spice`) wires the five blocks, and `bench/hookup.in
 
 ## Crossings
 
-Run outside CI: `signoff sim bench/dev/crossings.toml calibrate startup --corner slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --samples 0`. The configuration takes cells, benches and options from the sign-off one and adds these four corners.
+Run outside CI: `signoff sim bench/dev/crossings.toml calibrate --corner slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --samples 0`. The configuration takes cells, benches and options from the sign-off one and adds these four corners. The figures below are from this commit, with stage 1 extracted.
 
-| Crossing | Code | fH before (code 8) | fH after | Gain at 20 Hz | fL | Start-up, 10 us ramp |
-|---|---|---|---|---|---|---|
-| ss, 1.32 V, 0 C, passives wcs | 15 | 167.8 Hz | 211.6 Hz | 46.41 dB | 0.70 Hz | 53.2 us |
-| ff, 1.08 V, 70 C, passives bcs | 1 | 238.0 Hz | 178.1 Hz | 46.07 dB | 4.68 Hz | 48.1 us |
-| ss, 1.08 V, 0 C, passives bcs | 3 | 246.0 Hz | 199.4 Hz | 46.31 dB | 0.79 Hz | 49.2 us |
-| ff, 1.32 V, 70 C, passives wcs | 14 | 163.1 Hz | 201.7 Hz | 46.24 dB | 3.74 Hz | 53.9 us |
+| Crossing | Code | fH before (code 8) | fH after | Gain at 20 Hz | fL | Noise | Stage 2 drop |
+|---|---|---|---|---|---|---|---|
+| ss, 1.32 V, 0 C, passives wcs | 12 | 174.5 Hz | 200.3 Hz | 46.44 dB | 0.33 Hz | 5.68 uV | 9.6 mV |
+| ff, 1.08 V, 70 C, passives bcs | 3 | 241.3 Hz | 199.0 Hz | 46.28 dB | 1.37 Hz | 8.02 uV | 15.6 mV |
+| ss, 1.08 V, 0 C, passives bcs | 1 | 254.0 Hz | 186.7 Hz | 46.37 dB | 0.31 Hz | 5.87 uV | 8.0 mV |
+| ff, 1.32 V, 70 C, passives wcs | 12 | 166.3 Hz | 191.6 Hz | 46.34 dB | 1.21 Hz | 7.48 uV | 17.8 mV |
 
-Every crossing calibrates inside 176 to 224 Hz, and the passives against the transistors land near 200 Hz. The supply moves the trip point of the sensor, though. At 1.32 V the search settles higher than at 1.08 V with the same devices (code 15 against 12 at slow and cold, code 1 against 4 at fast and hot), so the two supply-and-process crossings use the ends of the code range and come out at 211.6 and 178.1 Hz. dV and VTH both follow the supply, so the ratio holds, and the cause is still to be found (the replica's tanh compression grows with dV, and the integrator's window moves with vmid). fL at fast and hot misses 2 Hz as it does at fast_hot.
+Every crossing calibrates inside 176 to 224 Hz, converges at its operating point and keeps fL and the stage 2 drop within their limits. The two supply-and-process crossings now land on the same codes as their corners (12 and 3), since the sensor's trip point no longer follows the supply (sensor notes). Noise misses 6 uV at the two fast crossings, as it does at fast_hot. Only calibrate was run at the crossings this time. The start-up with a supply dip was run at the two supply crossings by its own bench (bias notes).
+
+The first cut's crossings, for comparison: codes 15, 1, 3 and 14, with fH after calibration of 211.6, 178.1, 199.4 and 201.7 Hz and fL of up to 4.68 Hz at ff, 1.08 V.

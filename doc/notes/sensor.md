@@ -1,6 +1,6 @@
 # Calibration sensor
 
-The sensor is an ota_fc replica (ibias = irep) driving C_S, ten 250 fF cmim units on the integrator node. Its inputs take half the ladder step from four equal rppd across vstepp and vstepn (see "Trip point against the supply" below). A reset switch holds the integrator at vreset while int_rst is high. A StrongARM comparator (ip/strongarm.spice) compares the integrator with vmid at the rising cmp_clk edge. Each comparator output drives one inverter, and a NOR SR latch behind the inverters holds cmp_out until the next decision.
+The sensor is an ota_fc replica (ibias = irep) driving C_S, ten 250 fF cmim units on the integrator node. Its inputs take a quarter of the ladder step from eight equal rppd across vstepp and vstepn (see "Trip point against the supply" and "Quarter step" below). A reset switch holds the integrator at vreset while int_rst is high. A StrongARM comparator (ip/strongarm.spice) compares the integrator with vmid at the rising cmp_clk edge. Each comparator output drives one inverter, and a NOR SR latch behind the inverters holds cmp_out until the next decision.
 
 ## Sizing
 
@@ -123,3 +123,21 @@ The project's row `fh_cal_hz_supply` runs calibrate at tt with VDD at 1.08 and 1
 ### Ladder
 
 The half step needs VTH/ΔV near 4.0 instead of 6.5 with the present stage 1, which is a change of structure in the CALIBRATION LADDER section of ip/bias.spice. The test ladder had the RL_th string cut from 11 rungs to 6 (VTH = 8 + 48 + 8 = 64 units) and the 5 rungs moved to the bottom string (RL_bot1 to RL_bot31), so the ladder keeps 640 units. The RL_ta and RL_tb strings still trim by one unit, now about 1.6% each. Without that change the search runs to code 15 (251.4 and 253.4 Hz at tt, 1.08 and 1.32 V).
+
+## Quarter step
+
+With the second stage 1 (12 tail units, 7 sink units of ota_fc) the half step slewed again. Each cascode branch of ota_fc stands at 12 nA, so the output current cannot pass about 24 nA, while Gm times half the step is about 31 nA. At VTH = 68 units the search ended on code 1 at 1.2 and 1.08 V and on code 3 at 1.32 V (156.1, 155.9 and 173.0 Hz, schematic). The divider is now eight rppd of 66 kOhm (w 0.5 um, l 128 um), and the replica takes the two middle ones, a quarter of the step (about 7.5 mV, 16 nA of output current). VTH is 44 units (VTH/dV = 2.75), three rungs moved from RL_th to the bottom string.
+
+Calibrate, stage 1 extracted, this commit:
+
+| Case | Code | fH after calibration |
+|---|---|---|
+| tt at 1.08 / 1.2 / 1.32 V | 6 / 6 / 6 | 192.7 / 193.2 / 193.7 Hz |
+| slow_cold at 1.08 / 1.32 V | 12 / 12 | 199.3 / 200.3 Hz |
+| fast_hot at 1.08 / 1.32 V | 3 / 3 | 199.0 / 202.3 Hz |
+| ss, 1.08 V, 0 C, passives bcs | 1 | 186.7 Hz |
+| ff, 1.32 V, 70 C, passives wcs | 12 | 191.6 Hz |
+| 5 of 8 mismatch samples at tt | 4 to 8 | 179.9 to 207.1 Hz |
+
+A quarter step doubles the replica offset's share again. With the 600 um2 pair of the second stage 1 that share is about 1.7% sigma (0.13 mV on 7.5 mV), and the five samples above spread over 27 Hz. The remaining three samples find no small-signal operating point (stage 1 notes).
+

@@ -2,7 +2,7 @@
 
 Stage 1 is a capacitive-feedback amplifier around ota_fc with C1 = 400 units and C2 = 4 units of the 1 pF cap_cmim (w = l = 25.8 µm), so the ratio stays 100 and the gain 40 dB. The larger C1 cuts the gate shot noise of the input device at the summing node. The feedback cell `stage1_feedback` holds C1, C2, the pseudo-resistor across C2, the explicit load of 22 units of 250 fF and the DC path `stage1_dcpath` (ip/stage1_dcpath.spice), which carries the input device's gate current so that the pseudo-resistor carries almost none.
 
-All figures below come from the schematic. Calibrate runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0`, block runs are `signoff sim bench/dev/dev.toml BENCH --corner C --schematic`.
+Both cells are drawn (doc/notes/layout.md), so the sign-off benches simulate them extracted. The figures of the sections Calibration and Other benches come from the extracted stage 1 and say so; the others come from the schematic, as they did when they were taken. Calibrate runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0`, block runs are `signoff sim bench/dev/dev.toml BENCH --corner C --schematic`.
 
 ## OTA (ota_fc)
 
@@ -50,10 +50,10 @@ The offset of out1 is the inverting input's gate current (about 0.1 pA at tt) ti
 
 Calibrate now runs `optran 1 1 1 0 0 0` after the calibration transient. A zero optran step switches the transient fallback off, so an operating point that gmin and source stepping cannot find stops the run with an ngspice error. We checked this on a deck without a DC solution, where the default settings report 'Transient op finished successfully'.
 
-Convergence at gmin = 1e-15 was the main difficulty of this design and it is still marginal:
-- A servo whose 20 cmim units of 1 pF sat on its integrator node never converged. The kit's cap_cmim carries a 55 mΩ series resistor, and many such units on a node of TΩ impedance leave the matrix close to singular. One large unit, or five units of 8 pF (the PCell's largest) with their top plate on the amplifier output, converged.
+Convergence at gmin = 1e-15 was the main difficulty of this design:
+- A servo whose 20 cmim units of 1 pF sat on its integrator node never converged. One large unit, or five units of 8 pF (the PCell's largest) with their top plate on the amplifier output, converged.
 - A two-stage servo amplifier with NMOS inputs and a version with NMOS source followers at the inverting input (under 20 fA of gate current at every corner) converged only at fast_hot.
-- The chosen circuit converges at the three corners at their latched codes. In other netlist variants slow_cold failed at codes 8 and 15 while code 14 converged, so the margin is small.
+- The sections below trace the remaining failures to R_in and record the attempts on it. The fix that stands came afterwards, from the solver's tolerance (last section).
 
 ### Cause of the failures
 
@@ -97,30 +97,28 @@ Stage 1 alone at slow_cold unless stated, 10 bias currents, figures are the numb
 
 A pseudo-resistor saturates within a few UT for each element, so a chain that is linear over 0.3 V needs six or more elements in series at three times the current, with the bias of each. The real six-element chain did not converge, and every added pseudores made it worse, so the bias loops of the elements matter as well as the width. At slow_cold the follower F of an element whose b side is pulled towards vdd runs out of headroom (1.08 V supply), its gate bias collapses and E2 turns fully on, which is a second change of regime on the homotopy path. fast_hot, with 1.32 V, converged at nearly every point in every variant. The fix still to be made is an R_in whose elements keep their gate drive when integ and the middle nodes are pulled away, so that the gmin homotopy has no fold.
 
+### Tolerance and continuation
+
+Every attempt above ran at `reltol=1e-4`, which the decks set for the IHP models in transients. At ngspice's default of 1e-3 the unchanged netlist converged from scratch at codes 0, 6, 8, 14 and 15 of the slow_cold op-only deck, with or without `noopiter gminfactor=1.5 itl1=300`, where 1e-4 had converged at 2 of 5. The operating points agree with those found at 1e-4 within about 1 mV of out1.
+- bench/calibrate.sp now runs at the default reltol with gear integration. After the one reset that puts sources in place of the logic, it finds the first operating point at 1.32 V and steps the supply down to the corner's in 60 mV steps, then alters the code sources in place for the latched and the next code, so each op starts from the last. `alter` keeps the solution, where `reset` starts from scratch. At slow_cold the stepped op gave out1 − vref = −31.04 mV at code 8, the same as a direct op.
+- bench/stability.sp and bench/psrr.sp have no transient and dropped their reltol line. stability now finds every op at the three corners and both codes (pm1 91.5 to 91.8 deg, with stage 1 extracted).
+- With this, calibrate converges at the three corners, at both supply ends of tt and at the four crossings. On 8 mismatch samples at tt, samples 3, 6 and 7 still find no operating point, even at 1.32 V and even with gmin stepped by hand from 1e-10 (each step from the last solution). We have not found the cause on those samples. The rows gain_db_mismatch, fl_hz_mismatch and fh_cal_hz_mismatch stand in signoff/pending for it.
+
 ## Calibration
 
-The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. VTH is now 108 units (VTH/dV = 6.75: 4 units moved from RL_tb to RL_ta), and the OTA tail grew from 10 to 12 units so the codes stay inside the range. A first try at VTH = 118 units gave codes 14, 12 and 15 and fH of 259, 287 and 222 Hz, so the code moves about twice as fast as VTH/dV would suggest near the top of the range.
+The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. With the full ladder step the ratio was first set to 6.75 (VTH = 108 units) and the OTA tail grew from 10 to 12 units, so the codes stay inside the range. The sensor now takes a quarter of the step (see the sensor notes), and VTH is 44 units of the ladder.
 
-| Corner | Code | fH after calibration | fH at code 8 | fL | Gain at 20 Hz | Noise, 1 to 200 Hz |
-|---|---|---|---|---|---|---|
-| tt | 7 | 205.1 Hz | 212.7 Hz | 0.78 Hz | 46.38 dB | 5.90 µV |
-| fast_hot | 3 | 207.7 Hz | 250.6 Hz | 1.84 Hz | 46.32 dB | 7.15 µV |
-| slow_cold | 14 | 215.2 Hz | 177.0 Hz | 0.44 Hz | 46.37 dB | 5.21 µV |
+Calibrate with stage 1 extracted (`signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0`, this commit):
 
-Mismatch samples at tt (calibrate `--samples 8`, schematic):
+| Corner | Code | fH after calibration | fH at code 8 | fL | Gain at 20 Hz | Noise, 1 to 200 Hz | out1 − vref |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 193.2 Hz | 208.5 Hz | 0.57 Hz | 46.40 dB | 6.31 µV | −31.7 mV |
+| slow_cold | 12 | 199.3 Hz | 173.7 Hz | 0.32 Hz | 46.38 dB | 5.70 µV | −23.9 mV |
+| fast_hot | 3 | 202.3 Hz | 244.1 Hz | 1.35 Hz | 46.34 dB | 7.71 µV | −27.7 mV |
 
-| Sample | Code | fH after calibration | fH at code 8 | fL | pseudores_pa | out1 − vref |
-|---|---|---|---|---|---|---|
-| 1 | 7 | 201.5 Hz | 209.3 Hz | 0.80 Hz | 0.165 pA | −36.1 mV |
-| 2 | 3 | operating point failed | | | | |
-| 3 | 14 | 263.2 Hz | 217.1 Hz | 0.97 Hz | 0.198 pA | −51.5 mV |
-| 4 | 14 | operating point failed | | | | |
-| 5 | 7 | operating point failed | | | 0.158 pA | −46.1 mV |
-| 6 | 14 | 258.8 Hz | 212.1 Hz | 0.96 Hz | 0.257 pA | −56.6 mV |
-| 7 | 14 | 253.9 Hz | 208.6 Hz | 0.97 Hz | 0.220 pA | −44.3 mV |
-| 8 | 15 | 265.4 Hz | 212.1 Hz | 1.00 Hz | 0.178 pA | −33.6 mV |
+On the schematic at tt (`--schematic --at probe_devices=1`) the DC path carries 18.5 pA and the pseudo-resistor 0.134 pA, with out1 38.1 mV below vref. The extracted stage 1 calibrates 2% lower than the schematic at the same code (193.2 against 197.4 Hz at code 6).
 
-Under mismatch (8 samples at tt, `--samples 8`) three runs stopped at an operating point and the other five calibrated to codes 7 and 14 or 15, with fH from 201.5 to 265.4 Hz, while fH at code 8 stayed within 208.6 to 217.1 Hz. The spread therefore comes from the sensor. The likely cause is slewing of the replica: with 7 units of sink and 72 nA in each input device, the cascode branches carry 12 nA, less than the 30 nA that the replica's pair moves on its 30 mV step, so its trip point depends on the cascode currents. We have not run the sensor bench on this yet. Nine units of sink (36 nA in the branches) made every run calibrate to code 0 with VTH = 108 units and six of eight runs failed at an operating point, so that change was not kept. The mismatch samples also put 0.16 to 0.26 pA through the pseudo-resistor, over its 0.16 pA budget at tt.
+Mismatch samples at tt (calibrate `--samples 8`, stage 1 extracted): samples 1, 2, 4, 5 and 8 calibrate to codes 6, 6, 8, 6 and 4 with fH of 193.3, 187.2, 207.1, 201.3 and 179.9 Hz (fH at code 8 from 201.6 to 217.7 Hz), gain 46.38 to 46.41 dB and fL 0.52 to 0.61 Hz. Samples 3, 6 and 7 find no small-signal operating point (see above). The quarter step brought the spread after calibration inside 176 to 224 Hz, where the full step gave 201.5 to 265.4 Hz on the schematic.
 
 ## Noise budget
 
@@ -161,22 +159,24 @@ The row is met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_h
 
 ## Other benches
 
+Stage 1 extracted, this commit:
+
 | Bench | Corner | Figure |
 |---|---|---|
-| stability | tt, codes 0 and 15 | pm1 91.6 and 91.7 deg (crossover 145 and 264 Hz), pm2 88.8 and 89.6 deg |
-| stability | fast_hot, codes 0 and 15 | pm1 91.6 and 91.6 deg, pm2 88.3 and 89.1 deg |
-| stability | slow_cold, codes 0 and 15 | code 0 fell back to a transient operating point (no figure), code 15 pm1 91.9 deg |
-| thd | tt | 0.140% |
-| function | tt | 46.37 dB, 3.82 µW, code 7 |
+| stability | tt, codes 0 and 15 | pm1 91.5 and 91.6 deg (crossover 142 and 258 Hz), pm2 88.0 and 88.6 deg |
+| stability | slow_cold, codes 0 and 15 | pm1 91.6 and 91.8 deg, pm2 88.7 and 89.3 deg |
+| stability | fast_hot, codes 0 and 15 | pm1 91.5 and 91.5 deg, pm2 87.6 and 88.1 deg |
+| psrr | tt, slow_cold, fast_hot | 78.1, 76.3 and 82.0 dB |
+| thd | tt | 0.102% |
+| function | tt | 46.25 dB, 3.80 µW, code 6 |
 
-The stability and function runs at tt found their operating points without a transient fallback.
+None of these runs shows a transient operating point.
 
 ## Open issues
 
-- fh_cal_hz_mismatch: the replica slews on its 30 mV step (above).
-- Operating point: three of eight tt mismatch samples and the stability run at slow_cold, code 0, fail at gmin = 1e-15. The cause is R_in (see Operating point), and the netlist is unchanged.
-- noise_uvrms at fast_hot: 7.15 µV against 6 µV, after three recorded attempts.
-- The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so they need the extracted names once stage 1 is drawn.
+- Operating point on three of eight tt mismatch samples (above).
+- noise_uvrms: 6.31 µV at tt and 7.71 µV at fast_hot against 6 µV. Four attempts are recorded above. Stage 2's new input pair (0.15/1 µm, for its summing-node current) added about 0.4 µV at every corner since then.
+- The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so calibrate prints them only with `--schematic --at probe_devices=1`. out1_offset_mv is printed in every run.
 
 ## First cut
 
