@@ -1,14 +1,16 @@
 # Bench run times
 
-CPU time of every run of the sign-off benches, each deck rerun alone with ngspice on one thread from the run folders of one `signoff run signoff/alacortexamp.toml` of the first cut. A whole `signoff run` took 1 min 46 s wall and 7 min 39 s of CPU on 8 cores, planted faults included.
+CPU time of every run of the sign-off benches, with stage 1 extracted. Each deck was rerun alone with ngspice on one thread from the run folders of one `.ci/run` on a clean clone of the second stage 1 (function and thd from `signoff sim` runs of their present decks, which dropped reltol = 1e-4). That `.ci/run` took 6 min of wall time on 8 cores, layout build, tests, the three sign-off configurations and the planted faults included. The models configuration's spec check took 237 s of it.
 
 | Bench | Runs | CPU total (s) | Longest run (s) |
 |---|---|---|---|
-| calibrate | 11 (3 corners, 8 samples) | 236 | 24 (slow_cold) |
-| function | 3 | 94 | 35 (fast_hot) |
-| thd | 1 | 37 | 37 (tt) |
-| psrr | 3 | 11 | 6 (slow_cold) |
-| stability | 6 | 23 | 5 (slow_cold, code 15) |
-| startup | 6 | 8 | 2 (fast_hot, 1 ms ramp) |
+| calibrate | 13 (3 corners, 2 supply ends, 8 samples), 11 timed | 514 | 82 (tt, sample 6) |
+| function | 3 | 180 | 61 (fast_hot) |
+| thd | 1 | 83 | 83 (tt) |
+| stability | 6 | 56 | 10 (slow_cold, code 0) |
+| psrr | 3 | 19 | 7 (slow_cold) |
+| startup | 12 (two ramps, with and without the dip) | 21 | 3 (slow_cold, dip, 1 ms ramp) |
 
-The logic bench (Verilator build and Icarus) takes about 15 s and the flow about 60 s wall. The longest deck, function, keeps large steps during its 150 ms tone because the clock burst ends after 40 cycles.
+Samples 3, 6 and 7 of calibrate stop at their small-signal operating point after the whole transient (stage 1 notes). The reruns of samples 3 and 7 gave no time, because they stopped at once, which we did not look into, so the total holds the other 11 runs. The first cut's calibrate took 24 s at most. The second design's runs take about twice as long, mostly in the transient with the larger OTA and the servo.
+
+The logic bench (Verilator build and Icarus) takes about 15 s and the flow about 60 s wall. `make layout` takes about 50 s, most of it in KLayout drawing each PCell size once.

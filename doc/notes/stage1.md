@@ -176,6 +176,7 @@ None of these runs shows a transient operating point.
 
 - Operating point on three of eight tt mismatch samples (above).
 - noise_uvrms: 6.31 µV at tt and 7.71 µV at fast_hot against 6 µV. Four attempts are recorded above. Stage 2's new input pair (0.15/1 µm, for its summing-node current) added about 0.4 µV at every corner since then.
+- Large-signal drift. With the 1 mV, 20 Hz tone of the function bench the output's mean rises by 47 mV at fast_hot (53 mV at tt) over the three periods, and the output amplitude falls from 185.8 to 171.5 mV period by period at fast_hot (199.4 to 196.0 mV at tt), read from the run's tone.dat. The gain row still holds (45.36 dB at fast_hot). The likely cause is R_in: the output swings ±0.1 V across a pseudo-resistor that saturates within a few UT, so it rectifies the tone and the servo integrates the result. This is not confirmed by a run of its own yet.
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so calibrate prints them only with `--schematic --at probe_devices=1`. out1_offset_mv is printed in every run.
 
 ## First cut
