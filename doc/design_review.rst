@@ -101,4 +101,4 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The .ac, .noise and loop-gain benches linearise at .op, and a failed .op silently falls back to a transient operating point with the servo at its rail.
      - medium
      - ``calibrate`` switches the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance, and calibrate steps the supply from 1.32 V to the corner's. Three of eight mismatch samples at tt still find no op, so the three mismatch rows stand in ``signoff/pending``.
-     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 5 of 8.
+     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 5 of 8 with stage 1 extracted, 8 of 8 on the schematic.

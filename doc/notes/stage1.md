@@ -102,7 +102,7 @@ A pseudo-resistor saturates within a few UT for each element, so a chain that is
 Every attempt above ran at `reltol=1e-4`, which the decks set for the IHP models in transients. At ngspice's default of 1e-3 the unchanged netlist converged from scratch at codes 0, 6, 8, 14 and 15 of the slow_cold op-only deck, with or without `noopiter gminfactor=1.5 itl1=300`, where 1e-4 had converged at 2 of 5. The operating points agree with those found at 1e-4 within about 1 mV of out1.
 - bench/calibrate.sp now runs at the default reltol with gear integration. After the one reset that puts sources in place of the logic, it finds the first operating point at 1.32 V and steps the supply down to the corner's in 60 mV steps, then alters the code sources in place for the latched and the next code, so each op starts from the last. `alter` keeps the solution, where `reset` starts from scratch. At slow_cold the stepped op gave out1 − vref = −31.04 mV at code 8, the same as a direct op.
 - bench/stability.sp and bench/psrr.sp have no transient and dropped their reltol line. stability now finds every op at the three corners and both codes (pm1 91.5 to 91.8 deg, with stage 1 extracted).
-- With this, calibrate converges at the three corners, at both supply ends of tt and at the four crossings. On 8 mismatch samples at tt, samples 3, 6 and 7 still find no operating point, even at 1.32 V and even with gmin stepped by hand from 1e-10 (each step from the last solution). We have not found the cause on those samples. The rows gain_db_mismatch, fl_hz_mismatch and fh_cal_hz_mismatch stand in signoff/pending for it.
+- With this, calibrate converges at the three corners, at both supply ends of tt and at the four crossings. On 8 mismatch samples at tt, samples 3, 6 and 7 still find no operating point, even at 1.32 V and even with gmin stepped by hand from 1e-10 (each step from the last solution). On the schematic (`--samples 8 --schematic`) all 8 samples converge and meet the three mismatch rows (fH 181.0 to 204.9 Hz, gain 46.39 to 46.41 dB, fL 0.55 to 0.64 Hz), so the failing draws come with the extracted netlist, whose devices are drawn finger by finger with `pre_layout=0` and so take other mismatch draws. On extracted sample 3 the op fails even at gmin = 1e-12, with a nodeset of the summing node, and with the supply stepped from 1.32 V, while it converges with stage 1 replaced by a source on out1. We have not found the cause. The rows gain_db_mismatch, fl_hz_mismatch and fh_cal_hz_mismatch stand in signoff/pending for it.
 
 ## Calibration
 
