@@ -56,9 +56,10 @@ alterparam code_ac = 8
 reset
 
 * SUPPLY CONTINUATION
-* From scratch the servo's operating point is still missed on some mismatch samples, where
-* the gmin homotopy crosses a fold as the integrator's pseudo-resistor cuts off. At 1.32 V
-* it converges, and steps of 60 mV down to the corner's supply keep each op next to the last.
+* The gmin homotopy can cross a fold where the servo integrator's pseudo-resistor cuts off,
+* less often at a high supply. The first op is taken at 1.32 V, and steps of 60 mV down to
+* the corner's supply keep each op next to the last. Three extracted mismatch samples at tt
+* still find none.
 alter vdd dc = 1.32
 alter vref_source dc = 0.66
 op

@@ -152,8 +152,9 @@ Attempts on the noise row (calibrate):
 | 2 | calibration retune (12 tail units in the OTA, VTH = 108 units), not aimed at noise | 6.23 µV | 7.53 µV |
 | 3 | and servo non-inverting input 8/8 µm (in the netlist) | 5.90 µV | 7.15 µV |
 | 4 | and one pseudores for R_in with a 4/4 µm inverting input | 5.61 µV | 6.80 µV |
+| 5 | quarter-step sensor and stage 2's new pair, VTH = 46 in place of 44 ladder units so tt calibrates one code higher (code 7, 201.3 Hz), stage 1 extracted | 6.33 µV | 7.71 µV |
 
-Attempt 4 halves R_in, so a four times larger inverting input leaves out1's offset where it was (−39.5 mV at tt). Its operating point failed at slow_cold, and so did two variants of it (non-inverting input 16/16 µm, inverting input 3/3 µm), so attempt 3 stays in the netlist.
+Attempt 5 tested whether a higher fH at tt cuts stage 2's share near the band edge. It does not (6.31 µV at code 6 against 6.33 µV at code 7), so the ladder stays at 44 units. Attempt 4 halves R_in, so a four times larger inverting input leaves out1's offset where it was (−39.5 mV at tt). Its operating point failed at slow_cold, and so did two variants of it (non-inverting input 16/16 µm, inverting input 3/3 µm), so attempt 3 stays in the netlist.
 
 The row is met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_hot the inverting input device makes 3.6 µV (its gate term alone 2.3 µV into 360 pF), the servo amplifier 2.8 µV, the OTA's other devices 3.2 µV (the sink bias device XPB1 and the tail give 1.4 and 1.2 µV through imperfect common-mode rejection) and stage 2 2.6 µV. The servo's share reaches the input as the sink's gm times the amplifier's input noise, with a noise gain near one. A larger inverting input would cut it, but its gate current times R_in sets out1's offset, which already uses most of the pseudo-resistor's budget. An NMOS follower at that input leaks under 20 fA and would allow a large device, but that version did not converge at tt and slow_cold.
 
