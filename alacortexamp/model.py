@@ -23,6 +23,10 @@ F_MIDBAND = 20.0
 # points (about 0.2% at 20 points a decade) is the same on both sides.
 SWEEP = "dec 20 0.05 20k"
 
+# Decks over the 16 codes run in parts at once. An operating point of the channel takes
+# about 20 s of CPU (itl2 = 1000), so one deck of 16 codes would set the bench's wall time.
+PARTS = 4
+
 
 
 # Gear and the default reltol, as in the calibrate bench, and no transient operating point
@@ -35,17 +39,16 @@ class SimulationError(RuntimeError):
 
 # DECK PIECES
 
-def code_levels(code, vdd, inverted=False):
-    """Four DC levels, MSB first, of a code on the bias block's pins or on the inverters before them."""
+def code_levels(code, vdd):
+    """Four DC levels, MSB first, of a code on the bias block's pins."""
     if not 0 <= code <= 15 or int(code) != code:
         raise ValueError(f"code {code} is not a whole number from 0 to 15")
     bits = [(int(code) >> k) & 1 for k in (3, 2, 1, 0)]
-    return [vdd * ((1 - bit) if inverted else bit) for bit in bits]
+    return [vdd * bit for bit in bits]
 
 
-def alter_code(sources, code, vdd, inverted=False):
-    return [f"alter {name} dc = {level:.6g}"
-            for name, level in zip(sources, code_levels(code, vdd, inverted))]
+def alter_code(sources, code, vdd):
+    return [f"alter {name} dc = {level:.6g}" for name, level in zip(sources, code_levels(code, vdd))]
 
 
 def header(title, environment):
@@ -79,7 +82,7 @@ def bias_lines(sensor_enabled, loads):
     return lines
 
 
-def ota_deck(environment, vdd):
+def ota_deck(environment, vdd, codes=CODES):
     lines = header("alacortexamp model: OTA1 transconductance and output conductance at each code", environment)
     lines += bias_lines(False, ["irep", "ibias2", "ibuf"])
     lines += ["",
@@ -88,11 +91,11 @@ def ota_deck(environment, vdd):
               "vhold out vref dc 0 ac 0",
               "xota vdd 0 vref inn out ibias1 ota_fc",
               "",
-              *SOLVER]
-    for code in CODES:
+              *SOLVER,
+              "* Each .ac finds its own operating point by gmin stepping from zero."]
+    for code in codes:
         lines += alter_code(CODE_SOURCES, code, vdd)
-        lines += ["op",
-                  "alter vin ac = 1",
+        lines += ["alter vin ac = 1",
                   "alter vhold ac = 0",
                   "ac lin 1 10 10",
                   "let gm = mag(i(vhold))",
@@ -129,8 +132,7 @@ def stage1_deck(environment, vdd, code):
               "",
               *SOLVER]
     lines += alter_code(CODE_SOURCES, code, vdd)
-    lines += ["op",
-              f"ac lin 3 {0.9 * F_REF:g} {1.1 * F_REF:g}",
+    lines += [f"ac lin 3 {0.9 * F_REF:g} {1.1 * F_REF:g}",
               "wrdata loop.dat v(out1) v(sum1) i(vinject1)",
               "alter vinject1 ac = 0",
               "alter vin ac = 1",
@@ -152,14 +154,13 @@ def stage2_deck(environment, vdd, code):
               "",
               *SOLVER]
     lines += alter_code(CODE_SOURCES, code, vdd)
-    lines += ["op",
-              "ac dec 20 0.01 100meg",
+    lines += ["ac dec 20 0.01 100meg",
               "wrdata stage2.dat v(out2) v(out)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sensor_deck(environment, vdd):
+def sensor_deck(environment, vdd, codes=CODES):
     lines = header("alacortexamp model: sensor replica current, step, threshold and integrating capacitance", environment)
     lines += bias_lines(True, ["ibias1", "ibias2", "ibuf"])
     lines += ["",
@@ -171,7 +172,7 @@ def sensor_deck(environment, vdd):
               "xsensor vdd 0 vstepp vstepn vreset_sensor vmid irep int_rst cmp_clk sensor_en cmp_out sensor",
               "",
               *SOLVER]
-    for code in CODES:
+    for code in codes:
         lines += alter_code(CODE_SOURCES, code, vdd)
         lines += ["op",
                   "let current = i(vsense)",
@@ -190,62 +191,23 @@ def sensor_deck(environment, vdd):
     return "\n".join(lines) + "\n"
 
 
-CHANNEL_HOOKUP = """
-.include {root}/ip/channel.spice
-.include {root}/ip/stage1.spice
-.include {root}/ip/stage2.spice
-
-* SUPPLY AND REFERENCE
-vdd vdd 0 {{vdd}}
-vref_source vref_s 0 {{vdd/2}}
-rvref vref_s vref 2k
-
-* ELECTRODE
-vin el 0 dc 0 ac 1
-relectrode el el_a 5k
-celectrode el_a in 100n
-rfaradaic in 0 1T
-cadc out 0 2p
-
-* LOGIC LEVELS AFTER CALIBRATION
-* Sources on the interface inverters, as the calibrate bench sets them for its small-signal passes.
-vdone_n done_n 0 0
-vsensor_en_n sensor_en_n 0 {{vdd}}
-vcmp_clk_n cmp_clk_n 0 {{vdd}}
-vint_rst_n int_rst_n 0 0
-vcode3_n code3_n 0 0
-vcode2_n code2_n 0 0
-vcode1_n code1_n 0 0
-vcode0_n code0_n 0 0
-xinv_done done done_n vdd 0 sg13g2_inv_1
-xinv_sensor_en sensor_en sensor_en_n vdd 0 sg13g2_inv_1
-xinv_cmp_clk cmp_clk cmp_clk_n vdd 0 sg13g2_inv_1
-xinv_int_rst int_rst int_rst_n vdd 0 sg13g2_inv_1
-xinv_code3 code3 code3_n vdd 0 sg13g2_inv_1
-xinv_code2 code2 code2_n vdd 0 sg13g2_inv_1
-xinv_code1 code1 code1_n vdd 0 sg13g2_inv_1
-xinv_code0 code0 code0_n vdd 0 sg13g2_inv_1
-xinv_cmp_out cmp_out_n cmp_out vdd 0 sg13g2_inv_1
-
-xchannel vdd 0 vref in out code3 code2 code1 code0 sensor_en int_rst cmp_clk cmp_out channel
-"""
-
-INVERTER_SOURCES = ["vcode3_n", "vcode2_n", "vcode1_n", "vcode0_n"]
-
-
-def channel_deck(environment, vdd):
-    lines = header("alacortexamp model: the channel on transistors at every code", environment)
-    lines += CHANNEL_HOOKUP.format(root=ROOT).splitlines()
+def channel_deck(environment, codes=CODES):
+    """The channel with the calibrate bench's hookup, its logic replaced by sources at each code."""
+    lines = header("alacortexamp model: the channel on transistors at each code", environment)
+    lines += [f".include {ROOT}/{name}" for name in
+              ("ip/channel.spice", "ip/stage1.spice", "ip/stage2.spice", "bench/hookup.inc")]
     lines += ["",
               *SOLVER,
               "save v(out)",
               "",
               "* CODES",
-              "* Each .ac finds its own operating point by gmin stepping, which clears the last",
-              "* solution first, so the codes need no order and no op of their own."]
-    for code in CODES:
-        lines += alter_code(INVERTER_SOURCES, code, vdd, inverted=True)
-        lines += [f"ac {SWEEP}", f"wrdata channel_code{code}.dat v(out)"]
+              "* acmode 1 puts sources at the code levels on the logic's inverters, as in the",
+              "* calibrate bench's small-signal passes. Each .ac finds its own operating point by gmin",
+              "* stepping, which clears the last solution first, so the codes need no order.",
+              "alterparam acmode = 1"]
+    for code in codes:
+        lines += [f"alterparam code_ac = {code}", "reset",
+                  f"ac {SWEEP}", f"wrdata channel_code{code}.dat v(out)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -292,22 +254,40 @@ def model_deck(osdi, parameters, vdd, frequencies=None):
 # RUNNING
 
 def run_ngspice(folder, name, deck):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as stream:
-        stream.write(deck)
-    log = os.path.join(folder, f"{name}.log")
-    # stderr goes to its own file, so that no message lands inside a printed number
-    with open(log, "w") as output, open(os.path.join(folder, f"{name}.err"), "w") as messages:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output, stderr=messages)
-    text = ""
-    for suffix in (".log", ".err"):
-        with open(os.path.join(folder, name + suffix)) as stream:
-            text += stream.read()
-    failures = [line for line in text.splitlines() if failed_line(line)]
-    if result.returncode != 0 or failures:
-        detail = failures[0] if failures else f"exit status {result.returncode}"
-        raise SimulationError(f"{name}: {detail.strip()} (see {log})")
-    return text
+    return run_decks(folder, {name: deck})[name]
+
+
+def run_decks(folder, decks):
+    """Runs each deck in its own ngspice process, all at once, and returns each one's output.
+
+    Every process runs one thread (the decks set num_threads=1), so the decks of one corner
+    share the cores that the sign-off leaves free.
+    """
+    running = {}
+    for name, deck in decks.items():
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as stream:
+            stream.write(deck)
+        # stderr goes to its own file, so that no message lands inside a printed number
+        with open(os.path.join(folder, f"{name}.log"), "w") as output, \
+                open(os.path.join(folder, f"{name}.err"), "w") as messages:
+            running[name] = subprocess.Popen(["ngspice", "-b", path], cwd=folder,
+                                             stdout=output, stderr=messages)
+    texts, errors = {}, []
+    for name, process in running.items():
+        returncode = process.wait()
+        text = ""
+        for suffix in (".log", ".err"):
+            with open(os.path.join(folder, name + suffix)) as stream:
+                text += stream.read()
+        failures = [line for line in text.splitlines() if failed_line(line)]
+        if returncode != 0 or failures:
+            detail = failures[0] if failures else f"exit status {returncode}"
+            errors.append(f"{name}: {detail.strip()} (see {os.path.join(folder, name + '.log')})")
+        texts[name] = text
+    if errors:
+        raise SimulationError("; ".join(errors))
+    return texts
 
 
 FAILED = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
@@ -436,12 +416,37 @@ def environment_from_signoff():
             "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"])}
 
 
-def block_parameters(environment, reference_code=8):
+def code_parts(count):
+    """The codes in count runs of consecutive codes."""
+    size = -(-len(CODES) // count)
+    return [list(CODES)[start:start + size] for start in range(0, len(CODES), size)]
+
+
+def block_decks(environment, reference_code=8):
+    vdd = environment["vdd"]
+    decks = {f"ota_part{k}": ota_deck(environment, vdd, codes) for k, codes in enumerate(code_parts(PARTS))}
+    decks["stage1"] = stage1_deck(environment, vdd, reference_code)
+    decks["stage2"] = stage2_deck(environment, vdd, reference_code)
+    decks.update({f"sensor_part{k}": sensor_deck(environment, vdd, codes)
+                  for k, codes in enumerate(code_parts(PARTS // 2))})
+    return decks
+
+
+def channel_decks(environment):
+    return {f"channel_part{k}": channel_deck(environment, codes) for k, codes in enumerate(code_parts(PARTS))}
+
+
+def joined(texts, prefix):
+    return "".join(text for name, text in texts.items() if name.startswith(prefix))
+
+
+def block_parameters(environment, texts):
+    """Model parameters from the outputs of block_decks, run in the run folder."""
     folder, vdd = environment["folder"], environment["vdd"]
     parameters = {"vdd": vdd, "t_clk": T_CLK}
 
     # OTA1
-    text = run_ngspice(folder, "ota", ota_deck(environment, vdd))
+    text = joined(texts, "ota_part")
     names = [f"gm_code{code}" for code in CODES] + [f"go_code{code}" for code in CODES]
     values = printed(text, names, "ota")
     for code in CODES:
@@ -451,7 +456,6 @@ def block_parameters(environment, reference_code=8):
     parameters["a0"] = float(np.median([values[f"gm_code{code}"] / values[f"go_code{code}"] for code in CODES]))
 
     # STAGE 1
-    run_ngspice(folder, "stage1", stage1_deck(environment, vdd, reference_code))
     freq, (out1, sum1, current) = measure.read_wrdata(os.path.join(folder, "loop.dat"), True)
     loop = loop_figures(freq, out1, sum1, current)
     parameters.update(loop)
@@ -462,7 +466,6 @@ def block_parameters(environment, reference_code=8):
     checks = {"stage1_fh_hz": stage1["fh_hz"]}
 
     # STAGE 2 AND BUFFER
-    run_ngspice(folder, "stage2", stage2_deck(environment, vdd, reference_code))
     freq, (out2, out) = measure.read_wrdata(os.path.join(folder, "stage2.dat"), True)
     stage2 = measure.ac_figures(freq, out2, F_MIDBAND, what="stage2.dat")
     parameters["gain2"] = 10 ** (stage2["gain_db"] / 20)
@@ -473,7 +476,7 @@ def block_parameters(environment, reference_code=8):
     parameters["fh_buffer"] = lowpass_corner(freq, follower, F_MIDBAND, "buffer")
 
     # SENSOR
-    text = run_ngspice(folder, "sensor", sensor_deck(environment, vdd))
+    text = joined(texts, "sensor_part")
     names = [f"irep_out_code{code}" for code in CODES] + ["vth", "dv", "c_s"]
     values = printed(text, names, "sensor")
     currents = [abs(values[f"irep_out_code{code}"]) for code in CODES]
@@ -510,8 +513,8 @@ def model_responses(folder, osdi, parameters):
     return model_hz, int(round(values["model_code"])), calibrated
 
 
-def channel_fh(folder, environment):
-    run_ngspice(folder, "channel", channel_deck(environment, environment["vdd"]))
+def channel_fh(folder):
+    """fH at each code from the outputs of channel_decks."""
     fh = {}
     for code in CODES:
         path = os.path.join(folder, f"channel_code{code}.dat")
@@ -527,7 +530,12 @@ def _bench(arguments):
     blocks_only = arguments.blocks_only or float(os.environ.get("SIGNOFF_BLOCKS_ONLY", "0")) != 0
     folder = environment["folder"]
     osdi = compile_model(folder)
-    parameters, checks = block_parameters(environment)
+    # The block decks and the channel's parts run at once.
+    decks = block_decks(environment)
+    if not blocks_only:
+        decks.update(channel_decks(environment))
+    texts = run_decks(folder, decks)
+    parameters, checks = block_parameters(environment, texts)
     model_hz, code, calibrated = model_responses(folder, osdi, parameters)
     if code != calibrated_code(parameters["gm_rep_unit"], parameters["dv"], parameters["c_s"], parameters["vth"]):
         raise SimulationError("model: the Verilog-A code differs from the trip rule")
@@ -541,7 +549,7 @@ def _bench(arguments):
     if blocks_only:
         return figures
 
-    transistor_hz = channel_fh(folder, environment)
+    transistor_hz = channel_fh(folder)
     worst, worst_code = fh_error_pct(model_hz, transistor_hz)
     figures += [(f"fh_code{k}_hz", transistor_hz[k]) for k in CODES]
     figures += [("fh_at_model_code_hz", transistor_hz[code]), ("fh_error_code", worst_code),

@@ -100,5 +100,5 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - R5
      - The .ac, .noise and loop-gain benches linearise at .op, and a failed .op silently falls back to a transient operating point with the servo at its rail.
      - medium
-     - ``calibrate``, ``stability``, ``psrr`` and the model bench switch the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance. Each gmin step gets up to 1000 Newton iterations (``itl2``), since the servo's return from its rail near a shunt of 1e-12 S took more than the default 50 on three extracted samples (``bench/dev/op_gmin_path.sp``, stage 1 notes).
-     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 with stage 1 extracted, and 8 of 8 at slow_cold and fast_hot too (outside CI).
+     - ``calibrate``, ``stability``, ``psrr`` and the model bench switch the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance. Each gmin step gets up to 1000 Newton iterations (``itl2``), since the servo's return from its rail near a shunt of 1e-12 S took more than the default 50 on three extracted samples (``bench/dev/op_gmin_path.sp``, stage 1 notes). The step factor of the gmin stepping is held at 1.1 (``gminfactor``), which takes a third of the CPU of ngspice's 10 at the same rate of failed ops on mismatch draws (stage 1 notes, "Step factor").
+     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 with stage 1 extracted, and 8 of 8 at slow_cold and fast_hot too (outside CI). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners): 286 ops converged; the two that fail (slow_cold, 1.32 V, sample 5, codes 0 and 6) are an open item of the stage 1 notes.

@@ -116,7 +116,6 @@ def test_lowpass_corner_of_a_single_pole():
 
 def test_code_levels():
     assert model.code_levels(6, 1.2) == [0, 1.2, 1.2, 0]
-    assert model.code_levels(6, 1.2, inverted=True) == [1.2, 0, 0, 1.2]
     with pytest.raises(ValueError):
         model.code_levels(16, 1.2)
 

@@ -35,7 +35,11 @@ Each deck is written into the run folder, includes the corner's header and the n
 
 The replica current is not quite proportional to 16 + code, and the fit leaves 4.0 to 4.7% at its worst code. The bench prints it (replica_fit_pct) and the code that the per-code currents would give (sensor_code_per_code_current).
 
-The channel on transistors is ip/channel.spice with the logic replaced by DC sources on the interface inverters, as the calibrate bench sets them for its small-signal passes. The deck sets the code sources for each code from 0 to 15 in turn and runs an .ac (20 points a decade, 0.05 Hz to 20 kHz) at each, with the calibrate bench's solver settings. Each .ac finds its own operating point by gmin stepping, which starts from zero every time (stage 1 notes, "Gmin path on the mismatch samples"). The first version walked the codes from 8 up and down with a supply continuation and an op before each .ac, on the belief that each op started from the last. That took 51 operating points a corner, about 15 CPU-minutes at tt once itl2 was raised to 1000, against 16 now. fH on both sides is the upper half-power point about the peak (measure.ac_figures), as in the calibrate bench, and both sides use the same frequency points. Interpolation between points at 20 a decade reads fH about 0.15% low, alike on both sides.
+The channel on transistors is ip/channel.spice in the calibrate bench's hookup (bench/hookup.inc) with acmode = 1, so the logic is replaced by DC sources on the interface inverters, as in calibrate's small-signal passes. The deck sets each code by `alterparam code_ac` and a reset and runs an .ac (20 points a decade, 0.05 Hz to 20 kHz) at each, with the calibrate bench's solver settings. Each .ac finds its own operating point by gmin stepping, which starts from zero every time (stage 1 notes, "Gmin path on the mismatch samples"). The first version walked the codes from 8 up and down with a supply continuation and an op before each .ac, on the belief that each op started from the last. That took 51 operating points a corner, about 15 CPU-minutes at tt once itl2 was raised to 1000, against 16 now. fH on both sides is the upper half-power point about the peak (measure.ac_figures), as in the calibrate bench, and both sides use the same frequency points. Interpolation between points at 20 a decade reads fH about 0.15% low, alike on both sides.
+
+### Run time
+
+Every deck of the bench runs at once, each in its own single-threaded ngspice process: the OTA deck and the channel in four parts of four codes, the sensor in two parts of eight, and the two stage decks (alacortexamp/model.run_decks). The OTA, stage 1 and stage 2 decks find no operating point of their own, since each .ac finds its own. At tt, alone on the 8 cores, one `signoff sim signoff/alacortexamp.toml model --corner tt` took 669 s of wall time with the decks one after another (the OTA deck's 48 operating points 157 s of it, the channel 330 s), and 165 s with the decks at once (832 s of CPU, the processes slowing each other). fh_error_pct moved from 0.6826 to 0.6812% with the channel deck taken through bench/hookup.inc, whose code sources are set by parameter.
 
 ## Agreement
 

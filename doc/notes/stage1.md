@@ -171,6 +171,29 @@ Runs with stage 1 extracted and these options (`signoff sim signoff/alacortexamp
 
 The tt samples calibrate to codes 6, 6, 6, 8, 6, 6, 8 and 4 with fH of 193.3, 187.2, 195.5, 207.1, 201.3, 194.1, 207.8 and 179.9 Hz, and out1 sits 28 to 44 mV below vref. The nominal figures and the noise (6.31 µV at tt, 7.71 µV at fast_hot) are those of b112aae, since no device changed. Stability gives pm1 91.5 to 91.8 deg and pm2 87.6 to 89.3 deg at codes 0 and 15 of the three corners. psrr (78.1 dB), function (46.24 dB, 3.80 µW), thd (0.101%) and startup (51.2 µs, 49.3 µs after the dip) at tt meet their rows and converge with no transient operating point (`signoff sim signoff/alacortexamp.toml psrr function thd startup --corner tt --samples 0`). The mismatch rows are judged at tt only, but sample 2 at slow_cold calibrates to 173.7 Hz, below 176 Hz.
 
+### Step factor
+
+With `itl2 = 1000` one op of the channel took about 25 s of CPU, and the model bench and calibrate find dozens, which took CI over 30 minutes. On an op-only copy of the model bench's channel deck (tt, code 7, extracted stage 1, one ngspice alone) the op took 12445 Newton iterations at itl2 = 1000, 6445 at 500, 2845 at 200 and 1645 at 100, all to the same solution to the last digit. That is 445 + 12 · itl2: twelve steps of the dynamic gmin stepping ran all their itl2 iterations and failed, and every step that converged took fewer than a quarter of 100. Ops that end at a larger shunt (rshunt from 1e4 to 1e14 Ω) place eight of the twelve between shunts of 1e-8 and 1e-10 S, where out1 swings from below vref to near the rail (the table above), and the rest below 1e-12 S. ngspice grows the step after an easy one up to the factor gminfactor (10 by default) and cuts it to its fourth root after a failure, so on that part of the path it keeps trying steps too long to converge. With the factor held small the failed steps go (itl2 = 1000, same op):
+
+| gminfactor | Iterations | CPU (s) | out1 |
+|---|---|---|---|
+| 10 (ngspice's default) | 12445 | 25.5 | 567.25 mV |
+| 2 | 7432 | 22.3 | 567.18 mV |
+| 1.5 | 7527 | 18.9 | 567.26 mV |
+| 1.2 | 715 | 4.2 | 567.40 mV |
+| 1.1 | 1055 | 5.1 | 567.41 mV |
+| 1.05 | 1752 | 7.2 | 566.84 mV |
+
+The solutions agree within 0.6 mV, inside the default reltol. Whether an op gets through the hard part of the path still depends on small differences, so each factor was run on the wide set of mismatch points (bench/dev/op_codes.sp, codes 0, 6, 8 and 15 from scratch each, `signoff sim bench/dev/dev.toml op_codes --corner C --samples 8 --at vdd=1.08,1.2,1.32`):
+
+| gminfactor | tt, 96 ops | slow_cold and fast_hot, 192 ops | CPU of the 192 |
+|---|---|---|---|
+| 10 | 96 (run of the previous section) | 191: slow_cold, 1.2 V, sample 6, code 0 failed | 6106 s |
+| 1.2 | 95: sample 3, 1.2 V, code 6 failed | not run | |
+| 1.1 | 96 | 190: slow_cold, 1.32 V, sample 5, codes 0 and 6 failed | 2112 s |
+
+So both 10 and 1.1 fail about one op in 150 on mismatch draws at slow_cold, at different points, and 1.1 takes a third of the CPU. Each failing op converges at other factors (slow_cold, 1.32 V, sample 5: at 1.2, 1.5, 2, 3 and 10 for every code; at 1.1 only codes 8 and 15). The sign-off options are now `gmin=1e-15 rshunt=1e16 itl2=1000 gminfactor=1.1`. Every run of the sign-off benches converges with them (`signoff run signoff/alacortexamp.toml --only spec`, 302 s of wall time, noise 6.32, 5.70 and 7.72 µV and the other figures as before within their last digit; CI figures in doc/notes/benches.md), and so does calibrate at the four crossings and at the supply ends of each (`signoff sim bench/dev/crossings.toml calibrate --corner slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --samples 0`, 12 runs with the supply ends of the row fh_cal_hz_supply, fH after calibration 186.7 to 202.3 Hz). The failures at slow_cold mismatch points are open: the rows judge mismatch at tt only, so no CI run meets one, but a user who simulates samples at slow_cold can.
+
 ## Calibration
 
 The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. With the full ladder step the ratio was first set to 6.75 (VTH = 108 units) and the OTA tail grew from 10 to 12 units, so the codes stay inside the range. The sensor now takes a quarter of the step (see the sensor notes), and VTH is 44 units of the ladder.
@@ -244,7 +267,7 @@ None of these runs shows a transient operating point.
 
 - noise_uvrms: 6.31 µV at tt and 7.71 µV at fast_hot against 6 µV. Four attempts are recorded above. Stage 2's new input pair (0.15/1 µm, for its summing-node current) added about 0.4 µV at every corner since then.
 - Large-signal drift. With the 1 mV, 20 Hz tone of the function bench the output's mean rises by 47 mV at fast_hot (53 mV at tt) over the three periods, and the output amplitude falls from 185.8 to 171.5 mV period by period at fast_hot (199.4 to 196.0 mV at tt), read from the run's tone.dat. The gain row still holds (45.36 dB at fast_hot). The likely cause is R_in: the output swings ±0.1 V across a pseudo-resistor that saturates within a few UT, so it rectifies the tone and the servo integrates the result. This is not confirmed by a run of its own yet.
-- Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts).
+- Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them.
 - Sample 2 at slow_cold calibrates to 173.7 Hz, below the 176 Hz of fh_cal_hz_mismatch, whose samples are judged at tt only.
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so calibrate prints them only with `--schematic --at probe_devices=1`. out1_offset_mv is printed in every run.
 
