@@ -50,7 +50,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 8
      - 1/f noise cannot meet its share with Cin ≤ 1 pF: the kit's PMOS flicker coefficient needs about 630 µm² a device.
      - medium
-     - C1 = 400 pF tolerates the 600 µm² pair's input capacitance. The row is met at slow_cold (5.70 µV) and missed at tt (6.31 µV) and fast_hot (7.71 µV), extracted, open in ``signoff/pending``.
+     - C1 = 400 pF tolerates the 600 µm² pair's input capacitance. The row is met at slow_cold (5.70 µV) and missed at tt (6.32 µV) and fast_hot (7.72 µV), extracted (.ci/run of 0eb7968), open in ``signoff/pending``.
      - ``bench/dev/input_noise.sp``, the input device alone. ``bench/dev/channel_noise.sp``, the channel's .noise summary by device at three corners (table in ``doc/notes/stage1.md``). ``calibrate`` noise_uvrms at every corner.
    * - 9
      - The model's fH from Gm and the cap ratios alone leaves out β and the effective load, about −8.6 %.
@@ -81,7 +81,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - Each part of the input device's gate current makes its own shot noise, so a 60/10 µm device at fast_hot draws 15 pA net and makes the noise of 116 pA. With C1 = 200 pF at bcs that term alone is 5.4 µV.
      - high
      - C1 = 400 units and C2 = 4 units. The pair is four 10/15 µm fingers a side, whose gate noise at fast_hot is 77 pA equivalent (``bench/dev/input_gate_noise.sp``). Five recorded attempts on the noise (``doc/notes/stage1.md``). The row is still missed at tt and fast_hot and stands in ``signoff/pending`` with its analysis.
-     - ``bench/dev/input_gate_noise.sp`` at the three corners (gate short-circuit noise). ``bench/dev/channel_noise.sp`` at tt, fast_hot and slow_cold. ``calibrate`` noise_uvrms, extracted: 6.31, 5.70 and 7.71 µV at tt, slow_cold and fast_hot.
+     - ``bench/dev/input_gate_noise.sp`` at the three corners (gate short-circuit noise). ``bench/dev/channel_noise.sp`` at tt, fast_hot and slow_cold. ``calibrate`` noise_uvrms, extracted: 6.32, 5.70 and 7.72 µV at tt, slow_cold and fast_hot (.ci/run of 0eb7968).
    * - R2
      - The device table was taken at tt's node voltages. At fast_hot a 150/4 µm device reverses its gate current, and the net current moves 0.14 pA per mV of drain voltage.
      - high

@@ -40,7 +40,7 @@ Each calibration trial integrates during the clock's low phase, so the calibrate
 
 ## Electrical characteristics
 
-Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-23, sources at 1c89e9c-dirty, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out (THD is run at tt only).
+Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-23, sources at 0eb7968, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out (THD is run at tt only).
 
 | Parameter | Unit | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
@@ -50,14 +50,14 @@ Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and
 | fH after calibration | Hz | 193.2 | 199.3 | 202.3 | 176 to 224 |
 | fH at the next code up | Hz | 201.3 | 205.3 | 209.2 |  |
 | Calibration time | clock cycles | 20 | 20 | 20 | 40 max |
-| Low cut-off | Hz | 0.57 | 0.33 | 1.35 | 2 max |
-| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 6.31 | 5.70 | 7.71 | 6 max |
-| Stage 1 output offset from VREF | mV | -31.9 | -24.2 | -27.7 |  |
-| Gain of a 20 Hz, 1 mV tone | dB | 46.24 | 46.37 | 45.37 | 45 to 47 |
+| Low cut-off | Hz | 0.57 | 0.33 | 1.36 | 2 max |
+| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 6.32 | 5.70 | 7.72 | 6 max |
+| Stage 1 output offset from VREF | mV | -31.8 | -23.9 | -27.6 |  |
+| Gain of a 20 Hz, 1 mV tone | dB | 46.24 | 46.37 | 45.35 | 45 to 47 |
 | Supply and reference power after calibration | uW | 3.80 | 2.86 | 5.33 | 12 max at tt |
 | THD at 100 Hz, 1 mV peak | % | 0.10 | not run | not run | 1 max at tt |
 | PSRR at 100 Hz | dB | 78.1 | 76.3 | 82.0 | 50 min (stretch) |
-| Input capacitance at 20 Hz | pF | 395 | 434 | 357 |  |
+| Input capacitance at 20 Hz | pF | 395 | 433 | 357 |  |
 | Bias start-up after a 10 us supply ramp | us | 51.2 | 54.3 | 47.9 | 100 max |
 | Bias start-up after a 1000 us supply ramp | us | 0.0 | 0.0 | 0.0 | 100 max |
 
@@ -90,8 +90,8 @@ The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70
 | Code found |  | 6 | 6 | 12 | 12 | 3 | 3 |
 | fH after calibration | Hz | 197.4 | 193.2 | 202.9 | 199.3 | 207.2 | 202.3 |
 | Midband gain | dB | 46.40 | 46.40 | 46.39 | 46.38 | 46.33 | 46.34 |
-| Low cut-off | Hz | 0.58 | 0.57 | 0.33 | 0.33 | 1.35 | 1.35 |
-| Noise, 1 to 200 Hz | uV rms | 6.31 | 6.31 | 5.69 | 5.70 | 7.56 | 7.71 |
+| Low cut-off | Hz | 0.59 | 0.57 | 0.33 | 0.33 | 1.35 | 1.36 |
+| Noise, 1 to 200 Hz | uV rms | 6.31 | 6.32 | 5.69 | 5.70 | 7.56 | 7.72 |
 
 ![Input-referred noise density](plots/noise_corners.png)
 
@@ -103,10 +103,10 @@ Eight mismatch samples at tt with fixed seeds (stage 1 extracted, calibrate benc
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | 6 | 208.9 | 193.3 | 46.41 | 0.58 | 6.27 |
 | 2 | 6 | 201.6 | 187.2 | 46.41 | 0.59 | 6.22 |
-| 3 | 6 | 210.7 | 195.5 | 46.40 | 0.58 | 6.28 |
+| 3 | 6 | 210.7 | 195.5 | 46.40 | 0.58 | 6.29 |
 | 4 | 8 | 207.1 | 207.1 | 46.40 | 0.61 | 6.36 |
 | 5 | 6 | 217.7 | 201.3 | 46.40 | 0.59 | 6.34 |
-| 6 | 6 | 209.2 | 194.1 | 46.40 | 0.58 | 6.31 |
+| 6 | 6 | 209.2 | 194.1 | 46.40 | 0.58 | 6.30 |
 | 7 | 8 | 207.8 | 207.8 | 46.41 | 0.60 | 6.34 |
 | 8 | 4 | 212.3 | 179.9 | 46.39 | 0.52 | 6.34 |
 

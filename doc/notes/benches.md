@@ -22,3 +22,11 @@ The model bench's times are the user time of its `signoff sim` run at each corne
 
 `.ci/run` on a clean clone of the commit that added the datasheet and the flow's stretch row, with an empty HOME, took 1979 s of wall time on 8 cores, over the 30 minutes that CI aims at. The models configuration's spec check took 875 s and its planted faults 1026 s. The itl2 = 1000 option that the extracted mismatch samples need makes each small-signal operating point of the channel take about 20 s of CPU, and the model bench finds 16 of them at each corner, so one `signoff sim ... model --corner tt` took 540 s of user time (against 147 s before the option). The model_ibias fault reruns the model bench at the three corners, two at a time, which is most of the faults' time. A shorter path to the channel's operating point, or fewer codes on transistors in the fault's run, is the next step to bring CI back under 30 minutes. The table above predates the option and is not rerun.
 
+
+## After the step factor and the model bench's parts
+
+`.ci/run` on a clean clone of 0eb7968 with an empty HOME took 731 s of wall time on 8 cores (exit 0): the models configuration's spec check 335 s and its planted faults 96 s, the checks of the two analog configurations 10 s and 33 s, and the build, the tests and the installs the rest. Two changes brought it from 1979 s:
+- The gmin stepping's factor is held at 1.1 (stage 1 notes, "Step factor"). With ngspice's factor of 10 most Newton iterations of an operating point went to steps that failed after all 1000 of itl2; an op of the channel at tt now takes about 5 s of CPU against 25 s.
+- The model bench runs its block decks and the channel at once, in parts of four codes (model notes, "Run time"), and its OTA and stage decks find no operating point of their own. Alone on the machine, `signoff sim signoff/alacortexamp.toml model --corner tt` took 165 s of wall time with the step factor of 10 (669 s before).
+
+The table at the top predates both changes and the itl2 option, and is not rerun.

@@ -43,7 +43,7 @@ Every deck of the bench runs at once, each in its own single-threaded ngspice pr
 
 ## Agreement
 
-Runs of this commit: `signoff sim signoff/alacortexamp.toml model --corner C`, stage 1 extracted.
+From the model bench in `.ci/run` on a clean clone of 0eb7968 (run folders build/signoff/alacortexamp/spec/model/C), stage 1 extracted. The figures are those of the earlier runs with ngspice's step factor of 10 to the digits shown.
 
 | Corner | fh_error_pct (worst code) | Model code | Logic's code (calibrate) | Model fH after calibration | Transistor fH at the model's code | fH at code 8, model / transistors |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Stage 1 alone, closed-loop at code 8 (stage1_fh_hz), gives 208.8, 174.0 and 244.
 
 ## Planted fault
 
-tests/faults/model_ibias.patch swaps the bias lines of stage 1 and the buffer in ip/channel.spice. Stage 1 then runs from the fixed buffer line (20 bias units) at every code, while the block simulations still bias ota_fc from ibias1. Under `signoff run signoff/alacortexamp.toml --only faults -j 3`, which plants the patch in a copy, the model row failed at all three corners with fh_error_pct from 42.8 to 48.2% (48.2% at slow_cold), against the limit of 8%. That run was stopped during its unpatched baseline, which reruns every row of the configuration, so its verdict on the other two faults was not read. The unpatched model row is the agreement table above.
+tests/faults/model_ibias.patch swaps the bias lines of stage 1 and the buffer in ip/channel.spice. Stage 1 then runs from the fixed buffer line (20 bias units) at every code, while the block simulations still bias ota_fc from ibias1. Under `signoff run signoff/alacortexamp.toml --only faults -j 3`, which plants the patch in a copy, the model row failed at all three corners with fh_error_pct from 42.8 to 48.2% (48.2% at slow_cold), against the limit of 8%. That run was stopped during its unpatched baseline, which reruns every row of the configuration, so its verdict on the other two faults was not read. In the `.ci/run` of 0eb7968 the fault failed the row at all three corners (42.7 to 48.2%), and startup_dead and sar_polarity were caught too. The unpatched model row is the agreement table above.
 
 ## Long runs
 
@@ -83,7 +83,7 @@ The code does not move with temperature at any of the three corners, so a code f
 |---|---|
 | model code, midband gain | 7, 46.36 dB |
 | electrode signal from 1 to 200 Hz | 69.1 uV rms |
-| noise added, 1 to 200 Hz (from .noise: 6.31 uV rms) | 7.03 uV rms |
+| noise added, 1 to 200 Hz (from .noise: 6.32 uV rms) | 7.03 uV rms |
 | output | 14.4 mV rms, 86.1 mV peak |
 | transient against the model's transfer function, 1 to 500 Hz | 0.35% rms |
 
@@ -91,7 +91,7 @@ The added noise is 11% above the .noise figure in this one draw. 1/f noise puts 
 
 ## Run times
 
-The model bench takes about 2.5 CPU-minutes a corner (137 to 159 s of user time for the whole `signoff sim` run), most of it in the channel deck's operating points and 16 .ac passes. The block decks and the model take about 35 s. The planted fault reruns the whole bench at each corner.
+Before itl2 = 1000 the model bench took about 2.5 CPU-minutes a corner (137 to 159 s of user time for the whole `signoff sim` run); with itl2 = 1000 and ngspice's step factor of 10 it took 669 s at tt, and with its decks at once 165 s of wall time (section Run time above). With the step factor at 1.1 (stage 1 notes, "Step factor") the planted fault, which reruns the whole bench at each corner, took 96 s of wall time in the `.ci/run` of 0eb7968, the other two faults included. `make model-temp` and `make model-record` were rerun at 0eb7968 with these options (3 min 49 s for both); their figures moved in the last digit only.
 
 ## Failures met
 

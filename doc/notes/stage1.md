@@ -265,7 +265,7 @@ None of these runs shows a transient operating point.
 
 ## Open issues
 
-- noise_uvrms: 6.31 µV at tt and 7.71 µV at fast_hot against 6 µV. Four attempts are recorded above. Stage 2's new input pair (0.15/1 µm, for its summing-node current) added about 0.4 µV at every corner since then.
+- noise_uvrms: 6.32 µV at tt and 7.72 µV at fast_hot against 6 µV (.ci/run of 0eb7968). Five attempts are recorded in the noise budget. Stage 2's new input pair (0.15/1 µm, for its summing-node current) added about 0.4 µV at every corner since then.
 - Large-signal drift. With the 1 mV, 20 Hz tone of the function bench the output's mean rises by 47 mV at fast_hot (53 mV at tt) over the three periods, and the output amplitude falls from 185.8 to 171.5 mV period by period at fast_hot (199.4 to 196.0 mV at tt), read from the run's tone.dat. The gain row still holds (45.36 dB at fast_hot). The likely cause is R_in: the output swings ±0.1 V across a pseudo-resistor that saturates within a few UT, so it rectifies the tone and the servo integrates the result. This is not confirmed by a run of its own yet.
 - Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them.
 - Sample 2 at slow_cold calibrates to 173.7 Hz, below the 176 Hz of fh_cal_hz_mismatch, whose samples are judged at tt only.
