@@ -106,3 +106,7 @@ The wider followers lower Vsg of the followers, so each element's gate comes clo
 The shared pseudo-resistor gave stage2_drop_mv = 25.7 mV and fL2 = 2.67 Hz at fast_hot. Design 14 gives 16.8 mV and 0.64 Hz. The drop in the channel holds about 6 mV of the 5T's systematic offset (the pair's drains sit at different voltages) on top of the pseudo-resistor's share. At tt and slow_cold R rises to 0.7 and 1.9 TOhm, so the small currents there still give 7 to 11 mV. The channel's fl_hz at fast_hot (3.14 Hz) is now set by stage 1, whose pseudo-resistor is unchanged.
 
 At DC the stage is a follower through the pseudo-resistor, so the pair's offset adds to the drop one for one. With 0.15 um2 of gate the pair spreads stage2_drop_mv over 9.0 to 26.8 mV on the 8 mismatch samples at tt (6.5 mV sigma, `calibrate --corner tt --samples 8`), while the row itself runs on the nominal netlist. The same run gives fl_hz 0.42 to 0.76 Hz and gain_db 46.34 to 46.38 dB.
+
+## Open issue: compression at the 1 mV tone
+
+With the function bench's 1 mV, 20 Hz tone (±190 mV at out2), stage 2's gain out2/out1 falls over the three periods of the tone from 2.13 to 2.07 at tt and from 2.01 to 1.81 at fast_hot, while stage 1's output amplitude holds; with 0.25 mV it stays at 2.15 to 2.16 (`signoff sim bench/dev/dev.toml tone_stages --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m` at 72a15c0; stage 1 notes, Open issues). The likely cause is this stage's pseudo-resistor conducting at that swing, which no run of the stage alone has confirmed yet. The function row still holds at every corner (45.35 dB at fast_hot, limit 45).
