@@ -23,8 +23,9 @@ F_MIDBAND = 20.0
 # points (about 0.2% at 20 points a decade) is the same on both sides.
 SWEEP = "dec 20 0.05 20k"
 
-# Decks over the 16 codes run in parts at once. An operating point of the channel takes
-# about 20 s of CPU (itl2 = 1000), so one deck of 16 codes would set the bench's wall time.
+# Decks over the 16 codes run in parts at once. Every .ac of the channel finds its operating
+# point from scratch (about 5 s of CPU at tt), so one deck of 16 codes would set the bench's
+# wall time.
 PARTS = 4
 
 

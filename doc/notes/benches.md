@@ -25,7 +25,7 @@ The model bench's times are the user time of its `signoff sim` run at each corne
 
 ## After the step factor and the model bench's parts
 
-`.ci/run` on a clean clone of 0eb7968 with an empty HOME took 731 s of wall time on 8 cores (exit 0): the models configuration's spec check 335 s and its planted faults 96 s, the checks of the two analog configurations 10 s and 33 s, and the build, the tests and the installs the rest. Two changes brought it from 1979 s:
+`.ci/run` on a clean clone of 0eb7968 with an empty HOME took 731 s of wall time on 8 cores (exit 0): the models configuration's spec check 335 s and its planted faults 96 s, the checks of the two analog configurations 10 s and 33 s, and the build, the tests and the installs the rest. A second `.ci/run` on a clean clone of 0fe66f3, on the same machine with its apt and pip packages already installed, took 481 s (spec check 292 s, faults 96 s). Two changes brought it from 1979 s:
 - The gmin stepping's factor is held at 1.1 (stage 1 notes, "Step factor"). With ngspice's factor of 10 most Newton iterations of an operating point went to steps that failed after all 1000 of itl2; an op of the channel at tt now takes about 5 s of CPU against 25 s.
 - The model bench runs its block decks and the channel at once, in parts of four codes (model notes, "Run time"), and its OTA and stage decks find no operating point of their own. Alone on the machine, `signoff sim signoff/alacortexamp.toml model --corner tt` took 165 s of wall time with the step factor of 10 (669 s before).
 
