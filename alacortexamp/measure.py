@@ -320,6 +320,30 @@ def _function(arguments):
     return [("gain_db", gain)]
 
 
+def stage_periods(t, out1, vref, out2, vref2, f0, periods):
+    """Fundamental amplitude and offset (mV) of each stage about its reference, in each of the
+    last periods of the record, first period first."""
+    t = np.asarray(t, dtype=float)
+    figures = []
+    for k in range(periods):
+        end = t[-1] - (periods - 1 - k) / f0
+        upto = t <= end + 1e-12 / f0
+        for name, v, reference in (("out1", out1, vref), ("out2", out2, vref2)):
+            difference = (np.asarray(v, dtype=float) - np.asarray(reference, dtype=float))[upto]
+            fit = tone_amplitude(t[upto], difference, f0, 1, f"{name} period {k}")
+            figures += [(f"{name}_amp_mv_{k}", 1000 * fit["amplitude"]),
+                        (f"{name}_mean_mv_{k}", 1000 * fit["offset"])]
+    return figures
+
+
+def _stages(arguments):
+    path = os.path.join(_run_folder(arguments), "stages.dat")
+    t, vectors = read_wrdata(path, False)
+    if len(vectors) != 4:
+        raise ValueError(f"{path}: expected out1, vref, out2 and vref2, found {len(vectors)} vectors")
+    return stage_periods(t, *vectors, arguments.f0, arguments.periods)
+
+
 def _thd(arguments):
     path, t, vectors = _tone(arguments)
     return [("thd_pct", thd_pct(t, vectors[0], arguments.f0, arguments.periods, arguments.harmonics, what=path))]
@@ -360,6 +384,11 @@ def main(argv=None):
         tone.set_defaults(action=action)
     thd = commands.choices["thd"]
     thd.add_argument("--harmonics", type=int, default=10)
+
+    stages = commands.add_parser("stages", help="each stage's tone and offset in each of the function bench's periods, from stages.dat")
+    stages.add_argument("--f0", type=float, default=20.0)
+    stages.add_argument("--periods", type=int, default=3)
+    stages.set_defaults(action=_stages)
 
     psrr = commands.add_parser("psrr", help="input gain over supply gain from ac.dat and psrr.dat")
     psrr.add_argument("--f0", type=float, default=100.0)

@@ -16,9 +16,12 @@
 .control
 set num_threads=1
 save v(vdd) v(vref) v(out) v(el) v(done) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vref_source)
+save v(xchannel.out1) v(xchannel.out2) v(xchannel.vref2)
 
 tran 1u 151m 0 20u
 wrdata tone.dat v(out) v(el)
+* Each stage about its reference, for `python3 -m alacortexamp.measure stages` (outside CI)
+wrdata stages.dat v(xchannel.out1) v(vref) v(xchannel.out2) v(xchannel.vref2)
 
 * STATE AT THE END OF THE TONE
 let vhalf = v(vdd)[0]/2

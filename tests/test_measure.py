@@ -335,3 +335,20 @@ def test_cli_missing_file_fails(tmp_path):
     assert run.returncode != 0
     assert run.stdout == ""
     assert "ac.dat" in run.stderr
+
+
+def test_stage_periods_reads_each_period():
+    # Three periods of 20 Hz after 1 ms, each stage with its own amplitude and offset per period
+    f0 = 20.0
+    t = np.linspace(0, 0.151, 30201)
+    period = np.clip(np.floor((t - 0.001) * f0), 0, 2)
+    vref = np.full_like(t, 0.6)
+    vref2 = np.full_like(t, 0.5)
+    out1 = vref + 0.001 * (10 + period) + 0.090 * (1 + 0.01 * period) * np.sin(2 * np.pi * f0 * (t - 0.001))
+    out2 = vref2 - 0.002 * period + 0.180 * (1 - 0.05 * period) * np.sin(2 * np.pi * f0 * (t - 0.001))
+    figures = dict(measure.stage_periods(t, out1, vref, out2, vref2, f0, 3))
+    for k in range(3):
+        assert figures[f"out1_amp_mv_{k}"] == pytest.approx(90 * (1 + 0.01 * k), rel=1e-3)
+        assert figures[f"out1_mean_mv_{k}"] == pytest.approx(10 + k, abs=0.05)
+        assert figures[f"out2_amp_mv_{k}"] == pytest.approx(180 * (1 - 0.05 * k), rel=1e-3)
+        assert figures[f"out2_mean_mv_{k}"] == pytest.approx(-2 * k, abs=0.05)

@@ -30,3 +30,5 @@ The model bench's times are the user time of its `signoff sim` run at each corne
 - The model bench runs its block decks and the channel at once, in parts of four codes (model notes, "Run time"), and its OTA and stage decks find no operating point of their own. Alone on the machine, `signoff sim signoff/alacortexamp.toml model --corner tt` took 165 s of wall time with the step factor of 10 (669 s before).
 
 The table at the top predates both changes and the itl2 option, and is not rerun.
+
+A failure met on the way: a dev deck that echoed `$&out1_mean_$k` inside a foreach loop stopped with "no such variable", because ngspice reads the name up to the second `$`. The per-period figures of the tone now come from the function bench's stages.dat and `python3 -m alacortexamp.measure stages`, in Python.

@@ -39,7 +39,7 @@ The channel on transistors is ip/channel.spice in the calibrate bench's hookup (
 
 ### Run time
 
-Every deck of the bench runs at once, each in its own single-threaded ngspice process: the OTA deck and the channel in four parts of four codes, the sensor in two parts of eight, and the two stage decks (alacortexamp/model.run_decks). The OTA, stage 1 and stage 2 decks find no operating point of their own, since each .ac finds its own. At tt, alone on the 8 cores, one `signoff sim signoff/alacortexamp.toml model --corner tt` took 669 s of wall time with the decks one after another (the OTA deck's 48 operating points 157 s of it, the channel 330 s), and 165 s with the decks at once (832 s of CPU, the processes slowing each other). fh_error_pct moved from 0.6826 to 0.6812% with the channel deck taken through bench/hookup.inc, whose code sources are set by parameter.
+Every deck of the bench runs at once, each in its own single-threaded ngspice process: the OTA deck and the channel in four parts of four codes, the sensor in two parts of eight, and the two stage decks (alacortexamp/model.run_decks). The OTA, stage 1 and stage 2 decks find no operating point of their own, since each .ac finds its own. At tt, alone on the 8 cores and with ngspice's step factor of 10, one `signoff sim signoff/alacortexamp.toml model --corner tt` took 669 s of wall time at d0d7f6f with the decks one after another (the OTA deck's 48 operating points 157 s of it, the channel 330 s), and 165 s with the decks at once (832 s of CPU, the processes slowing each other; the model.py of 0eb7968 on the options of d0d7f6f). fh_error_pct moved from 0.6826 to 0.6812% with the channel deck taken through bench/hookup.inc, whose code sources are set by parameter.
 
 ## Agreement
 

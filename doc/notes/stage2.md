@@ -109,4 +109,4 @@ At DC the stage is a follower through the pseudo-resistor, so the pair's offset 
 
 ## Open issue: compression at the 1 mV tone
 
-With the function bench's 1 mV, 20 Hz tone (±190 mV at out2), stage 2's gain out2/out1 falls over the three periods of the tone from 2.13 to 2.07 at tt and from 2.01 to 1.81 at fast_hot, while stage 1's output amplitude holds; with 0.25 mV it stays at 2.15 to 2.16 (`signoff sim bench/dev/dev.toml tone_stages --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m` at 72a15c0; stage 1 notes, Open issues). The likely cause is this stage's pseudo-resistor conducting at that swing, which no run of the stage alone has confirmed yet. The function row still holds at every corner (45.35 dB at fast_hot, limit 45).
+With the function bench's 1 mV, 20 Hz tone (about ±200 mV at out2), stage 2's gain out2/out1 falls over the three periods of the tone from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot, while stage 1's output amplitude holds; with 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot (the function bench with `--at ain=0,0.25m,1m` and `python3 -m alacortexamp.measure stages`; stage 1 notes, Open issues). The likely cause is this stage's pseudo-resistor conducting at that swing, which no run of the stage alone has confirmed yet. The function row still holds at every corner (45.35 dB at fast_hot, limit 45).
