@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import os
 import sys
 
@@ -360,6 +361,66 @@ def _psrr(arguments):
     return [("psrr_db", signal - supply)]
 
 
+# NOISE BUDGET
+# Terms of the channel's .noise summary (ngspice's `noise ... pts_per_summary`, printed with
+# `print all`): each device's input-referred share from the band of the bench, in V rms.
+# A device goes to the first term whose pattern its instance path matches.
+BUDGET_TERMS = (
+    ("pair_gate", r"xstage1\.xota\.xmn1\..*_(igs|igd)$"),
+    ("pair", r"xstage1\.xota\.xm[np]1\."),
+    ("dc_sink", r"xstage1\.xfb\.xdc\.xsk\."),
+    ("dc_servo", r"xstage1\.xfb\.xdc\.x(at|ap|an|ad|am)\."),
+    ("dc_rest", r"xstage1\.xfb\.xdc\."),
+    ("ota1_other", r"xstage1\.xota\."),
+    ("stage2", r"xstage2\."),
+    ("rest", r""),
+)
+_PART = re.compile(r"^inoise_total_(\S+?)(_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|1overf|thermal))? = (\S+)$")
+
+
+def noise_budget(lines):
+    """Root-sum-square of each term of BUDGET_TERMS, in V rms, from the lines of an ngspice log
+    that printed a .noise summary. Each device counts once by its total (ngspice prints the
+    list twice). pair_gate is the gate term (igs and igd) of the inverting input device, which
+    is also counted in pair. total is the summary's inoise_total."""
+    totals, gate, total = {}, {}, None
+    for line in lines:
+        line = line.strip()
+        if line.startswith("inoise_total = "):
+            total = float(line.split("=")[1])
+            continue
+        match = _PART.match(line)
+        if not match:
+            continue
+        path, part, value = match.group(1), match.group(3), float(match.group(4))
+        if part is None:
+            totals[path] = value
+        elif part in ("igs", "igd"):
+            gate[path + "_" + part] = value
+    if total is None or not totals:
+        raise ValueError("no .noise summary (inoise_total and its devices) in the log")
+    power = {name: 0.0 for name, _ in BUDGET_TERMS}
+    for name, value in gate.items():
+        if re.search(BUDGET_TERMS[0][1], name):
+            power["pair_gate"] += value ** 2
+    for path, value in totals.items():
+        for term, pattern in BUDGET_TERMS[1:]:
+            if re.search(pattern, path):
+                power[term] += value ** 2
+                break
+    return [(term, math.sqrt(p)) for term, p in power.items()] + [("total", total)]
+
+
+def _budget(arguments):
+    path = arguments.log or os.path.join(_run_folder(arguments), "run.log")
+    with open(path) as handle:
+        try:
+            figures = noise_budget(handle)
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+    return [(f"{name}_uvrms", value * 1e6) for name, value in figures]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m alacortexamp.measure")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else the current folder)")
@@ -393,6 +454,10 @@ def main(argv=None):
     psrr = commands.add_parser("psrr", help="input gain over supply gain from ac.dat and psrr.dat")
     psrr.add_argument("--f0", type=float, default=100.0)
     psrr.set_defaults(action=_psrr)
+
+    budget = commands.add_parser("budget", help="the channel's noise budget by term from a .noise summary in run.log")
+    budget.add_argument("--log", help="ngspice log (default: run.log in the run folder)")
+    budget.set_defaults(action=_budget)
 
     arguments = parser.parse_args(argv)
     return print_figures("measure", arguments)

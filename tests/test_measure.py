@@ -352,3 +352,36 @@ def test_stage_periods_reads_each_period():
         assert figures[f"out1_mean_mv_{k}"] == pytest.approx(10 + k, abs=0.05)
         assert figures[f"out2_amp_mv_{k}"] == pytest.approx(180 * (1 - 0.05 * k), rel=1e-3)
         assert figures[f"out2_mean_mv_{k}"] == pytest.approx(-2 * k, abs=0.05)
+
+
+# NOISE BUDGET
+
+SUMMARY = """inoise_total = 5.0000000000e-06
+inoise_total = 5.0000000000e-06
+inoise_total_n.xchannel.xstage1.xota.xmn1.nsg13_lv_pmos = 3.0000000000e-06
+inoise_total_n.xchannel.xstage1.xota.xmn1.nsg13_lv_pmos_igs = 1.2000000000e-06
+inoise_total_n.xchannel.xstage1.xota.xmn1.nsg13_lv_pmos_igd = 1.6000000000e-06
+inoise_total_n.xchannel.xstage1.xota.xmn1.nsg13_lv_pmos_idid = 6.0000000000e-04
+inoise_total_n.xchannel.xstage1.xota.xmp1.nsg13_lv_pmos = 3.0000000000e-06
+inoise_total_n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos = 1.0000000000e-06
+inoise_total_n.xchannel.xstage1.xfb.xdc.xan.nsg13_lv_pmos = 1.0000000000e-06
+inoise_total_n.xchannel.xbias.xr1.xr1.nr1_body thermal noise = 6.0000000000e-07
+inoise_total_n.xchannel.xstage2.xota.xm1.nsg13_lv_pmos = 1.0000000000e-06
+inoise_total_n.xchannel.xstage1.xota.xmn1.nsg13_lv_pmos = 3.0000000000e-06
+"""
+
+
+def test_budget_groups_devices_once():
+    figures = dict(measure.noise_budget(SUMMARY.splitlines()))
+    assert figures["pair"] == pytest.approx(math.sqrt(18) * 1e-6)
+    assert figures["pair_gate"] == pytest.approx(2.0e-6)
+    assert figures["dc_sink"] == pytest.approx(1e-6)
+    assert figures["dc_servo"] == pytest.approx(1e-6)
+    assert figures["stage2"] == pytest.approx(1e-6)
+    assert figures["rest"] == 0
+    assert figures["total"] == pytest.approx(5e-6)
+
+
+def test_budget_without_summary_raises():
+    with pytest.raises(ValueError):
+        measure.noise_budget(["noise v(out) vin dec 20 1 200 1000"])
