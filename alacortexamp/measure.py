@@ -361,6 +361,47 @@ def _psrr(arguments):
     return [("psrr_db", signal - supply)]
 
 
+# SETTLING
+
+def settling_time(t, v, final, band, start):
+    """Time from start until v stays within band of final; the record must end inside it."""
+    t = np.asarray(t, dtype=float)
+    error = np.abs(np.asarray(v, dtype=float) - final)
+    if error[-1] > band:
+        raise ValueError(f"still {1000 * error[-1]:.3g} mV from the final level at {t[-1]:.3g} s")
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    return float(t[min(outside[-1] + 1, len(t) - 1)] - start)
+
+
+def _echoed(path, names):
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.partition(" = ")
+            if equals and name.strip() in names:
+                found[name.strip()] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def _settle(arguments):
+    folder = _run_folder(arguments)
+    path = os.path.join(folder, "settle.dat")
+    t, vectors = read_wrdata(path, False)
+    if len(vectors) != 3:
+        raise ValueError(f"{path}: expected out, out1 and out2, found {len(vectors)} vectors")
+    echoed = _echoed(os.path.join(folder, "run.log"), ["t_release", "out_final", "out1_final", "out2_final"])
+    figures = []
+    for name, v in zip(("out", "out1", "out2"), vectors):
+        seconds = settling_time(t, v, echoed[f"{name}_final"], arguments.band_mv / 1000, echoed["t_release"])
+        figures.append((f"{name}_settle_ms", 1000 * seconds))
+    return figures
+
+
 # NOISE BUDGET
 # Terms of the channel's .noise summary (ngspice's `noise ... pts_per_summary`, printed with
 # `print all`): each device's input-referred share from the band of the bench, in V rms.
@@ -368,7 +409,7 @@ def _psrr(arguments):
 BUDGET_TERMS = (
     ("pair_gate", r"xstage1\.xota\.xmn1\..*_(igs|igd)$"),
     ("pair", r"xstage1\.xota\.xm[np]1\."),
-    ("dc_sink", r"xstage1\.xfb\.xdc\.xsk\."),
+    ("dc_sink", r"xstage1\.xfb\.xdc\.x(sk|lk|sg)\."),
     ("dc_servo", r"xstage1\.xfb\.xdc\.x(at|ap|an|ad|am)\."),
     ("dc_rest", r"xstage1\.xfb\.xdc\."),
     ("ota1_other", r"xstage1\.xota\."),
@@ -454,6 +495,10 @@ def main(argv=None):
     psrr = commands.add_parser("psrr", help="input gain over supply gain from ac.dat and psrr.dat")
     psrr.add_argument("--f0", type=float, default=100.0)
     psrr.set_defaults(action=_psrr)
+
+    settle = commands.add_parser("settle", help="settling of out, out1 and out2 after reset release, from settle.dat and run.log")
+    settle.add_argument("--band-mv", type=float, default=1.0)
+    settle.set_defaults(action=_settle)
 
     budget = commands.add_parser("budget", help="the channel's noise budget by term from a .noise summary in run.log")
     budget.add_argument("--log", help="ngspice log (default: run.log in the run folder)")

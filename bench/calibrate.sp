@@ -19,10 +19,11 @@ save v(vdd) v(vref) v(out) v(clk) v(rst_n) v(done) v(code3) v(code2) v(code1) v(
 * CALIBRATION
 let tstop = 24u + 26*30.52u
 tran 50n $&tstop 0 1u
-let vhalf = v(vdd)[0]/2
+* The supply's last value, since a run from a supply ramp (ramp_us) starts at 0 V
+let last = length(time) - 1
+let vhalf = v(vdd)[last]/2
 meas tran t_release when v(rst_n)=vhalf rise=1
 meas tran t_done when v(done)=vhalf rise=1
-let last = length(time) - 1
 let code = 8*(v(code3)[last] gt vhalf) + 4*(v(code2)[last] gt vhalf) + 2*(v(code1)[last] gt vhalf) + (v(code0)[last] gt vhalf)
 let done_end = v(done)[last] gt vhalf
 let period = 1/32768

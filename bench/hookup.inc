@@ -14,10 +14,17 @@
 .param tin = 1m
 .param ac_in = 1
 .param ac_vdd = 0
+.param ramp_us = 0
 
 * SUPPLY AND REFERENCE
+* ramp_us > 0 starts the transient from a supply ramp instead of the operating point.
+.if (ramp_us > 0)
+vdd vdd 0 dc {vdd} ac {ac_vdd} pwl(0 0 {ramp_us*1u} {vdd})
+vref_source vref_s 0 dc {vdd/2} pwl(0 0 {ramp_us*1u} {vdd/2})
+.else
 vdd vdd 0 dc {vdd} ac {ac_vdd}
 vref_source vref_s 0 {vdd/2}
+.endif
 rvref vref_s vref 2k
 
 * ELECTRODE

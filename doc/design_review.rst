@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, the fix that the design carries and the test or run that covers it. A run named here is one of the benches of ``signoff/alacortexamp.toml``, or a block-level deck of ``bench/dev/dev.toml``. Rows 12 and 13 are the two cases of a second review of the plan, and rows R1 to R5 those of the review of its revision after the first cut. Where no test covers a finding yet, the row says so and the item stands in ``signoff/pending``. Figures marked extracted come from runs with both stage 1 cells drawn.
+The plan of the channel was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, the fix that the design carries and the test or run that covers it. A run named here is one of the benches of ``signoff/alacortexamp.toml``, or a block-level deck of ``bench/dev/dev.toml``. Rows 12 and 13 are the two cases of a second review of the plan, and rows R1 to R5 those of the review of its revision after the first cut. Rows S1 to S5 are the findings of the review of the second revision, on the noise budget of a third stage 1, which was built and not kept. Where no test covers a finding yet, the row says so and the item stands in ``signoff/pending``. Figures marked extracted come from runs with both stage 1 cells drawn.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,28 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - medium
      - ``calibrate``, ``stability``, ``psrr`` and the model bench switch the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance. Each gmin step gets up to 1000 Newton iterations (``itl2``), since the servo's return from its rail near a shunt of 1e-12 S took more than the default 50 on three extracted samples (``bench/dev/op_gmin_path.sp``, stage 1 notes). The step factor of the gmin stepping is held at 1.1 (``gminfactor``), which takes a third of the CPU of ngspice's 10 at the same rate of failed ops on mismatch draws (stage 1 notes, "Step factor").
      - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 with stage 1 extracted, and 8 of 8 at slow_cold and fast_hot too (outside CI). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners): 286 ops converged; the two that fail (slow_cold, 1.32 V, sample 5, codes 0 and 6) are an open item of the stage 1 notes.
+   * - S1
+     - Filtered bias lines hold an old code. vbn and vcp follow ibias, which the code sets, and a filter slow enough to cut 1/f noise (τ ≥ 0.3 s) still holds code 8's level when a later code latches. The replica is the same cell and gets 8 cycles to settle at power-up.
+     - high
+     - No filter on any bias line of ota_fc. In the third design (stage 1 notes, "Third design (not kept)") OTA1's other devices got area only where the bias lines stay fast: sinks of 2/160 µm units put about 60 pF on vbn, the replica read the previous trial's code, and they went back to 1/80 µm. The calibrate bench now starts from a 10 µs supply ramp (``ramp_us``), as at power-up.
+     - ``calibrate --schematic --at ramp_us=0`` (from .op) against the default supply ramp on this commit: 202.93 and 202.93 Hz at slow_cold (1.08 V), 207.16 and 207.16 Hz at fast_hot (1.32 V). The replica's trials against the settled sensor: ``bench/dev/calibrate_trace.sp`` and ``sensor_kickback --at code=4,6,7,9`` (sensor notes, "Replica settling between trials").
+   * - S2
+     - The DC path's sink carries the net gate current in weak inversion and adds 2q times it as shot noise at the summing node, a second gate term.
+     - high
+     - Budgeted as its own term of the channel's noise budget. In the third design the drains sat at vref, the gate's noise followed its net current (34 pA at fast_hot), and the sink with a leakage device carried that same current.
+     - ``bench/dev/channel_noise.sp`` then ``python3 -m alacortexamp.measure budget`` at tt and fast_hot (stage 1 notes, "Noise budget"): on this commit gate term 1.20 and 2.35 µV, sink 1.13 and 1.39 µV; on the third design gate term 0.81 and 1.53 µV, sink and leakage device 0.86 and 1.77 µV. ``calibrate`` noise_uvrms at every corner (open, ``signoff/pending``).
+   * - S3
+     - A low-pass between the servo and the sink cannot cut the amplifier's noise without taking the loop's phase margin from 71° to about 17°.
+     - high
+     - No filter in the servo loop. The third design cut the servo's share at fast_hot (2.87 to 0.60 µV) with a PMOS leakage device at Vsg = 0 that carries most of the gate current there, so the servo's own sink carries a few pA and its gm, which scales the servo's noise, falls with it. Servo inputs of more area were rejected, since their gate current through R_in moved out1 by up to 528 mV. Neither is in this commit, whose servo gives 2.22 and 2.87 µV at tt and fast_hot.
+     - Servo share from the budget (stage 1 notes). ``calibrate`` fl_hz and fl_hz_mismatch at every corner. On the third design the channel's response from ``calibrate`` (ac.dat) rose to midband with no peaking below 10 Hz at tt and fast_hot, and its settling, which the leakage device slowed at fast_hot, is in the stage 1 notes.
+   * - S4
+     - The C1 trade ignored the low cut-off: at 250 units fL reaches about 2.3 Hz at fast_hot.
+     - high
+     - The trade ran at 300, 350 and 400 units with fL at fast_hot as a pass criterion (1.8 Hz or less) and C2 at a ratio of 100, on the third design's schematic.
+     - Trade table in the stage 1 notes ("C1 trade", ``calibrate --schematic`` at tt and fast_hot with C1 and C2 changed): fL 0.50 and 1.41 Hz at 300 units, 0.37 and 1.14 Hz at 400. No C1 met 5.4 µV at fast_hot, so C1 stays at 400 units.
+   * - S5
+     - The 500 Hz range as planned fails: scaling OTA1's tail alone by 5/2 overloads its sinks, and Gm rises slower than the current, which the replica would not see.
+     - high
+     - Open: the 500 Hz range is not built. The plan now scales OTA1's tail and folding sinks together with the replica's and switches C_S from 10 to 25 units.
+     - Open. To be covered by ``calibrate`` in the 500 Hz range at every corner and on the mismatch samples, and ``stability`` at codes 0 and 15 in that range.

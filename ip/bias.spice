@@ -127,10 +127,10 @@ XRV11x vref2_bot10 vref2_bot11 vss bias_segment
 XRV12x vref2_bot11 vss vss bias_segment
 
 * CALIBRATION LADDER
-* 640 units, so dV = VDD/40 is 16 units and VTH = 44 units (VTH/dV = 2.75, set in the
-* whole channel at tt, see the sensor notes). The replica sees a quarter of dV.
-* VTH/dV moves by 1/16 (about 1%) for each single unit moved across vreset, between the
-* RL_ta and RL_tb strings, keeping 640 in all.
+* 640 units, so dV = VDD/40 is 16 units and VTH = 43 units (VTH/dV = 2.69, centred in the
+* whole channel under mismatch, see the sensor notes). The replica sees a quarter of dV.
+* Each unit moved across vreset, between the RL_ta and RL_tb strings, moves VTH by 2.3% and
+* fH after calibration by about 2%, keeping 640 in all.
 XRL_top1 ladder_on ladder_top1 vss bias_rung
 XRL_top2 ladder_top1 ladder_top2 vss bias_rung
 XRL_top3 ladder_top2 ladder_top3 vss bias_rung
@@ -185,9 +185,9 @@ XRL_ta7 ladder_ta6 ladder_ta7 vss rppd w=0.5u l=3u
 XRL_ta8 ladder_ta7 ladder_ta8 vss rppd w=0.5u l=3u
 XRL_ta9 ladder_ta8 ladder_ta9 vss rppd w=0.5u l=3u
 XRL_ta10 ladder_ta9 ladder_ta10 vss rppd w=0.5u l=3u
-XRL_ta11 ladder_ta10 ladder_ta11 vss rppd w=0.5u l=3u
-XRL_ta12 ladder_ta11 vreset vss rppd w=0.5u l=3u
-XRL_tb1 vreset ladder_tb1 vss rppd w=0.5u l=3u
+XRL_ta11 ladder_ta10 vreset vss rppd w=0.5u l=3u
+XRL_tb0 vreset ladder_tb0 vss rppd w=0.5u l=3u
+XRL_tb1 ladder_tb0 ladder_tb1 vss rppd w=0.5u l=3u
 XRL_tb2 ladder_tb1 ladder_tb2 vss rppd w=0.5u l=3u
 XRL_tb3 ladder_tb2 ladder_tb3 vss rppd w=0.5u l=3u
 XRL_tb4 ladder_tb3 ladder_tb vss rppd w=0.5u l=3u

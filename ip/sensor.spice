@@ -44,18 +44,26 @@ XCS9 integ vss cap_cmim w=12.91u l=12.91u
 XCS10 integ vss cap_cmim w=12.91u l=12.91u
 
 * VMID HOLD, SAME 10 UNITS
-* The ladder tap is a 250 kOhm source. Equal capacitance on both comparator inputs makes
-* the kickback at the cmp_clk edge common mode.
-XCH1 vmid vss cap_cmim w=12.91u l=12.91u
-XCH2 vmid vss cap_cmim w=12.91u l=12.91u
-XCH3 vmid vss cap_cmim w=12.91u l=12.91u
-XCH4 vmid vss cap_cmim w=12.91u l=12.91u
-XCH5 vmid vss cap_cmim w=12.91u l=12.91u
-XCH6 vmid vss cap_cmim w=12.91u l=12.91u
-XCH7 vmid vss cap_cmim w=12.91u l=12.91u
-XCH8 vmid vss cap_cmim w=12.91u l=12.91u
-XCH9 vmid vss cap_cmim w=12.91u l=12.91u
-XCH10 vmid vss cap_cmim w=12.91u l=12.91u
+* Equal capacitance on both comparator inputs makes the kickback at the cmp_clk edge common
+* mode. The hold sits behind 530 kOhm, because the 265 kOhm ladder tap alone recharged it
+* during the decision and put 0.8 mV of error on the trip level. The resistors' own
+* capacitance and XCHT match the integrator's extra load (OTA output, reset switch, wiring).
+* Recheck with bench/dev/sensor_kickback.sp whenever ota_fc's output stage changes.
+XRH1 vmid hold_1 vss rppd w=0.5u l=256u  ; 133 kOhm, four give a 2 us hold time constant
+XRH2 hold_1 hold_2 vss rppd w=0.5u l=256u
+XRH3 hold_2 hold_3 vss rppd w=0.5u l=256u
+XRH4 hold_3 vmid_hold vss rppd w=0.5u l=256u
+XCH1 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH2 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH3 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH4 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH5 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH6 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH7 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH8 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH9 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCH10 vmid_hold vss cap_cmim w=12.91u l=12.91u
+XCHT vmid_hold vss cap_cmim w=2.55u l=2.55u  ; 10 fF, the rest of the integrator's extra load
 
 * RESET SWITCH
 * Two in series, so the off switch leaks little at fast_hot. Each is 0.5 um2, so the charge
@@ -68,7 +76,7 @@ XMR2 integ int_rst rmid vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1
 * the comparator sees the same load whatever the latch holds. A NAND latch straight on outp and
 * outn loaded them by its held state and gave 3 to 6 mV of hysteresis, enough to move the
 * search by a code with the previous trial's result.
-Xcmp vdd vss integ vmid cmp_clk sensor_en outp outn strongarm
+Xcmp vdd vss integ vmid_hold cmp_clk sensor_en outp outn strongarm
 Xbufn outn set vdd vss sensor_inverter
 Xbufp outp reset vdd vss sensor_inverter
 

@@ -385,3 +385,18 @@ def test_budget_groups_devices_once():
 def test_budget_without_summary_raises():
     with pytest.raises(ValueError):
         measure.noise_budget(["noise v(out) vin dec 20 1 200 1000"])
+
+
+# SETTLING
+
+def test_settling_time_of_exponential():
+    t = np.linspace(0, 5, 5001)
+    v = 0.1 * np.exp(-t / 0.5)
+    # 0.1 * exp(-t/0.5) = 1e-3 at t = 0.5 * ln(100)
+    assert measure.settling_time(t, v, 0.0, 1e-3, 0.0) == pytest.approx(0.5 * math.log(100), abs=2e-3)
+
+
+def test_settling_not_reached_raises():
+    t = np.linspace(0, 1, 101)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, 0.1 * np.exp(-t), 0.0, 1e-3, 0.0)

@@ -4,7 +4,8 @@ calibration trials traced at the sensor
 .include $ROOT/ip/stage2.spice
 .include $ROOT/bench/hookup.inc
 
-.options method=gear reltol=1e-4
+* The calibrate bench's options, since at reltol 1e-4 stage 1's operating point is found only by chance.
+.options method=gear
 
 .control
 set num_threads=1

@@ -1,0 +1,47 @@
+stage 2 input device candidates: Vsg, gate current and input noise
+.options method=gear reltol=1e-4
+.param wp=0.15u lp=1u ib=10n dd=0
+
+* DEVICE WITH ITS WELL AT VREF2 AND ITS DRAIN AT THE GATE LEVEL
+vdd vdd 0 {vdd}
+vg g 0 {0.3*vdd} ac 0
+vd d 0 {0.3*vdd-dd}
+vb b 0 {0.3*vdd}
+is 0 s {ib}
+cs s 0 1k
+hout out 0 vd 1
+xm d g s b sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+
+.control
+set num_threads=1
+compose wv values 0.15u 1u 1u 1u 1u 1u 0.15u
+compose lv values 1u 4u 4u 4u 4u 4u 1u
+compose iv values 10n 10n 10n 10n 10n 10n 10n
+compose dv values 0 0 0.05 0.1 0.15 0.2 0.2
+let k = 0
+while k < length(wv)
+  let wnow = wv[k]
+  let lnow = lv[k]
+  let inow = iv[k]
+  let dnow = dv[k]
+  alterparam dd = $&dnow
+  alterparam wp = $&wnow
+  alterparam lp = $&lnow
+  alterparam ib = $&inow
+  reset
+  op
+  let vsg = v(s) - v(g)
+  let ig_fa = 1e15*i(vg)
+  let igs = 1e15*@n.xm.nsg13_lv_pmos[igs]
+  let igd = 1e15*@n.xm.nsg13_lv_pmos[igd]
+  let igc = 1e15*(@n.xm.nsg13_lv_pmos[igcs] + @n.xm.nsg13_lv_pmos[igcd])
+  let igb = 1e15*@n.xm.nsg13_lv_pmos[igb]
+  echo "w=$&wnow l=$&lnow ib=$&inow dd=$&dnow vsg=$&vsg ig_fA=$&ig_fa igs=$&igs igd=$&igd igc=$&igc igb=$&igb"
+  noise v(out) vg dec 20 1 200 1
+  let vn_uv = 1e6*inoise_total
+  echo "vn_uVrms=$&vn_uv"
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

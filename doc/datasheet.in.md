@@ -83,6 +83,17 @@ After reset release the logic waits 8 cycles for the bias, then tries bits 3 to 
 
 ![Calibration at tt](plots/calibration_tt.png)
 
+## Settling after calibration
+
+The output reaches its operating point slowly after the search. The search moves stage 1's bias, and with it the input pair's gate current, and the DC servo and stage 2's pseudo-resistor follow at their own slow poles. Time from reset release until each output stays within 1 mV of its final level (`signoff sim bench/dev/dev.toml settling --corner C --schematic`, a 30 s transient from the supply ramp, schematic):
+
+| Corner | out | out1 (stage 1) | out2 (stage 2) |
+|---|---|---|---|
+| tt | 9.7 s | 9.3 s | 9.7 s |
+| fast_hot | 28.6 s | 0.85 s | 28.6 s |
+
+Recordings taken in the first seconds after power-up carry this offset transient. Its mend is open (stage 1 notes, "Settling after calibration").
+
 ## Model
 
 The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench (`signoff sim signoff/alacortexamp.toml model --corner C`, stage 1 extracted):
@@ -101,6 +112,15 @@ The model's trip rule uses the replica's static current, which settles one code 
 
 ## Layout
 
-Stage 1 is drawn as two cells: ota_fc (47,481 um2, common-centroid input pair with dummies) and stage1_feedback (575,242 um2, a 22 by 22 capacitor array with C2 at its centre inside a dummy ring, the pseudo-resistor and the DC servo).
+Stage 1 is drawn as two cells: ota_fc (47,481 um2, common-centroid input pair with dummies) and stage1_feedback (575,242 um2, a 22 by 22 capacitor array with C2 at its centre inside a dummy ring, the pseudo-resistor and the DC servo). The other blocks are not drawn yet.
+
+| Per channel | Value |
+|---|---|
+| Input capacitance at 20 Hz | 400 pF (C1, cap_cmim, +/-10 % at the cap corners) |
+| MIM area, stage 1 (drawn, dummy ring included) | 353,147 um2 |
+| MIM area, sensor, stage 2 and bias (schematic) | 7,773 um2 |
+| MIM area, whole channel | 360,920 um2 |
+
+The kit recommends at most 174,800 um2 of MIM on a whole chip (rule MIM.gR), so one channel already exceeds it by a factor of 2.1.
 
 ![Stage 1 layout](plots/stage1_layout.png)

@@ -22,7 +22,7 @@ The replica's tail holds 16 fixed DAC units and the code's units, and T is the c
 |---|---|---|
 | ΔV | 7.5 mV | a quarter of the 30 mV ladder step (16 units of 1.875 mV) |
 | C_S | 2.5 pF | ten 250 fF cmim units |
-| VTH | 82.5 mV | 44 ladder units between vmid and vreset |
+| VTH | 82.5 mV | 44 ladder units between vmid and vreset, the ladder of the second stage 1 (the sweep covers every code whatever the trip point) |
 | T | 30517.578 ns | the testbench clock |
 
 These give a trip point of 1.802 µS for the whole replica. The testbench runs 17 searches, each with one gm_unit halfway between the trip points of two neighbouring codes, gm_unit = Gm_trip / (16 + k + 0.5) for k = −1 to 15 (116.27 down to 57.21 nS a unit). The first search trips at every trial and must end on code 0, the last trips at none and must end on code 15, and the others expect each code from 0 to 15 once. The expected code is the largest code that does not trip by the same function, found by trying all 16 codes. The testbench also fails when the sweep misses a code or either end, so a change of the parameters cannot quietly shrink the coverage. The latched code must then hold for 30 more cycles with the clock running.

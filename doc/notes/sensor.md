@@ -1,13 +1,13 @@
 # Calibration sensor
 
-The sensor is an ota_fc replica (ibias = irep) driving C_S, ten 250 fF cmim units on the integrator node. Its inputs take a quarter of the ladder step from eight equal rppd across vstepp and vstepn (see "Trip point against the supply" and "Quarter step" below). A reset switch holds the integrator at vreset while int_rst is high. A StrongARM comparator (ip/strongarm.spice) compares the integrator with vmid at the rising cmp_clk edge. Each comparator output drives one inverter, and a NOR SR latch behind the inverters holds cmp_out until the next decision.
+The sensor is an ota_fc replica (ibias = irep) driving C_S, ten 250 fF cmim units on the integrator node. Its inputs take a quarter of the ladder step from eight equal rppd across vstepp and vstepn (see "Trip point against the supply" and "Quarter step" below). A reset switch holds the integrator at vreset while int_rst is high. A StrongARM comparator (ip/strongarm.spice) compares the integrator with a held copy of vmid (vmid_hold) at the rising cmp_clk edge. Each comparator output drives one inverter, and a NOR SR latch behind the inverters holds cmp_out until the next decision.
 
 ## Sizing
 
-- Comparator input pair: lv NMOS w 8 µm, l 4 µm (32 µm² a side). Offset from `bench/dev/strongarm_offset.sp` at tt with `--samples 8` (nominal plus eight samples, 0.25 mV steps): mean −0.24 mV, sigma 1.30 mV. A 5 µm × 4 µm pair gave sigma 1.57 mV and was dropped.
-- vmid gets ten cmim units inside the sensor, equal to C_S. The ladder tap is a 250 kΩ source, and without it the kickback at the cmp_clk edge pulled vmid down by tens of mV, so the comparator read every trial as a trip.
+- Comparator input pair: lv NMOS w 16 µm, l 8 µm (128 µm² a side), latch devices w 4 µm, l 1 µm. Offset from `bench/dev/strongarm_static.sp` under mismatch: sigma 0.80 mV at tt (16 samples), 0.71 mV at slow_cold and 0.76 mV at fast_hot (8 samples). The first pair (w 8 µm, l 4 µm, latch w 2 µm, l 0.5 µm) gave 1.42, 1.35 and 1.50 mV, and a 5 µm × 4 µm pair before it 1.57 mV. Decision time is 7.6 ns at slow_cold and 7.7 ns at fast_hot (`bench/dev/strongarm_offset.sp`), and the hysteresis with the sensor's latch stays within the bench's 0.25 mV step (`bench/dev/comparator_hysteresis.sp`, latch=1).
+- vmid_hold gets ten cmim units, equal to C_S, and a 10 fF cmim that matches the integrator's extra load. It is fed from the ladder tap through four rppd of 133 kΩ (w 0.5 µm, l 256 µm). Without the hold capacitors the kickback pulled vmid down by tens of mV and the comparator read every trial as a trip. Without the resistors the 265 kΩ tap recharged vmid during the decision (see "Kickback at the decision").
 - Reset switch: two lv NMOS w 0.5 µm, l 1 µm in series. The integrator sits 0.8 to 1.1 mV above vreset while int_rst is high (OTA current through the switch), and the step at the falling int_rst is −0.9 to +0.7 mV.
-- The comparator tail has a second series device on sensor_en. The comparator draws leakage only while cmp_clk is low: 1.5 nA at tt and 19 nA at fast_hot (one-point .op, clk low, enable high).
+- The comparator tail has a second series device on sensor_en. The comparator draws leakage only while cmp_clk is low: 7.7 nA at slow_cold and 26 nA at fast_hot with the 128 µm² pair (`bench/dev/strongarm_offset.sp`, idle_pa), against 1.5 nA at tt and 19 nA at fast_hot for the first pair.
 
 ## Results
 
@@ -141,3 +141,98 @@ Calibrate, stage 1 extracted, this commit:
 
 A quarter step doubles the replica offset's share again. With the 600 um2 pair of the second stage 1 that share is about 1.7% sigma (0.13 mV on 7.5 mV), and the five samples above spread over 27 Hz. The remaining three samples find no small-signal operating point (stage 1 notes).
 
+
+## Kickback at the decision
+
+At the rising cmp_clk edge the comparator's tail and x nodes fall and pull both inputs down through the gates of the input pair. The falling edge returns the charge. The dips are nearly common mode because both inputs carry ten cmim units, and the decision is taken within the first few ns. What is left is the difference between the two inputs during those ns.
+
+`bench/dev/sensor_kickback.sp` runs the bias block (code 8) and the sensor with the channel's logic inverters on int_rst and cmp_clk. A first transient without a decision finds when the integrator crosses vmid_hold and the ramp's slope there. Ten transients then move the cmp_clk edge by bisection, from 8 mV below vmid to 8 mV above, and the deck prints the input difference 20 ns before the edge at which the decision flips (`flip_mv`, to 0.06 mV). `bench/dev/strongarm_static.sp` finds the threshold of the comparator alone, with ideal inputs at VDD/2 and the sensor's inverters as its load, and it is 0.00 mV (within 1 uV) at the three corners for both pairs. The code step at the integrator is the change of the ramp between the last two trial codes in `bench/dev/calibrate_trace.sp`.
+
+| Figure (nominal, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VTH at the crossing (mV) | 81.8 | 73.6 | 90.1 |
+| one code at the integrator (mV) | 4.2 | 2.2 | 3.7 |
+| a tenth of a code (mV) | 0.42 | 0.22 | 0.37 |
+| first pair, vmid on the tap: dips of vmid and integ (mV) | 39 / 43 | 25 / 28 | 57 / 64 |
+| first pair, vmid on the tap: threshold (mV) | +0.11 | +0.07 | +0.20 |
+| 128 µm² pair, vmid on the tap: dips (mV) | 119 / 133 | 82 / 92 | 164 / 185 |
+| 128 µm² pair, vmid on the tap: threshold (mV) | +0.80 | +0.64 | +1.02 |
+| 128 µm² pair, vmid_hold behind 530 kΩ with 10 fF: dips (mV) | 129 / 133 | 89 / 91 | 179 / 185 |
+| 128 µm² pair, vmid_hold behind 530 kΩ with 10 fF: threshold (mV) | −0.01 | +0.01 | +0.02 |
+
+With the first pair the kickback error was a quarter to a half of a tenth of a code. The 128 µm² pair (see the next section) takes four times the gate charge, and the error grew past the bar at every corner. The ladder tap (265 kΩ, 0.67 us with the hold capacitors) recharges vmid during the decision while the integrator has only its capacitor, so the comparator saw vmid high. We tried the remedies in the deck first, with a resistor (rhold) and a capacitor (cextra) between the tap and the sensor's vmid pin, at tt unless noted:
+
+| rhold, cextra | Threshold (mV) |
+|---|---|
+| 1 MΩ, 0 | −0.33 |
+| 2 MΩ, 0 | −0.33 |
+| 2 MΩ, 15 fF | −0.08 |
+| 1 MΩ, 20 fF | −0.01 (slow_cold −0.05, fast_hot −0.04) |
+| 300 kΩ, 20 fF | −0.08 |
+
+A megohm removes the recharge, and what is left is the integrator's extra capacitance (OTA output, reset switch, wiring), about 20 fF. The sensor now holds vmid_hold behind 530 kΩ of rppd, whose own capacitance supplies half of the match, and a 10 fF cmim supplies the rest (20 fF gave +0.17 and +0.08 mV, none gave −0.14 and −0.11 mV at tt and slow_cold). After a falling edge the hold settles with 2 us against the 61 us before the next decision. Under mismatch (8 samples at tt) the threshold follows the comparator's offset (mean +0.22 mV, sigma 0.53 mV), and the dips move by under 1 mV. The match depends on the integrator's load, so the deck must be rerun whenever ota_fc's output stage changes: `flip_mv` must stay within ±0.1 mV at the three corners.
+
+Runs: `signoff sim bench/dev/dev.toml sensor_kickback --corner tt --schematic` (also slow_cold, fast_hot, and `--at rhold=1e6 --at cextra=20e-15` for the table above), `signoff sim bench/dev/dev.toml strongarm_static --corner tt --schematic`, `signoff sim bench/dev/dev.toml calibrate_trace --corner tt --schematic`.
+
+## Spread after calibration
+
+The search keeps the highest code whose trial does not trip, so fH after calibration spreads by the sensor's errors, by stage 1's own spread at a fixed code and by the code step. We split the sensor's errors on `bench/dev/sensor_kickback.sp` under mismatch (8 samples at tt), where each part has its own figure: the comparator's threshold (`flip_mv`), the ladder's trip ratio (`vth_over_quarter`, VTH over the replica's quarter step) and the integration time to VTH at code 8 (`window_us`), which carries the replica's offset on the 7.1 mV quarter step and the DAC. Stage 1's own part is the spread of fh_precal_hz (code 8) in the calibrate runs. A ramp error becomes an fH error scaled by the ratio of the fH step to the ramp step of one code, about 0.9 at tt (4.0% of fH and 4.3 to 5.0% of ramp a code, `sensor_kickback --at code=4,6,7,9`).
+
+| Part, tt, sigma | First comparator | 128 µm² comparator and held vmid |
+|---|---|---|
+| comparator threshold, mV (% of VTH) | 1.21 (1.5%) | 0.53 (0.65%) |
+| ladder trip ratio | 0.31% | 0.31% |
+| integration time at code 8 (replica and DAC) | 2.3% | 2.2% |
+| stage 1 at code 8, fH | 5.1% | 1.3% |
+| code step, fH (uniform, step/√12) | 1.2% | 1.2% |
+
+The two columns ran on different states of ota_fc, which was being redesigned at the time, so only the sensor's rows compare. After the change the replica's offset is the largest part (about 2.0% of fH), then stage 1 at a fixed code and the code step, while the comparator's share fell from about 1.3% to 0.6% of fH. Their sum in quadrature (2.7%) agrees with the 3.1% seen on the seven tt samples below. The ladder's share is 0.3% of fH, so wider ladder resistors would change the total by under 0.05% and were not tried. The replica's share can only shrink with a larger step at the replica (the quarter step is set by ota_fc's fold current, see "Quarter step") or a larger replica pair.
+
+Calibrate, schematic, 8 samples, comparator of 128 µm² with vmid_hold, ladder VTH = 44 units:
+
+| Corner | Nominal code, fH | Codes of the samples | fH of the samples | Samples without an op |
+|---|---|---|---|---|
+| tt | 7, 207.1 Hz | 6 to 8 | 198.2 to 213.8 Hz, mean 204.7, sigma 6.4 Hz | 1 |
+| fast_hot | 3, 208.2 Hz | 2 to 4 | 199.5 to 216.0 Hz, mean 210.3, sigma 5.6 Hz | 0 |
+| slow_cold | 12, 207.9 Hz | 10 to 14 | 200.7 to 208.1 Hz (4 samples) | 4 |
+
+tt and fast_hot ran on one draft of the cascoded ota_fc and slow_cold on the draft before it. The samples without an operating point fail in the small-signal passes after the search (gmin and source stepping, on stage 1's nodes), so their codes are known and fH is not. The supply ends at tt gave 206.8 and 207.5 Hz. Before the change, with earlier states of ota_fc, the codes of the eight samples spread by 1.7 codes (sigma) at tt and slow_cold. After it they spread by 0.7 codes at tt and fast_hot and 1.2 codes at slow_cold.
+
+Runs: `signoff sim bench/dev/dev.toml sensor_kickback --corner tt --schematic --samples 8 -j 2`, `signoff sim bench/dev/dev.toml strongarm_static --corner tt,slow_cold,fast_hot --schematic --samples 8 -j 2`, `signoff sim signoff/alacortexamp.toml calibrate --corner tt --schematic --samples 8 -j 2` (also slow_cold, fast_hot).
+
+## Centring
+
+The search keeps the highest code whose trial does not trip, so fH after calibration lies up to one code step below the trip point, half a step (about 2%) on average. The trim is VTH in ladder units, moved across vreset between the RL_ta and RL_tb strings of the ladder (ip/bias.spice), which keeps 640 units in all. One unit is 1/43 of VTH (2.3%). It moves fH after calibration by 2.3% times the ratio of the fH step to the ramp step of one code, about 2% at tt with the present ota_fc draft (4.0% of fH and 4.3 to 5.0% of ramp a code). The samples agree: with VTH moved from 44 to 43 units, 4 of the 8 tt samples and 2 of the 8 fast_hot samples settled one code lower (same draws), which is 2.0% and 1.0% of fH.
+
+| Calibrate, 8 samples | VTH = 44 units | VTH = 43 units |
+|---|---|---|
+| tt, nominal | code 7, 207.1 Hz | code 6, 198.6 Hz |
+| tt, samples | 198.2 to 213.8 Hz, mean 204.7 (7 samples) | 191.1 to 206.7 Hz, mean 201.2 (7 samples) |
+| tt at 1.08 and 1.32 V | 206.8, 207.5 Hz | 198.4, 198.9 Hz |
+| fast_hot, nominal | code 3, 208.2 Hz | code 3, 208.2 Hz |
+| fast_hot, samples | 199.5 to 216.0 Hz, mean 210.3 | 196.4 to 216.0 Hz, mean 207.1 |
+
+The runs at 43 units started from the supply ramp that the calibrate bench took up meanwhile, and both columns ran on the same draft of ota_fc, one with 2/160 µm sink units.
+
+On the ota_fc of this commit (1/80 µm sinks, so the replica follows each trial) the same comparator and hold gave codes 7 and 8 at tt and 3 and 4 at fast_hot with VTH = 45 units, with fH up to 222.2 Hz at fast_hot. VTH is now 42 units. Calibrate on the schematic of this commit, 8 samples (`signoff sim signoff/alacortexamp.toml calibrate --corner C --schematic --samples 8 -j 2`):
+
+| Corner | Nominal code, fH | fH of the samples | Samples without an op |
+|---|---|---|---|
+| tt | 6, 197.7 Hz | 194.8 to 202.4 Hz | 0 |
+| fast_hot | 2, 195.1 Hz | 192.5 to 213.2 Hz | 0 |
+| slow_cold | 10, 192.2 Hz | not judged | 3 |
+
+The corners' nominal runs settle at 192.2, 197.7 and 195.1 Hz, within 3% of 200 Hz, and the samples at tt and fast_hot sit 16 Hz or more inside the row's limits. The samples without an op fail in the small-signal passes after the search (stage 1 notes, "Operating point"), so their codes are known and fH is not.
+
+One unit is half a code step, which is coarse for a centre within ±1%. A half unit is two unit resistors (w 0.5 µm, l 3 µm) in parallel in place of one, and moving it across vreset moves VTH by 1.2% (about 1% of fH). Four in parallel give a quarter unit. The parallel units keep the unit's geometry, so the trim keeps its ratio at every corner.
+
+To set the trim on the final ota_fc:
+
+1. Run `signoff sim signoff/alacortexamp.toml calibrate --corner tt,slow_cold,fast_hot --schematic --samples 8 -j 2` and take the mean of fh_hz over the samples of each corner.
+2. Take the fH step of one code from fh_next_hz over fh_hz, and the ramp step of one code from `signoff sim bench/dev/dev.toml sensor_kickback --corner tt --schematic --at code=6,7,8`, as the change of 1/window_us.
+3. Move VTH by n = (200/mean − 1)/s units, with s = 0.023 × fH step / ramp step, using the mean of the corners' means, in steps of half a unit.
+4. Rerun step 1 and the kickback check of "Kickback at the decision".
+
+## Replica settling between trials
+
+The channel's trials did not follow the settled replica on a draft of ota_fc with 2/160 µm sink units. In `bench/dev/calibrate_trace.sp` at tt, the ramp over VTH was 1.047, 0.931, 0.966 and 0.984 for the trial codes 8, 4, 6 and 7, which is 1.8% a code from 4 to 7 and 6.4% from 7 to 8. The sensor alone at a fixed code (`sensor_kickback --at code=4,6,7,9`) gives 4.3 to 5.0% a code, and a settled replica at code 4 would read 0.87 after the code 8 trial. The replica's bias nodes kept part of the previous code for longer than the 30 us SET phase, because those sinks put about 60 pF on vbn behind one 12 nA diode. ota_fc is back to 1/80 µm units (stage 1 notes, OTA section).

@@ -212,26 +212,20 @@ Mismatch samples at tt (calibrate `--samples 8`, stage 1 extracted, with the opt
 
 ## Noise budget
 
-From the channel's own .noise summary (`channel_noise`, `noise v(out) vin dec 20 1 200 1000`, at the latched code, each entry the device's input-referred share from 1 to 200 Hz):
+From the channel's own .noise summary (`channel_noise` at the latched code, `noise v(out) vin dec 20 1 200 1000`, then `python3 -m alacortexamp.measure --dir RUN budget`, which groups the devices by term and adds their input-referred shares from 1 to 200 Hz in quadrature). Schematic of this commit, against the plan's budget at fast_hot (shared/architecture.md, "Second revision: the noise budget"):
 
-| Term | tt, code 7 | fast_hot, code 3 | slow_cold, code 14 |
+| Term (µV rms) | tt, code 6 | fast_hot, code 3 | Plan, fast_hot, C1 = 400 units |
 |---|---|---|---|
-| OTA1 inverting input device (flicker, channel, gate) | 2.91 | 3.64 | 2.64 |
-| of which its gate term | 1.21 | 2.32 | 0.74 |
-| OTA1 non-inverting input device | 2.63 | 2.77 | 2.52 |
-| OTA1 folding sinks | 2.11 | 2.24 | 1.98 |
-| OTA1 PMOS mirror | 1.35 | 1.31 | 1.36 |
-| OTA1 tail, cascodes and bias | 0.50 | 1.92 | 0.26 |
-| DC path servo amplifier | 2.32 | 2.83 | 1.38 |
-| DC path sink | 1.16 | 1.37 | 0.79 |
-| DC path sink source level | 0.45 | 0.52 | 0.27 |
-| DC path integrator resistor | 0.17 | 0.47 | 0.07 |
-| Stage 1 pseudo-resistor | 0.16 | 0.37 | 0.12 |
-| Stage 2 | 2.41 | 2.63 | 2.34 |
-| Buffer, bias, electrode and the rest | 0.27 | 0.38 | 0.26 |
-| Total (µV rms) | 5.89 | 7.00 | 5.22 |
+| Input pair (both devices, gate term included) | 3.94 | 4.60 | 4.11 |
+| of which the inverting input's gate term | 1.20 | 2.35 | 1.54 |
+| DC path sink | 1.13 | 1.39 | 1.54 |
+| Servo amplifier | 2.22 | 2.87 | 1.0 |
+| OTA1's other devices | 2.59 | 3.25 | 1.5 |
+| Stage 2 | 3.36 | 3.60 | 0.8 |
+| The rest (DC path bias, pseudo-resistors, bias, buffer, electrode) | 0.53 | 0.86 | 0.5 |
+| Total | 6.32 | 7.46 | 5.0 |
 
-The totals agree with calibrate within 0.15 µV (calibrate integrates its own 0.5 Hz to 1 kHz table).
+Stage 2's pair (0.15/1 µm since it had to carry less gate current) is now the largest allocation term after OTA1's other devices. The third design (below) took the gate term to 1.53 µV and the servo to 0.60 µV at fast_hot and was not kept.
 
 Attempts on the noise row (calibrate):
 
@@ -246,7 +240,121 @@ Attempts on the noise row (calibrate):
 
 Attempt 5 tested whether a higher fH at tt cuts stage 2's share near the band edge. It does not (6.31 µV at code 6 against 6.33 µV at code 7), so the ladder stays at 44 units. Attempt 4 halves R_in, so a four times larger inverting input leaves out1's offset where it was (−39.5 mV at tt). Its operating point failed at slow_cold, and so did two variants of it (non-inverting input 16/16 µm, inverting input 3/3 µm), so attempt 3 stays in the netlist.
 
-The row is met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_hot the inverting input device makes 3.6 µV (its gate term alone 2.3 µV into 360 pF), the servo amplifier 2.8 µV, the OTA's other devices 3.2 µV (the sink bias device XPB1 and the tail give 1.4 and 1.2 µV through imperfect common-mode rejection) and stage 2 2.6 µV. The servo's share reaches the input as the sink's gm times the amplifier's input noise, with a noise gain near one. A larger inverting input would cut it, but its gate current times R_in sets out1's offset, which already uses most of the pseudo-resistor's budget. An NMOS follower at that input leaks under 20 fA and would allow a large device, but that version did not converge at tt and slow_cold.
+With attempt 3 the row was met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_hot the inverting input device makes 3.6 µV (its gate term alone 2.3 µV into 360 pF), the servo amplifier 2.8 µV, the OTA's other devices 3.2 µV (the sink bias device XPB1 and the tail give 1.4 and 1.2 µV through imperfect common-mode rejection) and stage 2 2.6 µV. The servo's share reaches the input as the sink's gm times the amplifier's input noise, with a noise gain near one. A larger inverting input would cut it, but its gate current times R_in sets out1's offset, which already uses most of the pseudo-resistor's budget. An NMOS follower at that input leaks under 20 fA and would allow a large device, but that version did not converge at tt and slow_cold.
+
+## Settling after calibration
+
+`bench/dev/settling.sp` runs the calibration from the supply ramp, then 30 s with 5 ms steps, and takes each output's final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. Schematic of this commit (`signoff sim bench/dev/dev.toml settling --corner C --schematic`):
+
+| Corner | Code | out | out1 | out2 |
+|---|---|---|---|---|
+| tt | 6 | 9.7 s | 9.3 s | 9.7 s |
+| fast_hot | 3 | 28.6 s | 0.85 s | 28.6 s |
+
+This is far above 1 s, and it is not mended. Stage 1's share is the step of the input pair's gate current when the search moves the tail from code 8 to the latched code. At that moment the servo's sink still carries the old current, and the difference flows through the pseudo-resistor across C2 until the servo takes it back. The servo's loop has a fast pole near k·gm/C2 + 1/(R·C2), which sets fL, and a slow one near gm/(R_in·C_int) divided by the first, so its last millivolts take seconds. At fast_hot stage 1 settles within 0.85 s, and stage 2's own pseudo-resistor sets the 28.6 s.
+
+A linear servo cannot settle to 1 mV within 1 s without pushing fL toward 2 Hz. The mend has to hold the loops fast while the code changes: during the search and for a few cycles after done, R_in and the pseudo-resistors across C2 and C2b switched low (for stage 1 about 70 GΩ and 1 GΩ, so ω0 is near 180 rad/s and damped), released once the sink carries the new current. That needs a signal from the logic that outlasts done, and switches in both feedback cells that leak far less than a pA when off. The switched values must also leave out1's offset where it is (the servo input's gate current times R_in is 27 mV at tt), or out1 drifts again after the release.
+
+## Third design (not kept)
+
+We built and drew a third stage 1 for the noise row, following the plan's "Second revision: the noise budget". It is not in this commit, because the channel's output did not settle after calibration: at fast_hot the function bench's tone met stage 2's swing limit and the tone's gain fell to 43.6 dB with stage 1 drawn (21.3 dB on the schematic without the leakage device), against 45 dB. Its netlists and notes below are the record for the next attempt.
+
+### OTA
+
+The third design kept the folded cascode and put a PMOS cascode on each input device, so its drain sits at the gate's level and the gate current has one sign at every corner.
+
+| Item | Value | Reason |
+|---|---|---|
+| Bias | diode of 10 units (4/8 µm) on ibias | 12 nA a unit at code 8, four times the area of 2/4 µm for 1/f |
+| Tail | 12 units, 132 nA into the pair at code 8 | the wide pair has more Gm a nA than 40/15 µm, so one unit fewer keeps code 8 near 200 Hz |
+| Input pair | 8 fingers of 10/7.5 µm a side (600 µm²), wells at the tail | 1/f noise, low Vsg and gate current |
+| Input cascodes | 24/4 µm in 6 fingers, wells at their sources | drains within 20 mV of vref at every corner |
+| Cascode bias | a 10/7.5 µm finger and a 4/4 µm cascode, both diode-connected from the tail, on a 12 nA sink unit | vcas follows the input common mode, so the replica in the sensor gets it too |
+| Folding sinks | 7 units of 1/80 µm a side (84 nA) | gm/ID near 10; larger units slowed vbn (below) |
+| Cascode branches | 18 nA; NMOS cascodes 2/8 µm, PMOS 2/4 µm | L of 8 µm for the DC gain at fast_hot |
+| PMOS mirror | 2 fingers of 4/20 µm | 160 µm²; a larger mirror slows the replica |
+
+Gate current of the inverting input and the levels that the cascodes set (`stage1_op` with three more probes, stage 1 alone at 120 nA, schematic):
+
+| Corner | Gate current | Drain − vref | vcas | Tail | Fold node |
+|---|---|---|---|---|---|
+| tt | 12.6 pA | −16 mV | 0.31 V | 0.85 V | 0.22 V |
+| slow_cold | 4.9 pA | −13 mV | 0.19 V | 0.86 V | 0.26 V |
+| fast_hot | 34.4 pA | −20 mV | 0.46 V | 0.82 V | 0.18 V |
+
+The net current leaves the gate at every corner, as the one-device runs of the plan's table predicted (5 to 39 pA). The tail keeps 0.22 V at slow_cold (1.08 V). `signoff sim signoff/ota_fc.toml ota_gain --schematic`: 74.9, 75.0 and 72.7 dB at tt, slow_cold and fast_hot, where the 2/4 µm NMOS cascodes gave 71.7 dB at fast_hot.
+
+The bias lines vbn and vcp follow the code, and the replica in the sensor is this same cell, so each trial of the search must find them settled. Sinks and bias units of 2/160 µm (four times the area at the same W/L) cut their noise by 17% but put about 60 pF on vbn, driven by one 12 nA diode. The replica then read trial 2 (code 4 after code 8) about 7% high, and the tt samples calibrated to 174.7 to 212.8 Hz with the nominal at 190.5 Hz. With 1/80 µm units the nominal is 198.6 Hz and the samples 191.1 to 212.0 Hz. A 1:1 reference of 2/160 µm units at 84 nA kept vbn fast, but the OTA's gain at fast_hot fell to 72.0 dB. Units of 1/160 µm (same area, stronger inversion) left two of eight slow_cold samples 10 to 25% low in Gm, from sinks at the edge of saturation.
+
+### DC path
+
+The servo, R_in and the integrator stayed. A PMOS of 10/40 µm at Vsg = 0 from the summing node to the sink's source level, with its well on the summing node. It passes about 27 pA at fast_hot, 1.5 pA at tt and almost none at slow_cold (`leak_dc`), and carries that part of the gate current without a gate to drive. The servo's noise reaches the input as the sink's gm times its input noise, and that gm follows the current that the servo's own sink carries, so at fast_hot, where the gate current is largest, the servo's share falls from 3.9 to 0.6 µV. Its well on its source keeps the body effect, and so the supply, out of its current. An NMOS pair at Vgs = 0 with its source at the same level passed 30 pA at fast_hot and 1.08 V, more than the gate current, and the servo railed.
+
+### Noise
+
+The channel's .noise summary by term (`channel_noise` at the code that calibrate latched, `noise v(out) vin dec 20 1 200 1000`, then `python3 -m alacortexamp.measure --dir RUN budget`, which groups the devices by term and sums their input-referred shares from 1 to 200 Hz in quadrature). Schematic of the third design's last netlist (attempt 12 below), against the plan's budget at fast_hot for C1 = 400 units:
+
+| Term (µV rms) | tt, code 6 | fast_hot, code 2 | Plan, fast_hot |
+|---|---|---|---|
+| Input pair (both devices, gate term included) | 3.82 | 4.27 | 4.11 |
+| of which the inverting input's gate term | 0.81 | 1.53 | 1.54 |
+| DC path sink and leakage device | 0.86 | 1.77 | 1.54 |
+| Servo amplifier | 1.29 | 0.60 | 1.0 |
+| OTA1's other devices | 2.80 | 3.06 | 1.5 |
+| Stage 2 | 3.33 | 3.58 | 0.8 |
+| The rest (DC path bias, pseudo-resistors, bias, buffer, electrode) | 0.39 | 0.49 | 0.5 |
+| Total | 6.01 | 6.64 | 5.0 |
+
+The physics terms land where the plan put them: the cascode took the gate term at fast_hot from 2.35 to 1.53 µV, and the sink's shot noise is the second gate term of finding S2. The servo meets its line at fast_hot by the leakage device, which leaves the servo's own sink a few pA there. Two allocation terms miss. OTA1's other devices (folding sinks 1.7 µV each, mirror 1.3 µV each at fast_hot) are split about evenly between flicker and channel noise, so area alone buys little, and larger sinks or mirror slow the bias lines that the replica must follow within one trial (OTA section). Stage 2 stayed at its 0.15 µm² pair (doc/notes/stage2.md, where a return of its own for a 4 µm² pair is recorded).
+
+### C1 trade
+
+Calibrate on the schematic of attempt 12 with C1 and C2 changed together (C2 = C1/100, the half unit of 350 as one 0.5 pF cap_cmim), at tt and fast_hot (`signoff sim signoff/alacortexamp.toml calibrate --corner C --schematic --samples 0`):
+
+| C1 | MIM of C1 and C2 | Noise, tt | Noise, fast_hot | fL, tt | fL, fast_hot | fH after calibration, tt |
+|---|---|---|---|---|---|---|
+| 300 units | 201,700 µm² | 6.19 µV | 7.08 µV | 0.50 Hz | 1.41 Hz | 211.0 Hz |
+| 350 units | 235,300 µm² | 6.06 µV | 6.82 µV | 0.42 Hz | 1.25 Hz | 204.2 Hz |
+| 400 units | 268,900 µm² | 5.98 µV | 6.65 µV | 0.37 Hz | 1.14 Hz | 197.7 Hz |
+
+Every C1 meets the trade's fL criterion (1.8 Hz or less at fast_hot), and none meets its noise criterion (5.4 µV). C1 stays at 400 units, the lowest noise, so the 22 by 22 array is unchanged. fH after calibration rises as C1 falls because the replica does not see stage 1's load, so a smaller C1 would also need the ladder trimmed again.
+
+### Attempts on the third design
+
+Every attempt below is a change to the netlist of the row before it, unless it says otherwise, with `channel_noise` at fast_hot and tt on the schematic (codes 2 and 5 unless given).
+
+| Attempt | Change | tt | fast_hot | Kept |
+|---|---|---|---|---|
+| 6 | cascoded pair of 8 fingers of 10/7.5 µm, cascode bias from the tail, 12 tail units | 6.04 µV | 7.84 µV | yes |
+| 7 | servo inputs 16/2 µm (8 times the inverting input's area) | op at slow_cold not found | | no: out1 at −76 mV (tt) and +528 mV (fast_hot) from the inverting input's gate current through R_in |
+| 8 | a PMOS diode (20/20 µm) in the sink's source to halve its gm, source level diode 2/80 µm | 5.95 µV | 7.46 µV | no: 2 of 8 slow_cold samples found no op in `stage1_op` |
+| 9 | OTA1's bias units 4/8 µm, mirror 16/40 µm, sinks 2/160 µm units | 5.77 µV | 7.47 µV | bias units only (OTA section) |
+| 10 | leakage sink: two NMOS 0.15/100 µm at Vgs = 0 (on 8 and 9) | 5.58 µV | 6.27 µV | no: at fast_hot and 1.08 V it passed more than the gate current and railed the servo |
+| 11 | leakage sink: one PMOS 10/40 µm at Vsg = 0, well on the summing node (on 6 and 9) | 5.72 µV | 6.32 µV | yes |
+| 12 | sinks and mirror back to 1/80 and 4/20 µm units, NMOS cascodes 2/8 µm (codes 6 and 2) | 6.01 µV | 6.64 µV | last tried |
+
+Attempt 12 gives back 0.3 µV at fast_hot so that the replica follows each code within a trial (OTA section) and the OTA keeps 72 dB at fast_hot. Calibrate on the schematic: 5.98, 5.60 and 6.65 µV at tt, slow_cold and fast_hot.
+
+### Layout
+
+Both cells were drawn to attempt 12 by layout/stage1.py: ota_fc 397.5 by 89.1 µm (35,398 µm²), DRC clean, LVS matched and 74.91, 74.98 and 72.88 dB of DC gain, and stage1_feedback 702.2 by 819.2 µm, DRC clean but for MIM.gR, LVS matched, C1/C2 99.89 to 99.90, and the planted fault layout_c1 still failing LVS. Extracted, the tt calibrate ran (code 6, 193.5 Hz, 2.1% below the schematic). At fast_hot out1 sat 490 mV above vref. The drawn OTA's netlist with `pre_layout=1` gave −1.1 mV and with `pre_layout=0`, as Magic writes it, +497 mV, so the kit's post-layout device setting lowers the pair's gate current, and the leakage device, sized on the schematic's 34 pA, then passes more than the gate and rails the servo.
+
+### Why it was not kept
+
+`bench/dev/settling.sp` runs the calibration from the supply ramp, then 30 s with 5 ms steps, and takes the final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. On the schematic of attempt 12 (`signoff sim bench/dev/dev.toml settling --corner C --schematic`):
+
+| Corner | Code | out | out1 | out2 |
+|---|---|---|---|---|
+| tt | 6 | 18.3 s | 9.8 s | 18.3 s |
+| fast_hot | 2 | 27.1 s | 25.1 s | 27.1 s |
+
+This is far above 1 s. The cause is the step of the input pair's gate current when the search moves the tail current from code 8 to the latched code: the gate current follows Vsg, about 2 pA of 12.6 pA at tt. At that moment the servo's sink still carries the old current, and the difference flows through the pseudo-resistor across C2 (R·C2 about 0.6 s at tt), so out1 moves by up to 240 mV at tt over the next second. The servo then takes it back along its slow pole. With the proportional path and R_in, its loop has a fast pole near k·gm/C2 + 1/(R·C2) (about 4 rad/s at tt, which sets fL) and a slow one near gm/(R_in·C_int) divided by that, about 0.2 rad/s, so the last 20 mV take seconds. The second design moved out1 by about 50 mV the same way, since its 40/15 µm pair's gate current moved less with Vsg.
+
+A linear servo cannot settle to 1 mV within 1 s without pushing fL toward 2 Hz. The mend has to hold the loop fast while the code changes: during the search and a few cycles after done, R_in and the pseudo-resistor across C2 switched to about 70 GΩ and 1 GΩ (ω0 near 180 rad/s, damped), released once the sink carries the new current. That needs a signal from the logic that outlasts done and switches in stage 1's feedback cell, and the switched values must not move out1's offset (the servo input's gate current times R_in is 27 mV at tt), or out1 drifts again after the release.
+
+On top of this, the channel's small-signal operating points were found less often. On the schematic, 1 to 3 of 8 slow_cold samples lost the op of a small-signal pass in each netlist state, against none for the second design, and with both cells drawn the nominal slow_cold run lost it too. The gmin path of section "Gmin path on the mismatch samples" passes or fails on small differences between netlists.
+
+What the next attempt needs, in order: a hold of the servo during and after the search (above), the leakage device sized against the extracted gate current with margin at every corner, and an operating point found on every sample.
 
 ## Other benches
 

@@ -109,4 +109,108 @@ At DC the stage is a follower through the pseudo-resistor, so the pair's offset 
 
 ## Open issue: compression at the 1 mV tone
 
-With the function bench's 1 mV, 20 Hz tone (about ±200 mV at out2), stage 2's gain out2/out1 falls over the three periods of the tone from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot, while stage 1's output amplitude holds; with 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot (the function bench with `--at ain=0,0.25m,1m` and `python3 -m alacortexamp.measure stages`; stage 1 notes, Open issues). The likely cause is this stage's pseudo-resistor conducting at that swing, which no run of the stage alone has confirmed yet. The function row still holds at every corner (45.35 dB at fast_hot, limit 45).
+With the function bench's 1 mV, 20 Hz tone (about ±200 mV at out2), stage 2's gain out2/out1 falls over the three periods of the tone from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot, while stage 1's output amplitude holds (the function bench with `--at ain=0,0.25m,1m` and `python3 -m alacortexamp.measure stages`). Stage 2 alone with the tone (`bench/dev/stage2_tone.sp`) traced it to the pair, not the pseudo-resistor. The pair's tail sits only Vsg (0.2 to 0.3 V) above vref2, so XM2 leaves saturation once out2 rises 0.1 to 0.15 V above vref2. After calibration out1's mean is still settling (stage 1 notes, "Settling after calibration"), out2's mean follows it with stage 2's gain, and the tone's top peak runs into that limit. A two-stage OTA mended the swing of stage 2 alone, but its channel operating point failed at slow_cold. THD at 100 Hz with a 1 mV peak, with stage 1 extracted (`signoff sim signoff/alacortexamp.toml thd function --corner C`): 0.15% at slow_cold and 2.65% at fast_hot, where the tone's gain is 45.47 dB (function row, at least 45). The THD row of the specification is at tt only. A row of our own at slow_cold and fast_hot (1% or less) waits for the mend of this compression, since it would fail at fast_hot now.
+
+## Attempt: a gate-current return of its own (not kept)
+
+This section records an attempt on the noise of this stage that was not kept. The committed ota5t still has the 0.15/1 µm pair of the section Results. The attempt's replica, servo and sinks sat inside ota5t, and its pair was 4 µm² a device. It met the noise within 0.1 µV, but on the slow_cold mismatch samples the output moved from −46 to +75 mV and two of eight runs found no operating point, so the row stage2_drop_mv would fail there (subsection Open issues of this attempt).
+
+### Why the pair grew
+
+The pair's 1/f noise was 3.6 uV rms at the channel input (1 to 200 Hz, fast_hot, code 3), against a budget of 0.8 uV. A one-device run (`bench/dev/stage2_pair.sp`: 10 nA, gate, drain and well at vref2, source held by 1 kF) gives the gate-referred noise and the gate current of each shape:
+
+| Device | fast_hot noise | fast_hot gate current | tt gate current |
+|---|---|---|---|
+| 0.15/1 um | 160 uV | 0.053 pA | 0.018 pA |
+| 1/3 um | 33 uV | 0.49 pA | 0.16 pA |
+| 1/4 um | 28 uV | 0.60 pA | 0.21 pA |
+| 2/2 um | 28 uV | 0.68 pA | 0.21 pA |
+| 0.15/20 um | 41 uV | 1.59 pA | 1.03 pA |
+
+The noise follows the area alone. The gate current is mostly source overlap tunnelling (about 0.35 pA per um of W at fast_hot) plus a channel part that grows fast with Vsg, so long narrow devices are worst. The drain overlap part reverses when the drain sits below the gate: 50 mV of drain below gate takes 20% off the gate current of a 1/4 um device at fast_hot.
+
+The pseudo-resistor cannot carry this. With the summing node held and the output swept (`bench/dev/stage2_pr.sp`), it saturates at about 0.55 pA either way at fast_hot and 0.1 pA at tt, with 110 GOhm and 550 GOhm at zero drop. A larger C1b and C2b with a smaller pseudo-resistor would need about four times today's units for the same fL, and C1b loads stage 1. So stage 2 got a DC path of its own.
+
+### Circuit
+
+XR is a copy of XM2 with its own 10 nA and its drain at vref2, where XM2's drain (out) also sits. A small servo (XA1, XA2 and their NMOS mirror) holds XR's gate (`rep`) at vref2 by driving the gate of the NMOS sink XNR, which carries XR's gate current. XNS, on the same gate and source, takes a copy of that current out of the summing node. The pseudo-resistor is left with the difference. The sinks' source `nsrc` sits one forward-biased PMOS diode (XSD) below vref2, because the lv NMOS passes far more than a pA at Vgs = 0. A 250 fF capacitor on `rep` is the servo loop's dominant pole.
+
+Three hazards were met on the way:
+
+- A servo that compared `rep` with the summing node latched. XNS and the pseudo-resistor close a second, positive loop through the summing node, and the op found both nodes 70 to 190 mV low with 100 pA in the sinks.
+- NMOS sinks of 0.15/100 um tunnel 2 pA through their gates at fast_hot once the gate is 0.3 V below the source, and the loop latched with the gate at 0 V. The sinks are 0.3/40 um.
+- XA1's gate current lands on `rep`. With its drain on the mirror diode it swung from +5% to -6% of XR's over the corners. PMOS cascodes XC1 and XC2 (gates on nsrc) hold both servo drains within 15 mV of vref2, and the share is then 13 to 16% at every corner (1/4 um replica). XNS is longer than XNR (52 against 40 um) to take that share off. The ratio goes as L to the power -0.5 here, and widening the narrow sink did not change it.
+
+### Attempts
+
+Stage 2 alone (a deck of stage 2 and its replica return at the stage 2 bias current of each corner, 20.5, 16.7 and 25.7 nA at tt, slow_cold and fast_hot, not kept with the attempt) gives out against vref2. The deck ran at reltol = 1e-4 up to design 14 and at the default from design 16 on.
+
+| # | Change | fast_hot | tt | slow_cold |
+|---|---|---|---|---|
+| 1 | XR on the pair's tail, NMOS sinks 0.15/20, 5T servo | 6.6 mV, servo offset 21 mV | 77 mV | |
+| 3 | sinks 0.15/100 | latched (gate tunnelling) | | no op |
+| 6 | PMOS returns with their sources on `rep` and the summing node | 97 mV | 25 mV | -0.9 mV |
+| 7 | servo compares `rep` with the summing node | -26.5 mV | -47 mV | no op |
+| 8 | as 7, NMOS sinks | latched (positive loop) | | |
+| 11 | NMOS sinks, servo on vref2, XA 0.3/2 | -12.3 mV | 7.4 mV | 11.9 mV |
+| 12 | cascodes on the servo input drains | 1.7 mV | 22.0 mV | 17.9 mV |
+| 14 | XNS 0.15/23 against XNR 0.15/20 | 0.2 mV | 11.8 mV | no op in this deck |
+| 15 | XNS 0.15/26 (channel: calibrate at code 3, 5 and 9) | -0.01 mV, noise 0.76 uV | -4.48 mV | -8.95 mV |
+| 16 | two-stage OTA (cascoded pair, common-source output, 1 pF Miller), sinks 0.3/40 and 0.3/52 | 5.6 mV | 11.0 mV | 14.5 mV |
+| 17 | design 15 with sinks 0.3/40 and 0.3/52 | see below | | |
+| 18 | pair and replica 0.5/8 um, same area (the last tried) | see below | | |
+
+Design 16 gave 7.0 dB and swing to vref2 + 0.2 V, but its channel op failed at slow_cold (`calibrate --corner slow_cold --samples 0`), so it was dropped.
+
+Design 17 (1/4 um pair) gave 0.80 uV of stage 2 noise at fast_hot but 1.63% THD at tt, where the original pair gives 0.31% with the same stage 1. Its pair's Vsg is 0.255 V at tt against 0.286 V for the 0.15/1 pair, and the top of the output swing is set by the tail (next section). Design 18 keeps the area and narrows the device for a higher Vsg.
+
+### Design 18 in the channel
+
+All runs on the schematic, with stage 1 as it stood during these runs (it was being reworked at the same time, so channel totals move with it). N is the code that calibrate latched at the corner.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| stage 2 noise at the channel input, 1 to 200 Hz | | | 0.89 uV (code 3) |
+| channel noise, same run | | | 5.62 uV |
+| stage2_drop_mv, nominal | 7.55 mV (code 6) | 6.27 mV (code 10) | 11.31 mV (code 3) |
+| fl_hz | 0.37 Hz | 0.16 Hz | 1.21 Hz |
+| gain_db | 46.36 dB | 46.34 dB | 46.26 dB |
+| thd_pct, 100 Hz, 1 mV | 0.28% | 0.18% | 0.46% |
+| out2/out1 over the three periods, 1 mV tone | 2.121, 2.061, 1.928 | | |
+| stage2_drop_mv, 8 mismatch samples | not run | -46.2, 75.1, 30.9, -23.7, -37.5 and 2.2 mV, two runs without an op | 1.2 to 17.7 mV |
+| fl_hz and gain_db on the samples | | | 1.13 to 1.29 Hz, 46.24 to 46.29 dB |
+| pm2_deg, codes 0 and 15 | | | 86.9, 87.6 deg |
+| psrr_db | 78.2 dB | | |
+
+Design 17, the same circuit with the 1/4 um pair:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| stage 2 noise at the channel input | 0.64 uV (code 7) | | 0.80 uV (code 3) |
+| stage2_drop_mv, nominal | -2.86 mV (code 7) | -7.43 mV (code 12) | 4.20 mV (code 3) |
+| stage2_drop_mv, 8 mismatch samples | -15.9 to 8.6 mV, one run lost its op in a later .ac pass | -28.5 to 0.4 mV, two beyond 20 mV, three runs lost their op | 0.08 to 6.87 mV |
+| fl_hz on the samples | | | 1.20 to 1.36 Hz |
+| pm2_deg, codes 0 and 15 | | | 84.5, 85.2 deg |
+| thd_pct | 1.63% | 0.10% | 0.73% |
+| out2/out1 over the three periods | 2.10, 1.95, 1.74 | | 2.034, 2.076, 2.087 |
+
+Before the change the stage 2 term was 3.60 uV at fast_hot, and stage2_drop_mv reached 26.8 mV at slow_cold and 31.8 mV at fast_hot on the samples.
+
+Commands (C is the corner):
+
+- noise: `signoff sim bench/dev/dev.toml stage2_noise --corner C --schematic --at code_noise=N`, then `python3 -m alacortexamp.measure --dir RUN budget` (stage2_uvrms, total_uvrms)
+- drop, fl and gain: `signoff sim signoff/alacortexamp.toml calibrate --corner C --schematic --samples 0`, and `--samples 8 -j 2` for the mismatch samples
+- stability: `signoff sim signoff/alacortexamp.toml stability --corner fast_hot --schematic --at code=0,15`
+- PSRR: `signoff sim signoff/alacortexamp.toml psrr --corner tt --schematic`
+- THD: `signoff sim signoff/alacortexamp.toml thd --corner C --schematic`
+- tone per period: `signoff sim signoff/alacortexamp.toml function --corner C --schematic --samples 0 --at ain=1m`, then `python3 -m alacortexamp.measure --dir RUN stages`
+
+The noise figures come from `bench/dev/stage2_noise.sp`, which is the channel_noise deck with ngspice's default reltol, as in calibrate's own small-signal passes. With reltol = 1e-4 (channel_noise) the channel's op is not found with the new stage 2 at tt, nor at fast_hot from design 17 on (design 15 gave 0.76 uV there).
+
+### Open issues of the attempt
+
+- Noise. Design 18 gives 0.89 uV at fast_hot against 0.8 uV. XM2 gives 0.54 uV (0.47 of it 1/f, 0.20 the shot noise of its gate current), XNS 0.28, XNR 0.23 and XR 0.21. The narrow pair carries more gate current than the 1/4 um one, and each pA on the summing node is counted three times (XM2, XNS, and XNR through the servo).
+- Mismatch at slow_cold. On the samples design 18 gives -46 to +75 mV and two runs find no op, and design 17 gave -28.5 to 0.4 mV with three runs losing their op. The return matches to about 10% on the samples, and at slow_cold the pseudo-resistor is above 2 TOhm, so 0.008 pA of residual gives 20 mV. A pseudo-resistor whose R rises less from fast_hot to slow_cold would help most, since fL2 at slow_cold is only 0.04 Hz and R could fall tenfold there.
+- Headroom. The pair's tail sits only 0.2 to 0.3 V above vref2, so XM2 leaves saturation once out rises 0.1 to 0.15 V above vref2. After calibration out1's mean keeps settling (by 50 mV over the tone at tt), out2's mean follows it with the gain of stage 2, and its top peak runs into that limit: out2/out1 falls from 2.12 to 1.93 at tt. A two-stage OTA (design 16) mends the swing, but its channel op failed at slow_cold.
+- Operating point. The channel's op with the new stage 2 is found at ngspice's default reltol but not at 1e-4 (channel_noise), and three of the eight slow_cold samples of design 17 lost it.
+
