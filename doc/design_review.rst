@@ -105,8 +105,8 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - S1
      - Filtered bias lines hold an old code. vbn and vcp follow ibias, which the code sets, and a filter slow enough to cut 1/f noise (τ ≥ 0.3 s) still holds code 8's level when a later code latches. The replica is the same cell and gets 8 cycles to settle at power-up.
      - high
-     - No filter on any bias line of ota_fc. In the third design (stage 1 notes, "Third design (not kept)") OTA1's other devices got area only where the bias lines stay fast: sinks of 2/160 µm units put about 60 pF on vbn, the replica read the previous trial's code, and they went back to 1/80 µm. The calibrate bench now starts from a 10 µs supply ramp (``ramp_us``), as at power-up.
-     - ``calibrate --schematic --at ramp_us=0`` (from .op) against the default supply ramp on this commit: 202.93 and 202.93 Hz at slow_cold (1.08 V), 207.16 and 207.16 Hz at fast_hot (1.32 V). The replica's trials against the settled sensor: ``bench/dev/calibrate_trace.sp`` and ``sensor_kickback --at code=4,6,7,9`` (sensor notes, "Replica settling between trials").
+     - No filter on any bias line of ota_fc. In the third design (stage 1 notes, "Third design (not kept)") OTA1's other devices got area only where the bias lines stay fast: sinks of 2/160 µm units put about 60 pF on vbn, the replica read the previous trial's code, and they went back to 1/80 µm. The calibrate bench can start from a supply ramp (``ramp_us``) instead of its operating point.
+     - ``calibrate --schematic`` from its operating point against ``--at ramp_us=10`` (a 10 µs supply ramp) on this commit: 202.93 and 202.93 Hz at slow_cold (1.08 V), 207.16 and 207.16 Hz at fast_hot (1.32 V). The replica's trials against the settled sensor: ``bench/dev/calibrate_trace.sp`` and ``sensor_kickback --at code=4,6,7,9`` (sensor notes, "Replica settling between trials").
    * - S2
      - The DC path's sink carries the net gate current in weak inversion and adds 2q times it as shot noise at the summing node, a second gate term.
      - high

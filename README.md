@@ -24,20 +24,20 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` of this co
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Midband gain at 20 Hz | 45 to 47 dB | 46.40 | 46.38 | 46.34 | calibrate | met |
-| Midband gain, 8 samples at tt | 45 to 47 dB | 46.39 to 46.41 | | | calibrate | met |
-| fH after calibration | 176 to 224 Hz | 193.2 | 199.3 | 202.3 | calibrate | met |
-| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 192.7, 193.7 | | | calibrate | met |
-| fH after calibration, 8 samples at tt | 176 to 224 Hz | 179.9 to 207.8 | | | calibrate | met |
-| Code found | 0 to 15 | 6 | 12 | 3 | calibrate | |
+| Midband gain, 8 samples | 45 to 47 dB | 46.39 to 46.42 | 46.37 to 46.39 | 46.33 to 46.35 | calibrate | met |
+| fH after calibration | 176 to 224 Hz | 201.3 | 199.3 | 202.3 | calibrate | met |
+| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 200.8, 193.7 | | | calibrate | met |
+| fH after calibration, 8 samples | 176 to 224 Hz | 187.2 to 209.1 | 173.7 to 207.5 | 176.2 to 211.6 | calibrate | open (slow_cold sample 2) |
+| Code found | 0 to 15 | 7 | 12 | 3 | calibrate | |
 | fH before calibration (code 8) | | 208.5 | 173.7 | 244.1 | calibrate | |
 | Calibration cycles | at most 40 | 20 | 20 | 20 | calibrate | met |
-| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 6.32 | 5.70 | 7.72 | calibrate | open |
-| Low cut-off | at most 2 Hz | 0.57 | 0.33 | 1.36 | calibrate | met |
-| Low cut-off, 8 samples at tt | at most 2 Hz | 0.52 to 0.61 | | | calibrate | met |
-| Stage 2 output against vref2 | within 20 mV | 13.8 | 8.8 | 16.7 | calibrate | met |
-| Power after calibration | at most 12 uW | 3.80 | | | function | met |
+| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 6.33 | 5.70 | 7.71 | calibrate | open |
+| Low cut-off | at most 2 Hz | 0.59 | 0.32 | 1.35 | calibrate | met |
+| Low cut-off, 8 samples | at most 2 Hz | 0.54 to 0.61 | 0.30 to 0.34 | 1.22 to 1.40 | calibrate | met |
+| Stage 2 output against vref2 | within 20 mV | 13.7 | 8.8 | 16.7 | calibrate | met |
+| Power after calibration | at most 12 uW | 3.82 | | | function | met |
 | THD at 100 Hz, 1 mV peak | at most 1 % | 0.10 | | | thd | met |
-| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.24 | 46.37 | 45.35 | function | met |
+| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.26 | 46.37 | 45.39 | function | met |
 | Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.6 | 91.6, 91.8 | 91.5, 91.5 | stability | met |
 | Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 88.0, 88.6 | 88.7, 89.3 | 87.6, 88.1 | stability | met |
 | Bias start-up, 10 us ramp | at most 100 us | 51.2 | 54.3 | 47.9 | startup | met |
@@ -48,7 +48,7 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` of this co
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 | Logic flow: KLayout DRC markers on the filled layout (stretch) | 0 | 13 | | | flow | missed: density rules of a whole chip, met by the chip's fill |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The model row and the rest of this table agree with the `.ci/run` of 0eb7968 on a clean clone (731 s on 8 cores), whose benches, cells and options this commit keeps. Its three planted faults are caught: startup_dead by startup_us (1300 us), sar_polarity by logic_failures (17) and model_ibias by model_fh_error_pct (42.7 to 48.2 %).
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of 41892bb on a clean clone with an empty HOME (537 s on 8 cores), whose benches, cells and options this commit keeps; this commit changes only documents. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. Sample 2 is 2 to 3 codes below the others at every corner and misses at slow_cold (doc/notes/sensor.md, "Centring"). The output takes 9.7 s (tt) to 28.6 s (fast_hot) after calibration to settle within 1 mV (doc/notes/stage1.md, "Settling after calibration"), and a third stage 1 that was built and drawn for the noise row is recorded there and not kept.
 
 The drawn cells, from `signoff run signoff/ota_fc.toml` and `signoff run signoff/stage1_feedback.toml` (DRC, LVS and extraction by signoff, with one row of our own on each cell):
 

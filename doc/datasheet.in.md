@@ -85,7 +85,7 @@ After reset release the logic waits 8 cycles for the bias, then tries bits 3 to 
 
 ## Settling after calibration
 
-The output reaches its operating point slowly after the search. The search moves stage 1's bias, and with it the input pair's gate current, and the DC servo and stage 2's pseudo-resistor follow at their own slow poles. Time from reset release until each output stays within 1 mV of its final level (`signoff sim bench/dev/dev.toml settling --corner C --schematic`, a 30 s transient from the supply ramp, schematic):
+The output reaches its operating point slowly after the search. The search moves stage 1's bias, and with it the input pair's gate current, and the DC servo and stage 2's pseudo-resistor follow at their own slow poles. Time from reset release until each output stays within 1 mV of its final level (`signoff sim bench/dev/dev.toml settling --corner C --schematic`, a 30 s transient after the calibration, schematic):
 
 | Corner | out | out1 (stage 1) | out2 (stage 2) |
 |---|---|---|---|
@@ -96,15 +96,15 @@ Recordings taken in the first seconds after power-up carry this offset transient
 
 ## Model
 
-The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench (`signoff sim signoff/alacortexamp.toml model --corner C`, stage 1 extracted):
+The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench in the `.ci/run` of 41892bb (stage 1 extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Worst fH error of the model over the 16 codes (limit 8 %) | 0.68 % | 0.90 % | 0.33 % |
-| Code from the model's trip rule | 7 | 12 | 3 |
-| Code found by the logic on transistors | 6 | 12 | 3 |
+| Code from the model's trip rule | 7 | 12 | 4 |
+| Code found by the logic on transistors | 7 | 12 | 3 |
 
-The model's trip rule uses the replica's static current, which settles one code higher than the transient search at tt. From `make model-temp` (model, blocks simulated at each temperature), the code does not move from 0 to 70 C at any corner, and fH with the power-up code held stays between 200.6 and 208.6 Hz. The largest drift, −3.0 % from 0 to 70 C, is at fast_hot.
+The model's trip rule uses the replica's static current, which settles one code higher than the transient search at fast_hot. From `make model-temp` (model, blocks simulated at each temperature, run at 72a15c0 with the first comparator and VTH = 44 units, not yet again on this sensor), the code does not move from 0 to 70 C at any corner, and fH with the power-up code held stays between 200.6 and 208.6 Hz. The largest drift, −3.0 % from 0 to 70 C, is at fast_hot.
 
 ![Code and fH against temperature, model](model/temperature.png)
 

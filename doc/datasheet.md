@@ -40,24 +40,24 @@ Each calibration trial integrates during the clock's low phase, so the calibrate
 
 ## Electrical characteristics
 
-Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-23, sources at 0eb7968, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out (THD is run at tt only).
+Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-24, sources at 41892bb-dirty, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out (THD is run at tt only).
 
 | Parameter | Unit | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
 | Midband gain at 20 Hz | dB | 46.40 | 46.38 | 46.34 | 45 to 47 |
 | fH before calibration (code 8) | Hz | 208.5 | 173.7 | 244.1 |  |
-| Code found by the search |  | 6 | 12 | 3 | 0 to 15 |
-| fH after calibration | Hz | 193.2 | 199.3 | 202.3 | 176 to 224 |
-| fH at the next code up | Hz | 201.3 | 205.3 | 209.2 |  |
+| Code found by the search |  | 7 | 12 | 3 | 0 to 15 |
+| fH after calibration | Hz | 201.3 | 199.3 | 202.3 | 176 to 224 |
+| fH at the next code up | Hz | 208.5 | 205.3 | 209.2 |  |
 | Calibration time | clock cycles | 20 | 20 | 20 | 40 max |
-| Low cut-off | Hz | 0.57 | 0.33 | 1.36 | 2 max |
-| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 6.32 | 5.70 | 7.72 | 6 max |
-| Stage 1 output offset from VREF | mV | -31.8 | -23.9 | -27.6 |  |
-| Gain of a 20 Hz, 1 mV tone | dB | 46.24 | 46.37 | 45.35 | 45 to 47 |
-| Supply and reference power after calibration | uW | 3.80 | 2.86 | 5.33 | 12 max at tt |
-| THD at 100 Hz, 1 mV peak | % | 0.10 | not run | not run | 1 max at tt |
+| Low cut-off | Hz | 0.59 | 0.32 | 1.35 | 2 max |
+| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 6.33 | 5.70 | 7.71 | 6 max |
+| Stage 1 output offset from VREF | mV | -31.3 | -24.6 | -27.7 |  |
+| Gain of a 20 Hz, 1 mV tone | dB | 46.26 | 46.37 | 45.39 | 45 to 47 |
+| Supply and reference power after calibration | uW | 3.82 | 2.86 | 5.33 | 12 max at tt |
+| THD at 100 Hz, 1 mV peak | % | 0.11 | not run | not run | 1 max at tt |
 | PSRR at 100 Hz | dB | 78.1 | 76.3 | 82.0 | 50 min (stretch) |
-| Input capacitance at 20 Hz | pF | 395 | 433 | 357 |  |
+| Input capacitance at 20 Hz | pF | 396 | 434 | 357 |  |
 | Bias start-up after a 10 us supply ramp | us | 51.2 | 54.3 | 47.9 | 100 max |
 | Bias start-up after a 1000 us supply ramp | us | 0.0 | 0.0 | 0.0 | 100 max |
 
@@ -71,12 +71,12 @@ fH at code 8 (before calibration) and after calibration at the three corners and
 
 | Corner | fH at code 8 (Hz) | Code found | fH after calibration (Hz) | fH at the next code (Hz) |
 | --- | --- | --- | --- | --- |
-| tt | 208.5 | 6 | 193.2 | 201.3 |
+| tt | 208.5 | 7 | 201.3 | 208.5 |
 | slow_cold | 173.7 | 12 | 199.3 | 205.3 |
 | fast_hot | 244.1 | 3 | 202.3 | 209.2 |
 | slow_cold_high | 174.5 | 12 | 200.3 | 206.3 |
 | fast_hot_low | 241.3 | 3 | 199.0 | 206.8 |
-| slow_mos_fast_passives | 254.0 | 1 | 186.7 | 196.7 |
+| slow_mos_fast_passives | 254.0 | 2 | 196.7 | 206.4 |
 | fast_mos_slow_passives | 166.3 | 12 | 191.6 | 199.8 |
 
 The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70 C), slow_mos_fast_passives (ss, 1.08 V, 0 C, bcs passives) and fast_mos_slow_passives (ff, 1.32 V, 70 C, wcs passives).
@@ -87,11 +87,11 @@ The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70
 
 | Figure | Unit | tt schematic | tt extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Code found |  | 6 | 6 | 12 | 12 | 3 | 3 |
-| fH after calibration | Hz | 197.4 | 193.2 | 202.9 | 199.3 | 207.2 | 202.3 |
-| Midband gain | dB | 46.40 | 46.40 | 46.39 | 46.38 | 46.33 | 46.34 |
-| Low cut-off | Hz | 0.59 | 0.57 | 0.33 | 0.33 | 1.35 | 1.36 |
-| Noise, 1 to 200 Hz | uV rms | 6.31 | 6.32 | 5.69 | 5.70 | 7.56 | 7.72 |
+| Code found |  | 7 | 7 | 12 | 12 | 3 | 3 |
+| fH after calibration | Hz | 205.3 | 201.3 | 202.9 | 199.3 | 207.2 | 202.3 |
+| Midband gain | dB | 46.41 | 46.40 | 46.39 | 46.38 | 46.33 | 46.34 |
+| Low cut-off | Hz | 0.61 | 0.59 | 0.33 | 0.32 | 1.35 | 1.35 |
+| Noise, 1 to 200 Hz | uV rms | 6.33 | 6.33 | 5.69 | 5.70 | 7.56 | 7.71 |
 
 ![Input-referred noise density](plots/noise_corners.png)
 
@@ -101,14 +101,14 @@ Eight mismatch samples at tt with fixed seeds (stage 1 extracted, calibrate benc
 
 | Sample | Code | fH at code 8 (Hz) | fH after calibration (Hz) | Gain (dB) | fL (Hz) | Noise (uV rms) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 6 | 208.9 | 193.3 | 46.41 | 0.58 | 6.27 |
+| 1 | 7 | 208.9 | 201.2 | 46.42 | 0.61 | 6.30 |
 | 2 | 6 | 201.6 | 187.2 | 46.41 | 0.59 | 6.22 |
 | 3 | 6 | 210.7 | 195.5 | 46.40 | 0.58 | 6.29 |
-| 4 | 8 | 207.1 | 207.1 | 46.40 | 0.61 | 6.36 |
-| 5 | 6 | 217.7 | 201.3 | 46.40 | 0.59 | 6.34 |
-| 6 | 6 | 209.2 | 194.1 | 46.40 | 0.58 | 6.30 |
-| 7 | 8 | 207.8 | 207.8 | 46.41 | 0.60 | 6.34 |
-| 8 | 4 | 212.3 | 179.9 | 46.39 | 0.52 | 6.34 |
+| 4 | 7 | 207.1 | 199.6 | 46.40 | 0.59 | 6.33 |
+| 5 | 7 | 217.7 | 209.1 | 46.40 | 0.61 | 6.36 |
+| 6 | 7 | 209.2 | 202.0 | 46.40 | 0.61 | 6.33 |
+| 7 | 7 | 207.8 | 200.2 | 46.41 | 0.58 | 6.31 |
+| 8 | 5 | 212.3 | 187.8 | 46.39 | 0.54 | 6.35 |
 
 ## Electrode impedance
 
@@ -119,13 +119,13 @@ The input capacitance at 20 Hz is about C1, so the electrode's series capacitanc
 | 500 pF, 5 kOhm | 41.37 | 40.99 | 41.68 |
 | 1 nF, 5 kOhm | 43.54 | 43.29 | 43.72 |
 | 2 nF, 5 kOhm | 44.87 | 44.72 | 44.94 |
-| 5 nF, 5 kOhm | 45.77 | 45.70 | 45.77 |
+| 5 nF, 5 kOhm | 45.78 | 45.70 | 45.77 |
 | 10 nF, 5 kOhm | 46.10 | 46.05 | 46.07 |
 | 100 nF, 100 kOhm | 46.40 | 46.38 | 46.34 |
 | 100 nF, 1 MOhm | 46.35 | 46.32 | 46.29 |
-| 100 nF, 5 MOhm | 45.94 | 45.86 | 45.95 |
-| 100 nF, 10 MOhm | 45.10 | 44.91 | 45.23 |
-| 100 nF, 20 MOhm | 42.99 | 42.58 | 43.36 |
+| 100 nF, 5 MOhm | 45.95 | 45.86 | 45.95 |
+| 100 nF, 10 MOhm | 45.12 | 44.91 | 45.23 |
+| 100 nF, 20 MOhm | 43.01 | 42.58 | 43.36 |
 
 The gain stays within 45 to 47 dB at every corner for a series capacitance of 5 nF or more (at 5 kOhm) and a series resistance of 5 MOhm or less (at 100 nF).
 
@@ -135,17 +135,28 @@ After reset release the logic waits 8 cycles for the bias, then tries bits 3 to 
 
 ![Calibration at tt](plots/calibration_tt.png)
 
+## Settling after calibration
+
+The output reaches its operating point slowly after the search. The search moves stage 1's bias, and with it the input pair's gate current, and the DC servo and stage 2's pseudo-resistor follow at their own slow poles. Time from reset release until each output stays within 1 mV of its final level (`signoff sim bench/dev/dev.toml settling --corner C --schematic`, a 30 s transient after the calibration, schematic):
+
+| Corner | out | out1 (stage 1) | out2 (stage 2) |
+|---|---|---|---|
+| tt | 9.7 s | 9.3 s | 9.7 s |
+| fast_hot | 28.6 s | 0.85 s | 28.6 s |
+
+Recordings taken in the first seconds after power-up carry this offset transient. Its mend is open (stage 1 notes, "Settling after calibration").
+
 ## Model
 
-The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench (`signoff sim signoff/alacortexamp.toml model --corner C`, stage 1 extracted):
+The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench in the `.ci/run` of 41892bb (stage 1 extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Worst fH error of the model over the 16 codes (limit 8 %) | 0.68 % | 0.90 % | 0.33 % |
-| Code from the model's trip rule | 7 | 12 | 3 |
-| Code found by the logic on transistors | 6 | 12 | 3 |
+| Code from the model's trip rule | 7 | 12 | 4 |
+| Code found by the logic on transistors | 7 | 12 | 3 |
 
-The model's trip rule uses the replica's static current, which settles one code higher than the transient search at tt. From `make model-temp` (model, blocks simulated at each temperature), the code does not move from 0 to 70 C at any corner, and fH with the power-up code held stays between 200.6 and 208.6 Hz. The largest drift, −3.0 % from 0 to 70 C, is at fast_hot.
+The model's trip rule uses the replica's static current, which settles one code higher than the transient search at fast_hot. From `make model-temp` (model, blocks simulated at each temperature, run at 72a15c0 with the first comparator and VTH = 44 units, not yet again on this sensor), the code does not move from 0 to 70 C at any corner, and fH with the power-up code held stays between 200.6 and 208.6 Hz. The largest drift, −3.0 % from 0 to 70 C, is at fast_hot.
 
 ![Code and fH against temperature, model](model/temperature.png)
 
@@ -153,6 +164,15 @@ The model's trip rule uses the replica's static current, which settles one code 
 
 ## Layout
 
-Stage 1 is drawn as two cells: ota_fc (47,481 um2, common-centroid input pair with dummies) and stage1_feedback (575,242 um2, a 22 by 22 capacitor array with C2 at its centre inside a dummy ring, the pseudo-resistor and the DC servo).
+Stage 1 is drawn as two cells: ota_fc (47,481 um2, common-centroid input pair with dummies) and stage1_feedback (575,242 um2, a 22 by 22 capacitor array with C2 at its centre inside a dummy ring, the pseudo-resistor and the DC servo). The other blocks are not drawn yet.
+
+| Per channel | Value |
+|---|---|
+| Input capacitance at 20 Hz | 400 pF (C1, cap_cmim, +/-10 % at the cap corners) |
+| MIM area, stage 1 (drawn, dummy ring included) | 353,147 um2 |
+| MIM area, sensor, stage 2 and bias (schematic) | 7,773 um2 |
+| MIM area, whole channel | 360,920 um2 |
+
+The kit recommends at most 174,800 um2 of MIM on a whole chip (rule MIM.gR), so one channel already exceeds it by a factor of 2.1.
 
 ![Stage 1 layout](plots/stage1_layout.png)

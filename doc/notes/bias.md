@@ -38,7 +38,7 @@ The outputs follow the core, so they scale as UT/R over the corners, which is wh
 ## Dividers
 
 - VREF2 is 8 over 12 equal segments on vref (0.98 MΩ): 0.6000 of vref at every corner.
-- The ladder is 640 units of rppd (w 0.5 µm, l 3 µm, 1.66 kΩ), 1.06 MΩ, cut at the top by a PMOS on sensor_en. dV is 16 units and VTH 42 units, so VTH/dV = 2.63, with the replica on a quarter of dV (retuned in the whole channel three times, see below and the sensor notes). Moving one unit across vreset between the RL_ta and RL_tb strings moves VTH by about 2.3% and fH after calibration by about 2%. Away from the trim strings, each group of 8 units is one rppd of l 25.93 µm (`bias_rung`), equal to 8 units in series within 0.45% at the three corners, so the netlist holds 94 resistors in place of 640.
+- The ladder is 640 units of rppd (w 0.5 µm, l 3 µm, 1.66 kΩ), 1.06 MΩ, cut at the top by a PMOS on sensor_en. dV is 16 units and VTH 43 units, so VTH/dV = 2.69, with the replica on a quarter of dV (retuned in the whole channel three times, see below and the sensor notes). Moving one unit across vreset between the RL_ta and RL_tb strings moves VTH by about 2.3% and fH after calibration by about 2%. Away from the trim strings, each group of 8 units is one rppd of l 25.93 µm (`bias_rung`), equal to 8 units in series within 0.45% at the three corners, so the netlist holds 94 resistors in place of 640.
 
 | Ladder (`bench/dev/bias_dc.sp`, first cut of the block with VTH/dV = 8.0, sensor_en high) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -72,7 +72,7 @@ With tests/faults/startup_dead.patch (MK drain on gate_p) applied to a copy of i
 
 - Simulation speed. The first netlist had 640 ladder resistors and about 100 DAC unit instances, and one operating point of the channel took 84 s at tt. The ladder rungs are single devices now (above), and the parallel DAC and mirror units are merged into multi-finger devices of the same total width and finger width, which keeps the mismatch statistics of the sum. The operating point takes 5 s.
 - Ladder switch at the top. Cut at the bottom, the ladder floated at vdd with every element at zero current, and the operating point of the small-signal passes failed at slow_cold (singular matrix on the ladder nodes, then a failed transient operating point). With a PMOS switch at the top, a cut ladder rests at vss.
-- Calibration constant. With VTH/dV = 8.0 the search settled on code 8 at tt with fH = 248 Hz, code 12 at slow_cold and code 4 at fast_hot with fH = 258 Hz (calibrate, schematic). The trip point therefore sat 24% high in Gm at every corner. VTH was then set to 104 units (VTH/dV = 6.5), which gave 201.8 Hz at tt, 192.3 Hz at slow_cold and 211.7 Hz at fast_hot. With the second stage 1 the replica takes a quarter of dV and VTH was 44 units (sensor notes, "Quarter step"). With the third stage 1 and the larger comparator it is 42 units (sensor notes, "Centring").
+- Calibration constant. With VTH/dV = 8.0 the search settled on code 8 at tt with fH = 248 Hz, code 12 at slow_cold and code 4 at fast_hot with fH = 258 Hz (calibrate, schematic). The trip point therefore sat 24% high in Gm at every corner. VTH was then set to 104 units (VTH/dV = 6.5), which gave 201.8 Hz at tt, 192.3 Hz at slow_cold and 211.7 Hz at fast_hot. With the second stage 1 the replica takes a quarter of dV and VTH was 44 units (sensor notes, "Quarter step"). With the larger comparator it is 43 units (sensor notes, "Centring").
 - Code centring. At 5 nA a unit the 200 Hz code sat near 3 at tt, with no room at fast_hot. A first attempt raised R to 21 segments (65 nA core current); it centred the code but start-up at slow_cold with the 10 us ramp then took over 300 us, because the DAC gate node charged more slowly. R is back at 17 segments, and the stage 1 OTA takes 0.8 of ibias instead (its diode has 10 units against 8 in the tail).
 
 ## Supply dip

@@ -159,6 +159,7 @@ At the rising cmp_clk edge the comparator's tail and x nodes fall and pull both 
 | 128 µm² pair, vmid on the tap: threshold (mV) | +0.80 | +0.64 | +1.02 |
 | 128 µm² pair, vmid_hold behind 530 kΩ with 10 fF: dips (mV) | 129 / 133 | 89 / 91 | 179 / 185 |
 | 128 µm² pair, vmid_hold behind 530 kΩ with 10 fF: threshold (mV) | −0.01 | +0.01 | +0.02 |
+| the same, on the ota_fc of this commit (VTH = 43 units): threshold (mV) | −0.012 | +0.015 | +0.021 |
 
 With the first pair the kickback error was a quarter to a half of a tenth of a code. The 128 µm² pair (see the next section) takes four times the gate charge, and the error grew past the bar at every corner. The ladder tap (265 kΩ, 0.67 us with the hold capacitors) recharges vmid during the decision while the integrator has only its capacitor, so the comparator saw vmid high. We tried the remedies in the deck first, with a resistor (rhold) and a capacitor (cextra) between the tap and the sensor's vmid pin, at tt unless noted:
 
@@ -214,15 +215,15 @@ The search keeps the highest code whose trial does not trip, so fH after calibra
 
 The runs at 43 units started from the supply ramp that the calibrate bench took up meanwhile, and both columns ran on the same draft of ota_fc, one with 2/160 µm sink units.
 
-On the ota_fc of this commit (1/80 µm sinks, so the replica follows each trial) the same comparator and hold gave codes 7 and 8 at tt and 3 and 4 at fast_hot with VTH = 45 units, with fH up to 222.2 Hz at fast_hot. VTH is now 42 units. Calibrate on the schematic of this commit, 8 samples (`signoff sim signoff/alacortexamp.toml calibrate --corner C --schematic --samples 8 -j 2`):
+On a third design of ota_fc (stage 1 notes, "Third design (not kept)") the same comparator and hold put the samples inside 176 to 224 Hz at tt and fast_hot with VTH = 42 units (194.8 to 202.4 Hz and 192.5 to 213.2 Hz). That design was not kept, and on the ota_fc of this commit the trim was set again, with stage 1 extracted (`signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 8`, from the supply ramp):
 
-| Corner | Nominal code, fH | fH of the samples | Samples without an op |
+| VTH | slow_cold: nominal, samples | tt: nominal, samples | fast_hot: nominal, samples |
 |---|---|---|---|
-| tt | 6, 197.7 Hz | 194.8 to 202.4 Hz | 0 |
-| fast_hot | 2, 195.1 Hz | 192.5 to 213.2 Hz | 0 |
-| slow_cold | 10, 192.2 Hz | not judged | 3 |
+| 42 units | code 10, 186.4 Hz; 173.7 to 207.5 Hz | code 6, 193.2 Hz; 171.7 to 201.3 Hz | code 2, 191.3 Hz; 176.2 to 211.6 Hz |
+| 43 units (kept) | code 12, 199.3 Hz; 173.7 to 207.5 Hz | code 7, 201.3 Hz; 187.2 to 209.1 Hz | code 3, 202.3 Hz; 176.2 to 211.6 Hz |
+| 44 units | not found (the ramp's transient stopped) ; 179.9 to 210.4 Hz | code 7, 201.3 Hz; 187.2 to 209.1 Hz | code 3, 202.3 Hz; 193.2 to 227.9 Hz |
 
-The corners' nominal runs settle at 192.2, 197.7 and 195.1 Hz, within 3% of 200 Hz, and the samples at tt and fast_hot sit 16 Hz or more inside the row's limits. The samples without an op fail in the small-signal passes after the search (stage 1 notes, "Operating point"), so their codes are known and fH is not.
+VTH = 43 units centres the nominal runs on 199 to 202 Hz. Sample 2 sits 2 to 3 codes below the other samples at every corner (code 9 against 12 at slow_cold, 173.7 Hz, with 179.9 Hz at code 10): its replica reads more Gm than its stage 1 has, so no trim clears both ends, and at 44 units fast_hot sample 4 reaches 227.9 Hz. fh_cal_hz_mismatch stays open at slow_cold (`signoff/pending`). The replica's offset, about 2% of fH, is the part left to cut, with a larger step at the replica or a larger replica pair.
 
 One unit is half a code step, which is coarse for a centre within ±1%. A half unit is two unit resistors (w 0.5 µm, l 3 µm) in parallel in place of one, and moving it across vreset moves VTH by 1.2% (about 1% of fH). Four in parallel give a quarter unit. The parallel units keep the unit's geometry, so the trim keeps its ratio at every corner.
 

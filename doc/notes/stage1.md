@@ -198,17 +198,19 @@ So both 10 and 1.1 fail about one op in 150 on mismatch draws at slow_cold, at d
 
 The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. With the full ladder step the ratio was first set to 6.75 (VTH = 108 units) and the OTA tail grew from 10 to 12 units, so the codes stay inside the range. The sensor now takes a quarter of the step (see the sensor notes), and VTH is 44 units of the ladder.
 
-Calibrate with stage 1 extracted (`signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0`, this commit):
+Calibrate with stage 1 extracted (`.ci/run` of 41892bb, `signoff run signoff/alacortexamp.toml`), with the larger comparator and VTH = 43 units (sensor notes):
 
 | Corner | Code | fH after calibration | fH at code 8 | fL | Gain at 20 Hz | Noise, 1 to 200 Hz | out1 − vref |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 193.2 Hz | 208.5 Hz | 0.57 Hz | 46.40 dB | 6.31 µV | −31.7 mV |
-| slow_cold | 12 | 199.3 Hz | 173.7 Hz | 0.32 Hz | 46.38 dB | 5.70 µV | −23.9 mV |
+| tt | 7 | 201.3 Hz | 208.5 Hz | 0.59 Hz | 46.40 dB | 6.33 µV | −31.3 mV |
+| slow_cold | 12 | 199.3 Hz | 173.7 Hz | 0.32 Hz | 46.38 dB | 5.70 µV | −24.6 mV |
 | fast_hot | 3 | 202.3 Hz | 244.1 Hz | 1.35 Hz | 46.34 dB | 7.71 µV | −27.7 mV |
+
+Mismatch samples in the same run, 8 at each corner: fH 187.2 to 209.1 Hz at tt, 173.7 to 207.5 Hz at slow_cold and 176.2 to 211.6 Hz at fast_hot, gain 46.33 to 46.42 dB, fL 0.30 to 1.40 Hz, and every operating point found. Sample 2 misses fh_cal_hz_mismatch at slow_cold (sensor notes, "Centring"). stage2_drop_mv spreads to 33.3, 26.8 and 31.8 mV on the samples at tt, slow_cold and fast_hot (stage 2 notes), against the ±20 mV of its own row, which judges the nominal netlist.
 
 On the schematic at tt (`--schematic --at probe_devices=1`) the DC path carries 18.5 pA and the pseudo-resistor 0.134 pA, with out1 38.1 mV below vref. The extracted stage 1 calibrates 2% lower than the schematic at the same code (193.2 against 197.4 Hz at code 6).
 
-Mismatch samples at tt (calibrate `--samples 8`, stage 1 extracted, with the options of the section Gmin path): every sample converges and calibrates to code 4 to 8, with fH of 179.9 to 207.8 Hz, gain 46.39 to 46.41 dB and fL 0.52 to 0.61 Hz. The quarter step brought the spread after calibration inside 176 to 224 Hz, where the full step gave 201.5 to 265.4 Hz on the schematic.
+With the first comparator and VTH = 44 units, the mismatch samples at tt (calibrate `--samples 8`, stage 1 extracted, with the options of the section Gmin path) all converged and calibrates to code 4 to 8, with fH of 179.9 to 207.8 Hz, gain 46.39 to 46.41 dB and fL 0.52 to 0.61 Hz. The quarter step brought the spread after calibration inside 176 to 224 Hz, where the full step gave 201.5 to 265.4 Hz on the schematic.
 
 ## Noise budget
 
@@ -244,7 +246,7 @@ With attempt 3 the row was met at tt and slow_cold and missed at fast_hot by 1.1
 
 ## Settling after calibration
 
-`bench/dev/settling.sp` runs the calibration from the supply ramp, then 30 s with 5 ms steps, and takes each output's final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. Schematic of this commit (`signoff sim bench/dev/dev.toml settling --corner C --schematic`):
+`bench/dev/settling.sp` runs the calibration from the operating point, then 30 s with 5 ms steps, and takes each output's final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. Schematic of this commit (`signoff sim bench/dev/dev.toml settling --corner C --schematic`):
 
 | Corner | Code | out | out1 | out2 |
 |---|---|---|---|---|
@@ -257,7 +259,7 @@ A linear servo cannot settle to 1 mV within 1 s without pushing fL toward 2 Hz. 
 
 ## Third design (not kept)
 
-We built and drew a third stage 1 for the noise row, following the plan's "Second revision: the noise budget". It is not in this commit, because the channel's output did not settle after calibration: at fast_hot the function bench's tone met stage 2's swing limit and the tone's gain fell to 43.6 dB with stage 1 drawn (21.3 dB on the schematic without the leakage device), against 45 dB. Its netlists and notes below are the record for the next attempt.
+We built and drew a third stage 1 for the noise row, following the plan's "Second revision: the noise budget". It is not in this commit, because the channel's output did not settle after calibration: at fast_hot the function bench's tone met stage 2's swing limit and the tone's gain fell to 43.6 dB with stage 1 drawn (21.3 dB on the schematic without the leakage device), against 45 dB. Its sizes and the notes below are the record for the next attempt.
 
 ### OTA
 
@@ -341,7 +343,7 @@ Both cells were drawn to attempt 12 by layout/stage1.py: ota_fc 397.5 by 89.1 µ
 
 ### Why it was not kept
 
-`bench/dev/settling.sp` runs the calibration from the supply ramp, then 30 s with 5 ms steps, and takes the final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. On the schematic of attempt 12 (`signoff sim bench/dev/dev.toml settling --corner C --schematic`):
+`bench/dev/settling.sp` runs the calibration from the operating point, then 30 s with 5 ms steps, and takes the final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. On the schematic of attempt 12 (`signoff sim bench/dev/dev.toml settling --corner C --schematic`):
 
 | Corner | Code | out | out1 | out2 |
 |---|---|---|---|---|
@@ -373,10 +375,11 @@ None of these runs shows a transient operating point.
 
 ## Open issues
 
-- noise_uvrms: 6.32 µV at tt and 7.72 µV at fast_hot against 6 µV (.ci/run of 0eb7968). Five attempts are recorded in the noise budget. Stage 2's new input pair (0.15/1 µm, for its summing-node current) added about 0.4 µV at every corner since then.
+- noise_uvrms: 6.33 µV at tt and 7.71 µV at fast_hot against 6 µV (.ci/run of 41892bb). Five attempts on this design and seven on the third design are recorded (sections "Noise budget" and "Third design (not kept)").
+- Settling after calibration: 9.7 s at tt and 28.6 s at fast_hot (section "Settling after calibration"). The mend, a hold of the loops during and after the search, also decides whether the third design can come back.
 - Large-signal drift, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of this commit. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. Stage 2's pseudo-resistor conducting at that swing is the likely cause; no run of stage 2 alone confirms it. The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
-- Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them.
-- Sample 2 at slow_cold calibrates to 173.7 Hz, below the 176 Hz of fh_cal_hz_mismatch, whose samples are judged at tt only.
+- Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them. The third design's netlists lost small-signal ops on 1 to 3 of 8 slow_cold samples in every state we ran.
+- Sample 2 at slow_cold calibrates to 173.7 Hz, below the 176 Hz of fh_cal_hz_mismatch, which now judges the samples at every corner (sensor notes, "Centring").
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so calibrate prints them only with `--schematic --at probe_devices=1`. out1_offset_mv is printed in every run.
 
 ## First cut

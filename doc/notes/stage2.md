@@ -105,7 +105,7 @@ The wider followers lower Vsg of the followers, so each element's gate comes clo
 
 The shared pseudo-resistor gave stage2_drop_mv = 25.7 mV and fL2 = 2.67 Hz at fast_hot. Design 14 gives 16.8 mV and 0.64 Hz. The drop in the channel holds about 6 mV of the 5T's systematic offset (the pair's drains sit at different voltages) on top of the pseudo-resistor's share. At tt and slow_cold R rises to 0.7 and 1.9 TOhm, so the small currents there still give 7 to 11 mV. The channel's fl_hz at fast_hot (3.14 Hz) is now set by stage 1, whose pseudo-resistor is unchanged.
 
-At DC the stage is a follower through the pseudo-resistor, so the pair's offset adds to the drop one for one. With 0.15 um2 of gate the pair spreads stage2_drop_mv over 9.0 to 26.8 mV on the 8 mismatch samples at tt (6.5 mV sigma, `calibrate --corner tt --samples 8`), while the row itself runs on the nominal netlist. The same run gives fl_hz 0.42 to 0.76 Hz and gain_db 46.34 to 46.38 dB.
+At DC the stage is a follower through the pseudo-resistor, so the pair's offset adds to the drop one for one. With 0.15 um2 of gate the pair spreads stage2_drop_mv over 9.0 to 26.8 mV on the 8 mismatch samples at tt (6.5 mV sigma, `calibrate --corner tt --samples 8`), while the row itself runs on the nominal netlist. The same run gives fl_hz 0.42 to 0.76 Hz and gain_db 46.34 to 46.38 dB. In the `.ci/run` of 41892bb, with the mismatch samples at every corner, stage2_drop_mv reaches 33.3, 26.8 and 31.8 mV at tt, slow_cold and fast_hot. The row judges the nominal netlist, and a row on the samples waits for a pair of more area with a return of its own (attempt below), since only that brings the offset down.
 
 ## Open issue: compression at the 1 mV tone
 
