@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from alacortexamp.datasheet import figures as figures_of_run
+
 HALF_POWER_DB = 10.0 * math.log10(2.0)
 
 
@@ -375,26 +377,16 @@ def settling_time(t, v, final, band, start):
     return float(t[min(outside[-1] + 1, len(t) - 1)] - start)
 
 
-def _echoed(path, names):
-    found = {}
-    with open(path) as handle:
-        for line in handle:
-            name, equals, value = line.partition(" = ")
-            if equals and name.strip() in names:
-                found[name.strip()] = float(value)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return found
-
-
 def _settle(arguments):
     folder = _run_folder(arguments)
     path = os.path.join(folder, "settle.dat")
     t, vectors = read_wrdata(path, False)
     if len(vectors) != 3:
         raise ValueError(f"{path}: expected out, out1 and out2, found {len(vectors)} vectors")
-    echoed = _echoed(os.path.join(folder, "run.log"), ["t_release", "out_final", "out1_final", "out2_final"])
+    echoed = figures_of_run(folder)
+    missing = [name for name in ("t_release", "out_final", "out1_final", "out2_final") if name not in echoed]
+    if missing:
+        raise ValueError(f"{folder}: no {', '.join(missing)} in run.log")
     figures = []
     for name, v in zip(("out", "out1", "out2"), vectors):
         seconds = settling_time(t, v, echoed[f"{name}_final"], arguments.band_mv / 1000, echoed["t_release"])
@@ -409,7 +401,7 @@ def _settle(arguments):
 BUDGET_TERMS = (
     ("pair_gate", r"xstage1\.xota\.xmn1\..*_(igs|igd)$"),
     ("pair", r"xstage1\.xota\.xm[np]1\."),
-    ("dc_sink", r"xstage1\.xfb\.xdc\.x(sk|lk|sg)\."),
+    ("dc_sink", r"xstage1\.xfb\.xdc\.xsk\."),
     ("dc_servo", r"xstage1\.xfb\.xdc\.x(at|ap|an|ad|am)\."),
     ("dc_rest", r"xstage1\.xfb\.xdc\."),
     ("ota1_other", r"xstage1\.xota\."),

@@ -1,4 +1,5 @@
 strongarm threshold with ideal inputs
+.include $ROOT/ip/sensor.spice
 .options method=gear reltol=1e-4
 .param diff = 0
 .param tedge = 100n
@@ -9,18 +10,13 @@ vcm inn 0 {vdd/2}
 vin inp 0 {vdd/2 + diff}
 ven enable 0 {vdd}
 
-* OUTPUT LOAD, THE SENSOR'S INVERTER
-.subckt load_inverter a y vdd vss
-xm1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2 y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends
-
 * CLOCK THROUGH A LOGIC INVERTER
 vclk clk_n 0 pwl 0 {vdd} {tedge} {vdd} {tedge + 2n} 0
 xinv_clk clk clk_n vdd 0 sg13g2_inv_1
 xsa vdd 0 inp inn clk enable outp outn strongarm
-xbufn outn set vdd 0 load_inverter
-xbufp outp reset vdd 0 load_inverter
+* The sensor's own inverters load the outputs
+xbufn outn set vdd 0 sensor_inverter
+xbufp outp reset vdd 0 sensor_inverter
 xw1 set 0 cparasitic c=2f
 xw2 reset 0 cparasitic c=2f
 

@@ -198,14 +198,14 @@ Before the change the stage 2 term was 3.60 uV at fast_hot, and stage2_drop_mv r
 
 Commands (C is the corner):
 
-- noise: `signoff sim bench/dev/dev.toml stage2_noise --corner C --schematic --at code_noise=N`, then `python3 -m alacortexamp.measure --dir RUN budget` (stage2_uvrms, total_uvrms)
+- noise: a copy of `bench/dev/channel_noise.sp` at ngspice's default reltol, run with `--corner C --schematic --at code_noise=N`, then `python3 -m alacortexamp.measure --dir RUN budget` (stage2_uvrms, total_uvrms)
 - drop, fl and gain: `signoff sim signoff/alacortexamp.toml calibrate --corner C --schematic --samples 0`, and `--samples 8 -j 2` for the mismatch samples
 - stability: `signoff sim signoff/alacortexamp.toml stability --corner fast_hot --schematic --at code=0,15`
 - PSRR: `signoff sim signoff/alacortexamp.toml psrr --corner tt --schematic`
 - THD: `signoff sim signoff/alacortexamp.toml thd --corner C --schematic`
 - tone per period: `signoff sim signoff/alacortexamp.toml function --corner C --schematic --samples 0 --at ain=1m`, then `python3 -m alacortexamp.measure --dir RUN stages`
 
-The noise figures come from `bench/dev/stage2_noise.sp`, which is the channel_noise deck with ngspice's default reltol, as in calibrate's own small-signal passes. With reltol = 1e-4 (channel_noise) the channel's op is not found with the new stage 2 at tt, nor at fast_hot from design 17 on (design 15 gave 0.76 uV there).
+The noise figures come from a copy of the channel_noise deck, not kept with the attempt, with ngspice's default reltol, as in calibrate's own small-signal passes. With reltol = 1e-4 (channel_noise) the channel's op is not found with the new stage 2 at tt, nor at fast_hot from design 17 on (design 15 gave 0.76 uV there).
 
 ### Open issues of the attempt
 
