@@ -101,7 +101,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The .ac, .noise and loop-gain benches linearise at .op, and a failed .op silently falls back to a transient operating point with the servo at its rail.
      - medium
      - ``calibrate``, ``stability``, ``psrr`` and the model bench switch the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance. Each gmin step gets up to 1000 Newton iterations (``itl2``), since the servo's return from its rail near a shunt of 1e-12 S took more than the default 50 on three extracted samples (``bench/dev/op_gmin_path.sp``, stage 1 notes). The step factor of the gmin stepping is held at 1.1 (``gminfactor``), which takes a third of the CPU of ngspice's 10 at the same rate of failed ops on mismatch draws (stage 1 notes, "Step factor").
-     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 with stage 1 extracted, and 8 of 8 at slow_cold and fast_hot too (outside CI). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners): 286 ops converged; the two that fail (slow_cold, 1.32 V, sample 5, codes 0 and 6) are an open item of the stage 1 notes.
+     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 with stage 1 extracted, and 8 of 8 at slow_cold and fast_hot too (outside CI). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners): 286 ops converged; the two that fail (slow_cold, 1.32 V, sample 5, codes 0 and 6) are an open item of the stage 1 notes. Thick-oxide gates in the servo or in stage 2's pair lost ops at slow_cold in ``signoff run`` (attempts 16 and 18 of the stage 1 notes), so neither is in this commit.
    * - S1
      - Filtered bias lines hold an old code. vbn and vcp follow ibias, which the code sets, and a filter slow enough to cut 1/f noise (τ ≥ 0.3 s) still holds code 8's level when a later code latches. The replica is the same cell and gets 8 cycles to settle at power-up.
      - high
@@ -115,7 +115,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - S3
      - A low-pass between the servo and the sink cannot cut the amplifier's noise without taking the loop's phase margin from 71° to about 17°.
      - high
-     - No filter in the servo loop. The third design cut the servo's share at fast_hot (2.87 to 0.60 µV) with a PMOS leakage device at Vsg = 0 that carries most of the gate current there, so the servo's own sink carries a few pA and its gm, which scales the servo's noise, falls with it. Servo inputs of more area were rejected, since their gate current through R_in moved out1 by up to 528 mV. Neither is in this commit, whose servo gives 2.22 and 2.87 µV at tt and fast_hot.
+     - No filter in the servo loop. The third design cut the servo's share at fast_hot (2.87 to 0.60 µV) with a PMOS leakage device at Vsg = 0 that carries most of the gate current there, so the servo's own sink carries a few pA and its gm, which scales the servo's noise, falls with it. Servo inputs of more area were rejected, since their gate current through R_in moved out1 by up to 528 mV. Neither is in this commit, whose servo gives 2.22 and 2.87 µV at tt and fast_hot. A servo with thick-oxide inputs took the share to 0.86 and 0.90 µV by area alone and met the noise row at every corner with stage 1 extracted, and it is not kept: without the lv inputs' offset step the sink did not follow the change of code, and operating points at slow_cold were lost (stage 1 notes, "Thick-oxide servo (not kept)").
      - Servo share from the budget (stage 1 notes). ``calibrate`` fl_hz and fl_hz_mismatch at every corner. On the third design the channel's response from ``calibrate`` (ac.dat) rose to midband with no peaking below 10 Hz at tt and fast_hot, and its settling, which the leakage device slowed at fast_hot, is in the stage 1 notes.
    * - S4
      - The C1 trade ignored the low cut-off: at 250 units fL reaches about 2.3 Hz at fast_hot.

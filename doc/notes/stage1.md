@@ -46,6 +46,8 @@ Calibrate at the latched code (dcpath_pa, pseudores_pa and out1_offset_mv are pr
 
 The offset of out1 is the inverting input's gate current (about 0.1 pA at tt) times R_in, and it uses 85 to 90% of the pseudo-resistor's budget at tt and slow_cold. Under mismatch it goes past it (below).
 
+The DC path has a second stable state. With the servo's output at its upper rail, the lv sink's gate tunnels into its source and into the summing node. Once the gate supplies all of the current that holds the source level, the source rises to the summing node's level and the sink can no longer pull that node down, so nothing brings the servo back. We met this state on the thick-oxide servo of the section "Thick-oxide servo (not kept)", whose output stage and source level are the same as here, and it held for 2 s in a transient. This commit's servo also sources up to its 3 nA tail into the sink's gate. A transient of this commit's extracted channel at fast_hot and code 3, with the gate pulled towards 1.25 V for 30 ms (a 6 nA pulse), took out1 to +660 mV and then stopped with a time step too small when the pulse ended, so whether this netlist returns from the state is not decided. The sign-off benches all start from an operating point in regulation. The thick-oxide sink removes the tunnelling (section below).
+
 ## Operating point
 
 Calibrate now runs `optran 1 1 1 0 0 0` after the calibration transient. A zero optran step switches the transient fallback off, so an operating point that gmin and source stepping cannot find stops the run with an ngspice error. We checked this on a deck without a DC solution, where the default settings report 'Transient op finished successfully'.
@@ -244,6 +246,19 @@ Attempt 5 tested whether a higher fH at tt cuts stage 2's share near the band ed
 
 With attempt 3 the row was met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_hot the inverting input device makes 3.6 µV (its gate term alone 2.3 µV into 360 pF), the servo amplifier 2.8 µV, the OTA's other devices 3.2 µV (the sink bias device XPB1 and the tail give 1.4 and 1.2 µV through imperfect common-mode rejection) and stage 2 2.6 µV. The servo's share reaches the input as the sink's gm times the amplifier's input noise, with a noise gain near one. A larger inverting input would cut it, but its gate current times R_in sets out1's offset, which already uses most of the pseudo-resistor's budget. An NMOS follower at that input leaks under 20 fA and would allow a large device, but that version did not converge at tt and slow_cold.
 
+Attempts after the third design, each on the netlist of this commit unless it says otherwise. Calibrate runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0` on the working tree of the attempt, with `--schematic` where the table says schematic, and the budgets are `channel_noise` at codes 7 and 3 then `measure budget`:
+
+| Attempt | Change | tt | fast_hot | Kept |
+|---|---|---|---|---|
+| 13 | servo with thick-oxide NMOS inputs (section "Thick-oxide servo"), schematic | 5.98 µV | 7.07 µV | no |
+| 14 | and stage 2's pair of thick oxide, 2 fingers of 20/8 µm (stage 2 notes), budget, schematic | 4.98 µV | 6.01 µV | no |
+| 15 | and the source level sink at twice the servo's tail, against the latched state, extracted | | | no: tt sample 1 found no op at any step factor tried (1.1, 1.3, 2 and 10) |
+| 16 | 14 with a thick-oxide sink of 0.3/100 µm, extracted (`signoff run`) | 4.96 µV | 5.95 µV | no: tone gain 44.88 dB at fast_hot, no op at slow_cold (nominal, 6 of 24 samples, model bench) |
+| 17 | this commit's servo with the thick-oxide sink, its source on vss, and 14's pair, extracted | | 6.51 µV | no: out1 rose 333 mV over the tone at fast_hot (tone gain 30.46 dB) |
+| 18 | this commit's stage 1 with 14's pair of stage 2 alone, extracted (`signoff run`) | 5.38 µV | 6.81 µV | no: 5 of 8 slow_cold samples and the model bench at slow_cold found no op |
+
+Attempt 16 meets the noise row at every corner (4.68 µV at slow_cold for attempt 18, 4.44 to 4.54 µV on the slow_cold samples of 16 that converged), so the limit is not physics: the servo's share falls to 0.9 µV with inputs of thick oxide, and stage 2's to 0.3 µV with a pair of thick oxide. What stops both is the same pair of problems. A servo whose inputs draw no gate current loses the offset step that lets this commit's servo follow the change of code within 1 ms (section "Thick-oxide servo"), and gates that draw no current take away the conductance that the gmin path of the operating point leaned on, so ops at slow_cold are lost. A wider pair of 80/8 µm for stage 2 (attempt 18) did not bring them back: on copies of the five failing slow_cold runs one converged. The budget of attempt 18 (schematic, tt and fast_hot, µV): pair 3.92 and 4.60 (gate term 1.21 and 2.35), sink 1.16 and 1.39, servo 2.33 and 2.88, OTA1's other devices 2.56 and 3.25, stage 2 0.18 and 0.29, the rest 0.55 and 0.86, total 5.39 and 6.54.
+
 ## Settling after calibration
 
 `bench/dev/settling.sp` runs the calibration from the operating point, then 30 s with 5 ms steps, and takes each output's final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. Schematic of this commit (`signoff sim bench/dev/dev.toml settling --corner C --schematic`):
@@ -256,6 +271,36 @@ With attempt 3 the row was met at tt and slow_cold and missed at fast_hot by 1.1
 This is far above 1 s, and it is not mended. Stage 1's share is the step of the input pair's gate current when the search moves the tail from code 8 to the latched code. At that moment the servo's sink still carries the old current, and the difference flows through the pseudo-resistor across C2 until the servo takes it back. The servo's loop has a fast pole near k·gm/C2 + 1/(R·C2), which sets fL, and a slow one near gm/(R_in·C_int) divided by the first, so its last millivolts take seconds. At fast_hot stage 1 settles within 0.85 s, and stage 2's own pseudo-resistor sets the 28.6 s.
 
 A linear servo cannot settle to 1 mV within 1 s without pushing fL toward 2 Hz. The mend has to hold the loops fast while the code changes: during the search and for a few cycles after done, R_in and the pseudo-resistors across C2 and C2b switched low (for stage 1 about 70 GΩ and 1 GΩ, so ω0 is near 180 rad/s and damped), released once the sink carries the new current. That needs a signal from the logic that outlasts done, and switches in both feedback cells that leak far less than a pA when off. The switched values must also leave out1's offset where it is (the servo input's gate current times R_in is 27 mV at tt), or out1 drifts again after the release.
+
+## Thick-oxide servo (not kept)
+
+The servo amplifier's share of the noise is its input noise times the sink's gm, so it falls with the inverting input's area. An lv PMOS input cannot grow, because its gate current flows through R_in and moves out1 (section DC path). We built a servo with thick-oxide NMOS inputs, whose gate current is below a fA, and ran it in the channel with stage 2's thick-oxide pair (stage 2 notes). It met the noise row at every corner with stage 1 drawn and extracted, and it is not in this commit, for the three reasons below.
+
+| Device | Size | Reason |
+|---|---|---|
+| Inputs XAP, XAN | sg13_hv_nmos, 4 fingers of 10/4 µm (160 µm² each) | 1/f noise, no gate current through R_in |
+| Tail reference and tail | lv NMOS 2/40 µm diode on 3 nA from XAT, and a 2/40 µm tail | atail 0.1 V above vss at slow_cold |
+| Mirror load | lv PMOS 4/40 µm | 160 µm² for 1/f |
+| Sink | sg13_hv_nmos 0.3/100 µm, source one PMOS diode below vref | no gate tunnelling (first reason below) |
+| Source level sink | lv NMOS 2/80 µm on the tail reference, 1.5 nA | |
+
+Calibrate with stage 1 extracted (`signoff run signoff/alacortexamp.toml` on the working tree of this design, not committed):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Noise, 1 to 200 Hz | 4.96 µV | no op | 5.95 µV |
+| Noise, 8 samples | 4.83 to 5.03 µV (7 of 8) | 4.44 to 4.54 µV (samples 1, 3 and 6) | 5.91 to 5.99 µV |
+| fH after calibration, 8 samples | 183.8 to 204.2 Hz (7 of 8) | 188.0 to 200.1 Hz (samples 1, 3 and 6) | 180.4 to 206.2 Hz |
+| out1 − vref at the latched code | −3.7 mV | | −11.6 mV |
+| Gain of a 20 Hz, 1 mV tone (function) | 46.38 dB | | 44.88 dB |
+
+The servo's share of the budget fell from 2.22 and 2.87 µV to 0.86 and 0.90 µV at tt and fast_hot (`channel_noise` at codes 6 and 3, schematic, with stage 2's old pair).
+
+- Latched state. With an lv sink (0.15/100 µm), calibrate at fast_hot with stage 1 extracted (attempt 14) found the operating point of code 3 with out1 at 55 mV (gain 8.73 dB), the sink's gate at 1.27 V and its source 10 mV above vref. The sink's gate tunnelled 1.30 nA into its source and 1.29 nA into the summing node, and its channel passed the same 1.3 nA on from the summing node, so the source level sink's 2.6 nA came from the gate and none from the diode. The sink then had no drain-source voltage left to pull the summing node down. A 2 s transient from that point, with a 20 nA pulse into the gate for 30 ms, stayed there, so it is a second stable state and not an artefact of the op. A source level sink of twice the servo's tail removed it at this point but lost other operating points (attempt 15). The thick-oxide sink has no gate current, and the operating point of the same run came out in regulation (out1 11.6 mV below vref). Its gate then sits 0.3 to 0.55 V above its source, and the servo's output must reach about 0.9 V at slow_cold.
+- Settling of the tone. After calibration at fast_hot, out1 rose by about 100 mV over the function bench's three periods (+40, +82 and +101 mV in the mean of each period, `measure stages`) and out2 went down with it by the gain of stage 2, so the tone met stage 2's floor and its gain fell to 44.88 dB. The search changes the code from 8 to 3 at fast_hot, and the input pair's gate current falls with the tail current. The sink's source level follows the code through its 1.5 nA and rose by 15 mV, which cut the sink's current but not by as much as the gate current fell. The lv servo of this commit adds a step of its own: its input offset moves by −8 mV with the code (integ − vref from −13.3 to −21.2 mV), and the integrator carries that to the sink's gate within 1 ms, so the sink's gate-source voltage falls by 23 mV in all, and out1 moves by only 20 mV. That step is a property of the lv inputs and not a design choice. These traces come from a copy of the function bench that saves the servo's nodes (fast_hot, schematic, with the lv sink), not kept. A servo that keeps out1 within 1 mV of its level across a change of code needs the hold of section "Settling after calibration".
+- Operating points. The slow_cold nominal run, 6 of 24 mismatch runs (tt sample 5 among them) and the model bench at slow_cold found no operating point. With the lv sink, tt sample 1 converged at gminfactor = 10 and not at 1.1. Doubling the source level sink, against the latched state, made that point fail at every step factor tried (1.3, 2 and 10).
+
+The attempts on this servo are numbered 13 to 17 in the section "Noise budget".
 
 ## Third design (not kept)
 
@@ -375,7 +420,8 @@ None of these runs shows a transient operating point.
 
 ## Open issues
 
-- noise_uvrms: 6.33 µV at tt and 7.71 µV at fast_hot against 6 µV (.ci/run of 41892bb). Five attempts on this design and seven on the third design are recorded (sections "Noise budget" and "Third design (not kept)").
+- noise_uvrms: 6.33 µV at tt and 7.71 µV at fast_hot against 6 µV (.ci/run of 41892bb). Five attempts on this design, seven on the third design and six after it are recorded (sections "Noise budget", "Third design (not kept)" and "Thick-oxide servo (not kept)"). Attempt 16 met the row at every corner extracted, and the next attempt needs its two fixes: a hold of the servo across the change of code, and operating points that do not rest on gate current.
+- The latched state of the DC path (section DC path): not decided on this commit's netlist.
 - Settling after calibration: 9.7 s at tt and 28.6 s at fast_hot (section "Settling after calibration"). The mend, a hold of the loops during and after the search, also decides whether the third design can come back.
 - Large-signal drift, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of this commit. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. Stage 2's pseudo-resistor conducting at that swing is the likely cause; no run of stage 2 alone confirms it. The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
 - Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them. The third design's netlists lost small-signal ops on 1 to 3 of 8 slow_cold samples in every state we ran.

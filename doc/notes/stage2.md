@@ -111,6 +111,25 @@ At DC the stage is a follower through the pseudo-resistor, so the pair's offset 
 
 With the function bench's 1 mV, 20 Hz tone (about ±200 mV at out2), stage 2's gain out2/out1 falls over the three periods of the tone from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot, while stage 1's output amplitude holds (the function bench with `--at ain=0,0.25m,1m` and `python3 -m alacortexamp.measure stages`). Stage 2 alone with the tone (`bench/dev/stage2_tone.sp`) traced it to the pair, not the pseudo-resistor. The pair's tail sits only Vsg (0.2 to 0.3 V) above vref2, so XM2 leaves saturation once out2 rises 0.1 to 0.15 V above vref2. After calibration out1's mean is still settling (stage 1 notes, "Settling after calibration"), out2's mean follows it with stage 2's gain, and the tone's top peak runs into that limit. A two-stage OTA mended the swing of stage 2 alone, but its channel operating point failed at slow_cold. THD at 100 Hz with a 1 mV peak, with stage 1 extracted (`signoff sim signoff/alacortexamp.toml thd function --corner C`): 0.15% at slow_cold and 2.65% at fast_hot, where the tone's gain is 45.47 dB (function row, at least 45). The THD row of the specification is at tt only. A row of our own at slow_cold and fast_hot (1% or less) waits for the mend of this compression, since it would fail at fast_hot now.
 
+## Attempt: a pair of thick oxide (not kept)
+
+The committed pair is still 0.15/1 µm. We tried sg13_hv_pmos, two fingers of 20/8 µm a side (320 µm² each) with the wells at the tail, whose gate current is below a fA, so the pseudo-resistor carries only its elements' own leakage and the pair's area costs no drop. `bench/dev/stage2_hvpair.sp` compares candidate devices at 10 nA with the gate at vref2 (Vsg, gate current, gate capacitance and noise from 1 to 200 Hz at the gate). At fast_hot and tt (`signoff sim bench/dev/dev.toml stage2_hvpair --corner tt,fast_hot --schematic`) 40/8 µm gives 4.32 and 3.87 µV with Vsg of 0.39 and 0.52 V, and 10/4 µm 7.28 and 6.88 µV. L = 8 µm raises Vsg, so the output stays in saturation up to 0.3 V above vref2 at fast_hot, while the tail keeps 0.18 V at slow_cold. Wells on vdd lost the channel's operating point at slow_cold and 1.32 V.
+
+Stage 2 alone in closed loop (a deck of this stage with the buffer, not kept): vref2 − out 0.7, −2.4 and 9.3 mV at tt, slow_cold and fast_hot, fH 12.2, 9.5 and 15.4 kHz, fL 0.11, 0.04 and 0.69 Hz, and THD at 100 Hz with 97 mV at its input 0.26, 0.26 and 0.24%. With this commit's stage 1 extracted (`signoff run signoff/alacortexamp.toml` on the working tree of the attempt, attempt 18 of the stage 1 notes):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| stage2_drop_mv, nominal | 0.79 mV | −2.36 mV | 9.57 mV |
+| stage2_drop_mv, 8 samples | −0.14 to 2.40 mV | −3.86 to −0.96 mV (the 7 runs that reached it) | 8.84 to 11.05 mV |
+| Gain of a 20 Hz, 1 mV tone (function) | 46.38 dB | 46.35 dB | 46.39 dB |
+| THD at 100 Hz, 1 mV peak (thd) | 0.19% | | |
+| Channel noise | 5.38 µV | 4.68 µV | 6.81 µV |
+| Stage 2 term of the budget (schematic) | 0.18 µV | | 0.29 µV |
+
+Its largest devices are then the pseudo-resistor's elements (0.19 and 0.15 µV at fast_hot) and the mirror. It was not kept because the channel's operating point was lost on 5 of the 8 slow_cold samples and in the model bench at slow_cold, where the committed pair finds every one. A pair of 80/8 µm did not bring them back (one of the five converged on copies of the failing runs). The gates of the lv pair tunnel, and that conductance is part of what the gmin path of these operating points follows (stage 1 notes, "Gmin path on the mismatch samples").
+
+On the tone: with this pair and the thick-oxide servo of the stage 1 notes, stage 2 alone kept its gain (2.135 at fast_hot in every 50 ms window of a 97 mV, 20 Hz tone), and an input drift of 90 mV with a 45 ms time constant brought its fall back (2.128, 2.038 and 1.980 over the windows). In the channel at fast_hot out1 rose by about 100 mV after calibration with that servo, and by about 20 mV with this commit's servo, where the tone's gain was 46.21 dB and THD 0.86% on the schematic. So the compression of the section above follows out1's settling, and the pair's headroom sets how much of it stage 2 can take.
+
 ## Attempt: a gate-current return of its own (not kept)
 
 This section records an attempt on the noise of this stage that was not kept. The committed ota5t still has the 0.15/1 µm pair of the section Results. The attempt's replica, servo and sinks sat inside ota5t, and its pair was 4 µm² a device. It met the noise within 0.1 µV, but on the slow_cold mismatch samples the output moved from −46 to +75 mV and two of eight runs found no operating point, so the row stage2_drop_mv would fail there (subsection Open issues of this attempt).
