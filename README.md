@@ -48,7 +48,7 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` of this co
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 | Logic flow: KLayout DRC markers on the filled layout (stretch) | 0 | 13 | | | flow | missed: density rules of a whole chip, met by the chip's fill |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of 41892bb on a clean clone with an empty HOME (537 s on 8 cores). The `.ci/run` of 69c6b3e, whose circuits and sign-off benches are the same, gave the same rows in 543 s. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. Sample 2 is 2 to 3 codes below the others at every corner and misses at slow_cold (doc/notes/sensor.md, "Centring"). The output takes 9.7 s (tt) to 28.6 s (fast_hot) after calibration to settle within 1 mV (doc/notes/stage1.md, "Settling after calibration"), and a third stage 1 that was built and drawn for the noise row is recorded there and not kept.
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of 41892bb on a clean clone with an empty HOME (537 s on 8 cores). The `.ci/run` of 69c6b3e and that of 755ddb0, whose circuits and sign-off benches are the same, gave the same rows in 543 s and 829 s. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. Sample 2 is 2 to 3 codes below the others at every corner and misses at slow_cold (doc/notes/sensor.md, "Centring"). The output takes 9.7 s (tt) to 28.6 s (fast_hot) after calibration to settle within 1 mV (doc/notes/stage1.md, "Settling after calibration"), and a third stage 1 that was built and drawn for the noise row is recorded there and not kept.
 
 The drawn cells, from `signoff run signoff/ota_fc.toml` and `signoff run signoff/stage1_feedback.toml` (DRC, LVS and extraction by signoff, with one row of our own on each cell):
 

@@ -46,7 +46,7 @@ Calibrate at the latched code (dcpath_pa, pseudores_pa and out1_offset_mv are pr
 
 The offset of out1 is the inverting input's gate current (about 0.1 pA at tt) times R_in, and it uses 85 to 90% of the pseudo-resistor's budget at tt and slow_cold. Under mismatch it goes past it (below).
 
-The DC path has a second stable state. With the servo's output at its upper rail, the lv sink's gate tunnels into its source and into the summing node. Once the gate supplies all of the current that holds the source level, the source rises to the summing node's level and the sink can no longer pull that node down, so nothing brings the servo back. We met this state on the thick-oxide servo of the section "Thick-oxide servo (not kept)", whose output stage and source level are the same as here, and it held for 2 s in a transient. This commit's servo also sources up to its 3 nA tail into the sink's gate. A transient of this commit's extracted channel at fast_hot and code 3, with the gate pulled towards 1.25 V for 30 ms (a 6 nA pulse), took out1 to +660 mV and then stopped with a time step too small when the pulse ended, so whether this netlist returns from the state is not decided. The sign-off benches all start from an operating point in regulation. The thick-oxide sink removes the tunnelling (section below).
+A DC path with an lv sink has a second stable state. With the servo's output at its upper rail, the lv sink's gate tunnels into its source and into the summing node. Once the gate supplies all of the current that holds the source level, the source rises to the summing node's level and the sink can no longer pull that node down, so nothing brings the servo back. We met this state on the thick-oxide servo of the section "Thick-oxide servo (not kept)", whose output stage and source level are the same as here, and it held for 2 s in a transient. This commit's servo also sources up to its 3 nA tail into the sink's gate. A transient of this commit's extracted channel at fast_hot and code 3 (a copy of calibrate's run deck, not kept, from the operating point of the code, a 6 nA pulse into the sink's gate from 50 to 100 ms, 1.5 s in all) did not enter it: the gate rose to 1.09 V, the source to 0.61 V (vref 0.66 V) and out1 to the upper rail, and after the pulse the source came back to 0.48 V. The servo then wound up the other way: its output fell to near 0 V, out1 went to the lower rail, and the gate was still climbing at about 40 mV/s at 1.5 s. So a stronger push than this one is needed to latch this netlist, and its recovery from a large upset takes seconds. The sign-off benches all start from an operating point in regulation. The thick-oxide sink removes the tunnelling (section "Thick-oxide servo (not kept)").
 
 ## Operating point
 
@@ -272,6 +272,14 @@ This is far above 1 s, and it is not mended. Stage 1's share is the step of the 
 
 A linear servo cannot settle to 1 mV within 1 s without pushing fL toward 2 Hz. The mend has to hold the loops fast while the code changes: during the search and for a few cycles after done, R_in and the pseudo-resistors across C2 and C2b switched low (for stage 1 about 70 GΩ and 1 GΩ, so ω0 is near 180 rad/s and damped), released once the sink carries the new current. That needs a signal from the logic that outlasts done, and switches in both feedback cells that leak far less than a pA when off. The switched values must also leave out1's offset where it is (the servo input's gate current times R_in is 27 mV at tt), or out1 drifts again after the release.
 
+We tried the hold on copies of the settling deck, with ideal switches driven by a source in time, before building any switch:
+
+- R2 (the pseudo-resistor across C2) shorted during the search: out1 stays at vref, but the servo's integrator keeps running on its input offset, so the sink's gate drifts and out1 went to the rail at the release.
+- R_in shorted with this commit's servo: out1 went to the rail at the release, since the 33 mV that the inverting input's gate current sets across R_in has to build up again through R_in itself.
+- With R_in shorted, C_int couples the sink's gate to out1 directly. That is positive feedback around C2 (a damping of −gm/C2 with gm the sink's), so a hard short of R_in is unstable with any servo, the thick-oxide one included. A hold that was already asserted at the operating point (time 0) also put the channel's op in a wrong state.
+
+So the hold needs R_in switched to about 10 GΩ rather than shorted (far above the 23 MΩ of 1/gm of the servo's input), with 6 to 8 pF more of C_in switched in for damping. It must be asserted only after reset is released, and it needs a logic output that outlasts done while the clock still runs, with longer clk_cycles in the benches. None of this is built. The thick-oxide servo (attempt 13, schematic, same bench) settled in 7.4 s at tt (out1 in 2.2 s, stage 2's pseudo-resistor setting the rest) and 1.7 s at fast_hot (out1 in 1.3 s).
+
 ## Thick-oxide servo (not kept)
 
 The servo amplifier's share of the noise is its input noise times the sink's gm, so it falls with the inverting input's area. An lv PMOS input cannot grow, because its gate current flows through R_in and moves out1 (section DC path). We built a servo with thick-oxide NMOS inputs, whose gate current is below a fA, and ran it in the channel with stage 2's thick-oxide pair (stage 2 notes). It met the noise row at every corner with stage 1 drawn and extracted, and it is not in this commit, for the three reasons below.
@@ -296,9 +304,11 @@ Calibrate with stage 1 extracted (`signoff run signoff/alacortexamp.toml` on the
 
 The servo's share of the budget fell from 2.22 and 2.87 µV to 0.86 and 0.90 µV at tt and fast_hot (`channel_noise` at codes 6 and 3, schematic, with stage 2's old pair).
 
-- Latched state. With an lv sink (0.15/100 µm), calibrate at fast_hot with stage 1 extracted (attempt 14) found the operating point of code 3 with out1 at 55 mV (gain 8.73 dB), the sink's gate at 1.27 V and its source 10 mV above vref. The sink's gate tunnelled 1.30 nA into its source and 1.29 nA into the summing node, and its channel passed the same 1.3 nA on from the summing node, so the source level sink's 2.6 nA came from the gate and none from the diode. The sink then had no drain-source voltage left to pull the summing node down. A 2 s transient from that point, with a 20 nA pulse into the gate for 30 ms, stayed there, so it is a second stable state and not an artefact of the op. A source level sink of twice the servo's tail removed it at this point but lost other operating points (attempt 15). The thick-oxide sink has no gate current, and the operating point of the same run came out in regulation (out1 11.6 mV below vref). Its gate then sits 0.3 to 0.55 V above its source, and the servo's output must reach about 0.9 V at slow_cold.
-- Settling of the tone. After calibration at fast_hot, out1 rose by about 100 mV over the function bench's three periods (+40, +82 and +101 mV in the mean of each period, `measure stages`) and out2 went down with it by the gain of stage 2, so the tone met stage 2's floor and its gain fell to 44.88 dB. The search changes the code from 8 to 3 at fast_hot, and the input pair's gate current falls with the tail current. The sink's source level follows the code through its 1.5 nA and rose by 15 mV, which cut the sink's current but not by as much as the gate current fell. The lv servo of this commit adds a step of its own: its input offset moves by −8 mV with the code (integ − vref from −13.3 to −21.2 mV), and the integrator carries that to the sink's gate within 1 ms, so the sink's gate-source voltage falls by 23 mV in all, and out1 moves by only 20 mV. That step is a property of the lv inputs and not a design choice. These traces come from a copy of the function bench that saves the servo's nodes (fast_hot, schematic, with the lv sink), not kept. A servo that keeps out1 within 1 mV of its level across a change of code needs the hold of section "Settling after calibration".
+- Latched state. With an lv sink (0.15/100 µm), calibrate at fast_hot with stage 1 extracted (attempts 13 and 14) found the operating point of code 3 with out1 at 55 mV (gain 8.68 and 8.73 dB), the sink's gate at 1.27 V and its source 10 mV above vref. The sink's gate tunnelled 1.30 nA into its source and 1.29 nA into the summing node, and its channel passed the same 1.3 nA on from the summing node, so the source level sink's 2.6 nA came from the gate and none from the diode. The sink then had no drain-source voltage left to pull the summing node down. A 2 s transient from that point, with a 20 nA pulse into the gate for 30 ms, stayed there, so it is a second stable state and not an artefact of the op. A source level sink of twice the servo's tail removed it at this point but lost other operating points (attempt 15). The thick-oxide sink has no gate current, and the operating point of the same run came out in regulation (out1 11.6 mV below vref). Its gate then sits 0.3 to 0.55 V above its source, and the servo's output must reach about 0.9 V at slow_cold.
+- Settling of the tone. After calibration at fast_hot, out1 rose by about 100 mV over the function bench's three periods (+40, +82 and +101 mV in the mean of each period, `measure stages`) and out2 went down with it by the gain of stage 2, so the tone met stage 2's floor and its gain fell to 44.88 dB. The search changes the code from 8 to 3 at fast_hot, and the input pair's gate current falls with the tail current. The sink's source level follows the code through its 1.5 nA and rose by 15 mV, which cut the sink's current but not by as much as the gate current fell. The lv servo of this commit adds a step of its own: its input offset moves by −8 mV with the code (integ − vref from −13.3 to −21.2 mV), and the integrator carries that to the sink's gate within 1 ms, so the sink's gate-source voltage falls by 23 mV in all, and out1 moves by only 20 mV. That step is a property of the lv inputs and not a design choice. These traces come from a copy of the function bench that saves the servo's nodes (fast_hot, schematic, with the lv sink), not kept. A servo that keeps out1 within 1 mV of its level across a change of code needs the hold of section "Settling after calibration". A capacitor from a node that steps with the code into integ would give the thick-oxide servo a step of its own (the integrator keeps that charge on C_int), but the step the sink needs changes in size and sign between the corners, and the capacitor would bring the bias line's noise into the loop, so we did not try it.
 - Operating points. The slow_cold nominal run, 6 of 24 mismatch runs (tt sample 5 among them) and the model bench at slow_cold found no operating point. With the lv sink, tt sample 1 converged at gminfactor = 10 and not at 1.1. Doubling the source level sink, against the latched state, made that point fail at every step factor tried (1.3, 2 and 10).
+
+The lost operating points are not the thick-oxide servo's alone: stage 2's pair of thick oxide with this commit's stage 1 (attempt 18) lost 5 of 8 slow_cold samples and the model bench's stage 1 deck at slow_cold. On that deck, ops found from scratch at a fixed shunt on every node converged in regulation from 1e-8 down to 1e-15 S (out1 23 mV below vref, out2 4 mV above vref2 at 1e-15 S) and failed at the sign-off shunt of 1e-16 S. With the shunt at 1e-15 S (rshunt = 1e15) in copies of the failing runs, the model deck and slow_cold samples 2 and 7 converged, samples 4, 5 and 8 still lost their small-signal ops, and attempt 14's tt sample 1 converged. The fast_hot latched state was found at both shunts. A shunt of 1 fS is 0.2% of the smallest pseudo-resistor conductance, so it would be a fair setting, but it does not get every point through, and it stays at 1e-16 S.
 
 The attempts on this servo are numbered 13 to 17 in the section "Noise budget".
 
@@ -421,9 +431,9 @@ None of these runs shows a transient operating point.
 ## Open issues
 
 - noise_uvrms: 6.33 µV at tt and 7.71 µV at fast_hot against 6 µV (.ci/run of 41892bb). Five attempts on this design, seven on the third design and six after it are recorded (sections "Noise budget", "Third design (not kept)" and "Thick-oxide servo (not kept)"). Attempt 16 met the row at every corner extracted, and the next attempt needs its two fixes: a hold of the servo across the change of code, and operating points that do not rest on gate current.
-- The latched state of the DC path (section DC path): not decided on this commit's netlist.
+- The latched state of the DC path (section DC path): a 6 nA pulse did not latch this commit's netlist, and a stronger one was not run. Its recovery from that pulse takes seconds.
 - Settling after calibration: 9.7 s at tt and 28.6 s at fast_hot (section "Settling after calibration"). The mend, a hold of the loops during and after the search, also decides whether the third design can come back.
-- Large-signal drift, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of this commit. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. Stage 2's pseudo-resistor conducting at that swing is the likely cause; no run of stage 2 alone confirms it. The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
+- Large-signal drift, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of this commit. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. The stage 2 notes trace it to the pair's headroom while out2's mean follows out1's settling ("Open issue: compression at the 1 mV tone" and "Attempt: a pair of thick oxide"). The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
 - Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them. The third design's netlists lost small-signal ops on 1 to 3 of 8 slow_cold samples in every state we ran.
 - Sample 2 at slow_cold calibrates to 173.7 Hz, below the 176 Hz of fh_cal_hz_mismatch, which now judges the samples at every corner (sensor notes, "Centring").
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so calibrate prints them only with `--schematic --at probe_devices=1`. out1_offset_mv is printed in every run.
