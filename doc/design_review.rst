@@ -70,8 +70,8 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 12
      - Gate current through stage 2's pseudo-resistor pulls its output below VREF2, by up to 170 mV at slow_cold, out of the available swing.
      - high
-     - Stage 2's input pair is 0.15/1 µm with its wells at VREF2, and it has a pseudo-resistor of its own (``ip/pseudores_stage2.spice``, elements 0.15/12 µm). The drop is bounded to ±20 mV at every corner by a row of the project's own configuration.
-     - ``stage2_drop_mv`` (calibrate, every corner, extracted): 13.8 mV at tt, 8.8 mV at slow_cold and 16.7 mV at fast_hot, met.
+     - Stage 2's input pair is thick oxide (2 × 20/8 µm, wells at the tail), so it draws no gate current, and it has a pseudo-resistor of its own (``ip/pseudores_stage2.spice``, elements 0.15/12 µm). The drop is bounded to ±20 mV at every corner, on the nominal netlist and on the mismatch samples, by two rows of the project's own configuration.
+     - ``stage2_drop_mv`` (calibrate, every corner, extracted): 2.3 mV at tt, −1.8 mV at slow_cold and 12.1 mV at fast_hot, met. ``stage2_drop_mv_mismatch``: −3.3 to 13.5 mV on the 24 samples, met.
    * - 13
      - A gate-current mirror at 6 pA adds its own shot noise, about 3.8 µV with a 1:1 mirror and a matched dummy, and breaks the noise limit.
      - medium
@@ -95,13 +95,13 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - R4
      - Stage 2's elements leak about 0.39 pA onto its summing node at fast_hot, which fixes fL2 at 1.64 Hz or more at a 20 mV drop.
      - high
-     - A pseudo-resistor of stage 2's own with 0.15/12 µm elements and 8/4 µm followers, and a 0.15/1 µm input pair with its wells at VREF2: 0.093 pA on the summing node at fast_hot. C1b = 18 and C2b = 8 units.
-     - ``bench/dev/stage2_leak.sp`` at fast_hot (summing-node current against the pseudo-resistor's DC sweep). ``stage2_drop_mv`` and ``fl_hz`` at every corner: 16.7 mV and 1.35 Hz at fast_hot, extracted.
+     - A pseudo-resistor of stage 2's own with 0.15/12 µm elements and 8/4 µm followers: 0.093 pA on the summing node at fast_hot with the 0.15/1 µm lv pair of that time. C1b = 18 and C2b = 8 units. The pair is now thick oxide (2 × 20/8 µm), with no gate current on the summing node (stage 2 notes, "Thick-oxide pair").
+     - ``bench/dev/stage2_leak.sp`` at fast_hot (summing-node current against the pseudo-resistor's DC sweep). ``stage2_drop_mv`` and ``fl_hz`` at every corner: 12.1 mV and 1.36 Hz at fast_hot, extracted, and ``stage2_drop_mv_mismatch`` on the 8 samples of each corner: −3.3 to 13.5 mV.
    * - R5
      - The .ac, .noise and loop-gain benches linearise at .op, and a failed .op silently falls back to a transient operating point with the servo at its rail.
      - medium
      - ``calibrate``, ``stability``, ``psrr`` and the model bench switch the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance. Each gmin step gets up to 1000 Newton iterations (``itl2``), since the servo's return from its rail near a shunt of 1e-12 S took more than the default 50 on three extracted samples (``bench/dev/op_gmin_path.sp``, stage 1 notes). The step factor of the gmin stepping is held at 1.1 (``gminfactor``), which takes a third of the CPU of ngspice's 10 at the same rate of failed ops on mismatch draws (stage 1 notes, "Step factor").
-     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 with stage 1 extracted, and 8 of 8 at slow_cold and fast_hot too (outside CI). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners): 286 ops converged; the two that fail (slow_cold, 1.32 V, sample 5, codes 0 and 6) are an open item of the stage 1 notes. Thick-oxide gates in the servo or in stage 2's pair lost ops at slow_cold in ``signoff run`` (attempts 16 and 18 of the stage 1 notes), so neither is in this commit.
+     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 with stage 1 extracted, and 8 of 8 at slow_cold and fast_hot too (outside CI). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners): 286 ops converged; the two that fail (slow_cold, 1.32 V, sample 5, codes 0 and 6) are an open item of the stage 1 notes. Thick-oxide gates in the servo or in stage 2's pair lost ops at slow_cold in ``signoff run`` (attempts 16 and 18 of the stage 1 notes). Stage 2's thick-oxide pair is in this commit with a 1 µm² thin-oxide gate from its summing node to VREF2 (XGL), whose conductance the gmin path follows, and every op of ``signoff run`` was found with it (attempt 19).
    * - S1
      - Filtered bias lines hold an old code. vbn and vcp follow ibias, which the code sets, and a filter slow enough to cut 1/f noise (τ ≥ 0.3 s) still holds code 8's level when a later code latches. The replica is the same cell and gets 8 cycles to settle at power-up.
      - high
@@ -111,11 +111,11 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The DC path's sink carries the net gate current in weak inversion and adds 2q times it as shot noise at the summing node, a second gate term.
      - high
      - Budgeted as its own term of the channel's noise budget. In the third design the drains sat at vref, the gate's noise followed its net current (34 pA at fast_hot), and the sink with a leakage device carried that same current.
-     - ``bench/dev/channel_noise.sp`` then ``python3 -m alacortexamp.measure budget`` at tt and fast_hot (stage 1 notes, "Noise budget"): on this commit gate term 1.20 and 2.35 µV, sink 1.13 and 1.39 µV; on the third design gate term 0.81 and 1.53 µV, sink and leakage device 0.86 and 1.77 µV. ``calibrate`` noise_uvrms at every corner (open, ``signoff/pending``).
+     - ``bench/dev/channel_noise.sp`` then ``python3 -m alacortexamp.measure budget`` at tt and fast_hot (stage 1 notes, "Noise budget"): on this commit gate term 1.21 and 2.35 µV, sink 1.16 and 1.39 µV; on the third design gate term 0.81 and 1.53 µV, sink and leakage device 0.86 and 1.77 µV. ``calibrate`` noise_uvrms at every corner (open, ``signoff/pending``).
    * - S3
      - A low-pass between the servo and the sink cannot cut the amplifier's noise without taking the loop's phase margin from 71° to about 17°.
      - high
-     - No filter in the servo loop. The third design cut the servo's share at fast_hot (2.87 to 0.60 µV) with a PMOS leakage device at Vsg = 0 that carries most of the gate current there, so the servo's own sink carries a few pA and its gm, which scales the servo's noise, falls with it. Servo inputs of more area were rejected, since their gate current through R_in moved out1 by up to 528 mV. Neither is in this commit, whose servo gives 2.22 and 2.87 µV at tt and fast_hot. A servo with thick-oxide inputs took the share to 0.86 and 0.90 µV by area alone and met the noise row at every corner with stage 1 extracted, and it is not kept: without the lv inputs' offset step the sink did not follow the change of code, and operating points at slow_cold were lost (stage 1 notes, "Thick-oxide servo (not kept)").
+     - No filter in the servo loop. The third design cut the servo's share at fast_hot (2.87 to 0.60 µV) with a PMOS leakage device at Vsg = 0 that carries most of the gate current there, so the servo's own sink carries a few pA and its gm, which scales the servo's noise, falls with it. Servo inputs of more area were rejected, since their gate current through R_in moved out1 by up to 528 mV. Neither is in this commit, whose servo gives 2.33 and 2.88 µV at tt and fast_hot. A servo with thick-oxide inputs took the share to 0.86 and 0.90 µV (against 2.22 and 2.87 µV at that time) by area alone and met the noise row at every corner with stage 1 extracted, and it is not kept: without the lv inputs' offset step the sink did not follow the change of code, and operating points at slow_cold were lost (stage 1 notes, "Thick-oxide servo (not kept)").
      - Servo share from the budget (stage 1 notes). ``calibrate`` fl_hz and fl_hz_mismatch at every corner. On the third design the channel's response from ``calibrate`` (ac.dat) rose to midband with no peaking below 10 Hz at tt and fast_hot, and its settling, which the leakage device slowed at fast_hot, is in the stage 1 notes.
    * - S4
      - The C1 trade ignored the low cut-off: at 250 units fL reaches about 2.3 Hz at fast_hot.

@@ -23,32 +23,33 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` of this co
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Midband gain at 20 Hz | 45 to 47 dB | 46.40 | 46.38 | 46.34 | calibrate | met |
-| Midband gain, 8 samples | 45 to 47 dB | 46.39 to 46.42 | 46.37 to 46.39 | 46.33 to 46.35 | calibrate | met |
-| fH after calibration | 176 to 224 Hz | 201.3 | 199.3 | 202.3 | calibrate | met |
-| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 200.8, 193.7 | | | calibrate | met |
-| fH after calibration, 8 samples | 176 to 224 Hz | 187.2 to 209.1 | 173.7 to 207.5 | 176.2 to 211.6 | calibrate | open (slow_cold sample 2) |
+| Midband gain at 20 Hz | 45 to 47 dB | 46.39 | 46.35 | 46.38 | calibrate | met |
+| Midband gain, 8 samples | 45 to 47 dB | 46.38 to 46.41 | 46.33 to 46.37 | 46.35 to 46.42 | calibrate | met |
+| fH after calibration | 176 to 224 Hz | 201.1 | 199.1 | 201.8 | calibrate | met |
+| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 200.6, 193.5 | | | calibrate | met |
+| fH after calibration, 8 samples | 176 to 224 Hz | 187.0 to 255.7 | 179.8 to 219.7 | 185.5 to 303.3 | calibrate | open (sample 3 at tt and fast_hot) |
 | Code found | 0 to 15 | 7 | 12 | 3 | calibrate | |
-| fH before calibration (code 8) | | 208.5 | 173.7 | 244.1 | calibrate | |
+| fH before calibration (code 8) | | 208.3 | 173.6 | 243.5 | calibrate | |
 | Calibration cycles | at most 40 | 20 | 20 | 20 | calibrate | met |
-| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 6.33 | 5.70 | 7.71 | calibrate | open |
-| Low cut-off | at most 2 Hz | 0.59 | 0.32 | 1.35 | calibrate | met |
-| Low cut-off, 8 samples | at most 2 Hz | 0.54 to 0.61 | 0.30 to 0.34 | 1.22 to 1.40 | calibrate | met |
-| Stage 2 output against vref2 | within 20 mV | 13.7 | 8.8 | 16.7 | calibrate | met |
+| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 5.38 | 4.68 | 6.81 | calibrate | open |
+| Low cut-off | at most 2 Hz | 0.59 | 0.32 | 1.36 | calibrate | met |
+| Low cut-off, 8 samples | at most 2 Hz | 0.58 to 0.78 | 0.30 to 0.36 | 1.34 to 1.91 | calibrate | met |
+| Stage 2 output against vref2 | within 20 mV | 2.3 | −1.8 | 12.1 | calibrate | met |
+| Stage 2 output against vref2, 8 samples | within 20 mV | 1.1 to 3.8 | −3.3 to −0.7 | 10.2 to 13.5 | calibrate | met |
 | Power after calibration | at most 12 uW | 3.82 | | | function | met |
-| THD at 100 Hz, 1 mV peak | at most 1 % | 0.10 | | | thd | met |
-| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.26 | 46.37 | 45.39 | function | met |
-| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.6 | 91.6, 91.8 | 91.5, 91.5 | stability | met |
-| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 88.0, 88.6 | 88.7, 89.3 | 87.6, 88.1 | stability | met |
+| THD at 100 Hz, 1 mV peak | at most 1 % | 0.19 | 0.19 | 0.18 | thd | met |
+| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.39 | 46.35 | 46.38 | function | met |
+| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.7 | 91.6, 91.8 | 91.5, 91.5 | stability | met |
+| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 88.2, 88.8 | 89.1, 89.7 | 87.5, 87.9 | stability | met |
 | Bias start-up, 10 us ramp | at most 100 us | 51.2 | 54.3 | 47.9 | startup | met |
-| Bias start-up after a 20 us dip to 0 V, 10 us ramp | at most 100 us | 49.3 | 53.3 | 42.9 | startup | met |
-| PSRR at 100 Hz (stretch) | at least 50 dB | 78.1 | 76.3 | 82.0 | psrr | met |
-| fH of the Verilog-A model against the transistors, worst of 16 codes | at most 8 % | 0.68 | 0.90 | 0.33 | model | met |
+| Bias start-up after a 20 us dip to 0 V, 10 us ramp | at most 100 us | 49.3 | 53.4 | 42.9 | startup | met |
+| PSRR at 100 Hz (stretch) | at least 50 dB | 77.9 | 76.0 | 81.5 | psrr | met |
+| fH of the Verilog-A model against the transistors, worst of 16 codes | at most 8 % | 0.71 | 0.96 | 0.35 | model | met |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | logic | met |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 | Logic flow: KLayout DRC markers on the filled layout (stretch) | 0 | 13 | | | flow | missed: density rules of a whole chip, met by the chip's fill |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of 41892bb on a clean clone with an empty HOME (537 s on 8 cores). The `.ci/run` of 69c6b3e and that of 755ddb0, whose circuits and sign-off benches are the same, gave the same rows in 543 s and 829 s. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. Sample 2 is 2 to 3 codes below the others at every corner and misses at slow_cold (doc/notes/sensor.md, "Centring"). The output takes 9.7 s (tt) to 28.6 s (fast_hot) after calibration to settle within 1 mV (doc/notes/stage1.md, "Settling after calibration"), and a third stage 1 that was built and drawn for the noise row is recorded there and not kept.
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of CICOMMIT on a clean clone with an empty HOME (CISECONDS s on 8 cores). Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. THD at slow_cold and fast_hot and stage 2's output on the samples are rows of our own. Stage 2's thick-oxide pair came in with this table, and with its devices the mismatch draws of the sensor moved, so the samples are other draws than in earlier tables: sample 3 latches code 14 at tt and fast_hot and misses the fH row on the samples (`signoff/pending`). After calibration the output takes 9.3 s at tt to settle within 1 mV, and at fast_hot it is within 2 mV after 1.4 s but wanders by up to 1.5 mV (doc/notes/stage1.md, "Settling after calibration"). A third stage 1 and a thick-oxide servo, built for the noise row and not kept, are recorded there.
 
 The drawn cells, from `signoff run signoff/ota_fc.toml` and `signoff run signoff/stage1_feedback.toml` (DRC, LVS and extraction by signoff, with one row of our own on each cell):
 

@@ -39,13 +39,13 @@ Each calibration trial integrates during the clock's low phase, so the calibrate
 
 ## Electrical characteristics
 
-Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from {{run}}, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out (THD is run at tt only).
+Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from {{run}}, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out.
 
 {{characteristics}}
 
 A start-up time of 0 means that the bias had settled before the supply reached 90 %.
 
-The noise row of the specification (6 uV rms) is not met at tt and fast_hot, and the chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1. Both stand in `signoff/pending` with their analysis.
+The noise row of the specification (6 uV rms) is not met at fast_hot, and the chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1. Both stand in `signoff/pending` with their analysis.
 
 ## High cut-off before and after calibration
 
@@ -89,18 +89,20 @@ The output reaches its operating point slowly after the search. The search moves
 
 | Corner | out | out1 (stage 1) | out2 (stage 2) |
 |---|---|---|---|
-| tt | 9.7 s | 9.3 s | 9.7 s |
-| fast_hot | 28.6 s | 0.85 s | 28.6 s |
+| tt | 9.3 s | 8.5 s | 9.3 s |
+| fast_hot | 29.8 s | 0.84 s | 29.8 s |
+
+At fast_hot out and out2 stay within 2 mV after 1.4 s but wander by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion reads 29.8 s there.
 
 Recordings taken in the first seconds after power-up carry this offset transient. Its mend is open (stage 1 notes, "Settling after calibration").
 
 ## Model
 
-The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench in the `.ci/run` of 41892bb (stage 1 extracted):
+The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` on this commit (stage 1 extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Worst fH error of the model over the 16 codes (limit 8 %) | 0.68 % | 0.90 % | 0.33 % |
+| Worst fH error of the model over the 16 codes (limit 8 %) | 0.71 % | 0.96 % | 0.35 % |
 | Code from the model's trip rule | 7 | 12 | 4 |
 | Code found by the logic on transistors | 7 | 12 | 3 |
 

@@ -40,30 +40,30 @@ Each calibration trial integrates during the clock's low phase, so the calibrate
 
 ## Electrical characteristics
 
-Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-24, sources at 41892bb-dirty, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out (THD is run at tt only).
+Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-24, sources at 5f05aa8-dirty, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out.
 
 | Parameter | Unit | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
-| Midband gain at 20 Hz | dB | 46.40 | 46.38 | 46.34 | 45 to 47 |
-| fH before calibration (code 8) | Hz | 208.5 | 173.7 | 244.1 |  |
+| Midband gain at 20 Hz | dB | 46.39 | 46.35 | 46.38 | 45 to 47 |
+| fH before calibration (code 8) | Hz | 208.3 | 173.6 | 243.5 |  |
 | Code found by the search |  | 7 | 12 | 3 | 0 to 15 |
-| fH after calibration | Hz | 201.3 | 199.3 | 202.3 | 176 to 224 |
-| fH at the next code up | Hz | 208.5 | 205.3 | 209.2 |  |
+| fH after calibration | Hz | 201.1 | 199.1 | 201.8 | 176 to 224 |
+| fH at the next code up | Hz | 208.3 | 205.2 | 208.7 |  |
 | Calibration time | clock cycles | 20 | 20 | 20 | 40 max |
-| Low cut-off | Hz | 0.59 | 0.32 | 1.35 | 2 max |
-| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 6.33 | 5.70 | 7.71 | 6 max |
-| Stage 1 output offset from VREF | mV | -31.3 | -24.6 | -27.7 |  |
-| Gain of a 20 Hz, 1 mV tone | dB | 46.26 | 46.37 | 45.39 | 45 to 47 |
-| Supply and reference power after calibration | uW | 3.82 | 2.86 | 5.33 | 12 max at tt |
-| THD at 100 Hz, 1 mV peak | % | 0.11 | not run | not run | 1 max at tt |
-| PSRR at 100 Hz | dB | 78.1 | 76.3 | 82.0 | 50 min (stretch) |
-| Input capacitance at 20 Hz | pF | 396 | 434 | 357 |  |
+| Low cut-off | Hz | 0.59 | 0.32 | 1.36 | 2 max |
+| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 5.38 | 4.68 | 6.81 | 6 max |
+| Stage 1 output offset from VREF | mV | -31.5 | -24.3 | -27.7 |  |
+| Gain of a 20 Hz, 1 mV tone | dB | 46.39 | 46.35 | 46.38 | 45 to 47 |
+| Supply and reference power after calibration | uW | 3.82 | 2.85 | 5.33 | 12 max at tt |
+| THD at 100 Hz, 1 mV peak | % | 0.19 | 0.19 | 0.18 | 1 max at tt |
+| PSRR at 100 Hz | dB | 77.9 | 76.0 | 81.5 | 50 min (stretch) |
+| Input capacitance at 20 Hz | pF | 396 | 433 | 357 |  |
 | Bias start-up after a 10 us supply ramp | us | 51.2 | 54.3 | 47.9 | 100 max |
 | Bias start-up after a 1000 us supply ramp | us | 0.0 | 0.0 | 0.0 | 100 max |
 
 A start-up time of 0 means that the bias had settled before the supply reached 90 %.
 
-The noise row of the specification (6 uV rms) is not met at tt and fast_hot, and the chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1. Both stand in `signoff/pending` with their analysis.
+The noise row of the specification (6 uV rms) is not met at fast_hot, and the chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1. Both stand in `signoff/pending` with their analysis.
 
 ## High cut-off before and after calibration
 
@@ -71,13 +71,13 @@ fH at code 8 (before calibration) and after calibration at the three corners and
 
 | Corner | fH at code 8 (Hz) | Code found | fH after calibration (Hz) | fH at the next code (Hz) |
 | --- | --- | --- | --- | --- |
-| tt | 208.5 | 7 | 201.3 | 208.5 |
-| slow_cold | 173.7 | 12 | 199.3 | 205.3 |
-| fast_hot | 244.1 | 3 | 202.3 | 209.2 |
-| slow_cold_high | 174.5 | 12 | 200.3 | 206.3 |
-| fast_hot_low | 241.3 | 3 | 199.0 | 206.8 |
-| slow_mos_fast_passives | 254.0 | 2 | 196.7 | 206.4 |
-| fast_mos_slow_passives | 166.3 | 12 | 191.6 | 199.8 |
+| tt | 208.3 | 7 | 201.1 | 208.3 |
+| slow_cold | 173.6 | 12 | 199.1 | 205.2 |
+| fast_hot | 243.5 | 3 | 201.8 | 208.7 |
+| slow_cold_high | 174.4 | 12 | 200.1 | 206.2 |
+| fast_hot_low | 240.7 | 3 | 198.6 | 206.3 |
+| slow_mos_fast_passives | 253.7 | 2 | 196.6 | 206.2 |
+| fast_mos_slow_passives | 166.0 | 12 | 191.2 | 199.4 |
 
 The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70 C), slow_mos_fast_passives (ss, 1.08 V, 0 C, bcs passives) and fast_mos_slow_passives (ff, 1.32 V, 70 C, wcs passives).
 
@@ -88,10 +88,10 @@ The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70
 | Figure | Unit | tt schematic | tt extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Code found |  | 7 | 7 | 12 | 12 | 3 | 3 |
-| fH after calibration | Hz | 205.3 | 201.3 | 202.9 | 199.3 | 207.2 | 202.3 |
-| Midband gain | dB | 46.41 | 46.40 | 46.39 | 46.38 | 46.33 | 46.34 |
-| Low cut-off | Hz | 0.61 | 0.59 | 0.33 | 0.32 | 1.35 | 1.35 |
-| Noise, 1 to 200 Hz | uV rms | 6.33 | 6.33 | 5.69 | 5.70 | 7.56 | 7.71 |
+| fH after calibration | Hz | 205.1 | 201.1 | 202.8 | 199.1 | 206.7 | 201.8 |
+| Midband gain | dB | 46.40 | 46.39 | 46.36 | 46.35 | 46.37 | 46.38 |
+| Low cut-off | Hz | 0.61 | 0.59 | 0.33 | 0.32 | 1.35 | 1.36 |
+| Noise, 1 to 200 Hz | uV rms | 5.39 | 5.38 | 4.66 | 4.68 | 6.64 | 6.81 |
 
 ![Input-referred noise density](plots/noise_corners.png)
 
@@ -101,14 +101,14 @@ Eight mismatch samples at tt with fixed seeds (stage 1 extracted, calibrate benc
 
 | Sample | Code | fH at code 8 (Hz) | fH after calibration (Hz) | Gain (dB) | fL (Hz) | Noise (uV rms) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 7 | 208.9 | 201.2 | 46.42 | 0.61 | 6.30 |
-| 2 | 6 | 201.6 | 187.2 | 46.41 | 0.59 | 6.22 |
-| 3 | 6 | 210.7 | 195.5 | 46.40 | 0.58 | 6.29 |
-| 4 | 7 | 207.1 | 199.6 | 46.40 | 0.59 | 6.33 |
-| 5 | 7 | 217.7 | 209.1 | 46.40 | 0.61 | 6.36 |
-| 6 | 7 | 209.2 | 202.0 | 46.40 | 0.61 | 6.33 |
-| 7 | 7 | 207.8 | 200.2 | 46.41 | 0.58 | 6.31 |
-| 8 | 5 | 212.3 | 187.8 | 46.39 | 0.54 | 6.35 |
+| 1 | 6 | 208.7 | 193.1 | 46.40 | 0.60 | 5.29 |
+| 2 | 6 | 201.4 | 187.0 | 46.39 | 0.59 | 5.25 |
+| 3 | 14 | 210.5 | 255.7 | 46.41 | 0.78 | 5.64 |
+| 4 | 9 | 206.8 | 214.5 | 46.39 | 0.64 | 5.48 |
+| 5 | 7 | 217.5 | 208.9 | 46.38 | 0.62 | 5.45 |
+| 6 | 6 | 209.0 | 193.9 | 46.38 | 0.58 | 5.36 |
+| 7 | 7 | 207.6 | 200.0 | 46.40 | 0.59 | 5.34 |
+| 8 | 7 | 212.0 | 203.8 | 46.39 | 0.60 | 5.41 |
 
 ## Electrode impedance
 
@@ -116,16 +116,16 @@ The input capacitance at 20 Hz is about C1, so the electrode's series capacitanc
 
 | Electrode (series C, R) | tt gain (dB) | slow_cold gain (dB) | fast_hot gain (dB) |
 | --- | --- | --- | --- |
-| 500 pF, 5 kOhm | 41.37 | 40.99 | 41.68 |
-| 1 nF, 5 kOhm | 43.54 | 43.29 | 43.72 |
-| 2 nF, 5 kOhm | 44.87 | 44.72 | 44.94 |
-| 5 nF, 5 kOhm | 45.78 | 45.70 | 45.77 |
-| 10 nF, 5 kOhm | 46.10 | 46.05 | 46.07 |
-| 100 nF, 100 kOhm | 46.40 | 46.38 | 46.34 |
-| 100 nF, 1 MOhm | 46.35 | 46.32 | 46.29 |
-| 100 nF, 5 MOhm | 45.95 | 45.86 | 45.95 |
-| 100 nF, 10 MOhm | 45.12 | 44.91 | 45.23 |
-| 100 nF, 20 MOhm | 43.01 | 42.58 | 43.36 |
+| 500 pF, 5 kOhm | 41.35 | 40.96 | 41.72 |
+| 1 nF, 5 kOhm | 43.53 | 43.26 | 43.75 |
+| 2 nF, 5 kOhm | 44.86 | 44.69 | 44.98 |
+| 5 nF, 5 kOhm | 45.76 | 45.67 | 45.81 |
+| 10 nF, 5 kOhm | 46.09 | 46.02 | 46.10 |
+| 100 nF, 100 kOhm | 46.39 | 46.35 | 46.37 |
+| 100 nF, 1 MOhm | 46.34 | 46.30 | 46.33 |
+| 100 nF, 5 MOhm | 45.94 | 45.83 | 45.99 |
+| 100 nF, 10 MOhm | 45.11 | 44.88 | 45.27 |
+| 100 nF, 20 MOhm | 43.00 | 42.55 | 43.40 |
 
 The gain stays within 45 to 47 dB at every corner for a series capacitance of 5 nF or more (at 5 kOhm) and a series resistance of 5 MOhm or less (at 100 nF).
 
@@ -141,18 +141,20 @@ The output reaches its operating point slowly after the search. The search moves
 
 | Corner | out | out1 (stage 1) | out2 (stage 2) |
 |---|---|---|---|
-| tt | 9.7 s | 9.3 s | 9.7 s |
-| fast_hot | 28.6 s | 0.85 s | 28.6 s |
+| tt | 9.3 s | 8.5 s | 9.3 s |
+| fast_hot | 29.8 s | 0.84 s | 29.8 s |
+
+At fast_hot out and out2 stay within 2 mV after 1.4 s but wander by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion reads 29.8 s there.
 
 Recordings taken in the first seconds after power-up carry this offset transient. Its mend is open (stage 1 notes, "Settling after calibration").
 
 ## Model
 
-The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench in the `.ci/run` of 41892bb (stage 1 extracted):
+The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` on this commit (stage 1 extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Worst fH error of the model over the 16 codes (limit 8 %) | 0.68 % | 0.90 % | 0.33 % |
+| Worst fH error of the model over the 16 codes (limit 8 %) | 0.71 % | 0.96 % | 0.35 % |
 | Code from the model's trip rule | 7 | 12 | 4 |
 | Code found by the logic on transistors | 7 | 12 | 3 |
 

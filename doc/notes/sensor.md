@@ -234,6 +234,17 @@ To set the trim on the final ota_fc:
 3. Move VTH by n = (200/mean − 1)/s units, with s = 0.023 × fH step / ramp step, using the mean of the corners' means, in steps of half a unit.
 4. Rerun step 1 and the kickback check of "Kickback at the decision".
 
+Stage 2's thick-oxide pair and its leak gate XGL (stage 2 notes) moved the mismatch draws of every instance after stage 2 in the netlist, the sensor's included, so the samples of later runs are other draws. In the `signoff run` of that commit's sources sample 3 latches code 14 at tt and fast_hot and 15 at slow_cold, seven to eleven codes above the nominal, while its stage 1 at code 8 is within 2% of the nominal's: 255.7 and 303.3 Hz after calibration at tt and fast_hot. Its sensor reads Gm far low. The integrator's ramp over each trial, from a copy of the run's deck that saves the sensor's nodes (reset level to the value at the cmp_clk edge, 15.3 µs):
+
+| Trial | Nominal tt | Sample 3, tt |
+|---|---|---|
+| 1 | code 8, 80.4 mV | code 8, 67.2 mV |
+| 2 | code 4, 69.4 mV | code 12, 54.4 mV |
+| 3 | code 6, 72.7 mV | code 14, 69.4 mV |
+| 4 | code 7, 76.5 mV | code 15, 79.3 mV |
+
+The reset level is the same within 1.5 mV and the quarter step within 0.06 mV, so the ramp itself is short: 16% at code 8, and at code 12 it is below code 8's, where the nominal rises by about 2.7 mV a code. Stage 1 at code 14 gives 255.7 Hz, so the shared bit lines do reach the OTA. The replica or its bias does not follow the code within a trial on this draw, which is the subject of "Replica settling between trials". It is not analysed further yet, and it is the first thing to look at for fh_cal_hz_mismatch.
+
 ## Replica settling between trials
 
 The channel's trials did not follow the settled replica on a draft of ota_fc with 2/160 µm sink units. In `bench/dev/calibrate_trace.sp` at tt, the ramp over VTH was 1.047, 0.931, 0.966 and 0.984 for the trial codes 8, 4, 6 and 7, which is 1.8% a code from 4 to 7 and 6.4% from 7 to 8. The sensor alone at a fixed code (`sensor_kickback --at code=4,6,7,9`) gives 4.3 to 5.0% a code, and a settled replica at code 4 would read 0.87 after the code 8 trial. The replica's bias nodes kept part of the previous code for longer than the 30 us SET phase, because those sinks put about 60 pF on vbn behind one 12 nA diode. ota_fc is back to 1/80 µm units (stage 1 notes, OTA section).

@@ -200,15 +200,15 @@ So both 10 and 1.1 fail about one op in 150 on mismatch draws at slow_cold, at d
 
 The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. With the full ladder step the ratio was first set to 6.75 (VTH = 108 units) and the OTA tail grew from 10 to 12 units, so the codes stay inside the range. The sensor now takes a quarter of the step (see the sensor notes), and VTH is 44 units of the ladder.
 
-Calibrate with stage 1 extracted (`.ci/run` of 41892bb, `signoff run signoff/alacortexamp.toml`), with the larger comparator and VTH = 43 units (sensor notes):
+Calibrate with stage 1 extracted (`signoff run signoff/alacortexamp.toml` of this commit's sources), with the larger comparator and VTH = 43 units (sensor notes):
 
 | Corner | Code | fH after calibration | fH at code 8 | fL | Gain at 20 Hz | Noise, 1 to 200 Hz | out1 − vref |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 201.3 Hz | 208.5 Hz | 0.59 Hz | 46.40 dB | 6.33 µV | −31.3 mV |
-| slow_cold | 12 | 199.3 Hz | 173.7 Hz | 0.32 Hz | 46.38 dB | 5.70 µV | −24.6 mV |
-| fast_hot | 3 | 202.3 Hz | 244.1 Hz | 1.35 Hz | 46.34 dB | 7.71 µV | −27.7 mV |
+| tt | 7 | 201.1 Hz | 208.3 Hz | 0.59 Hz | 46.39 dB | 5.38 µV | −31.5 mV |
+| slow_cold | 12 | 199.1 Hz | 173.6 Hz | 0.32 Hz | 46.35 dB | 4.68 µV | −24.3 mV |
+| fast_hot | 3 | 201.8 Hz | 243.5 Hz | 1.36 Hz | 46.38 dB | 6.81 µV | −27.7 mV |
 
-Mismatch samples in the same run, 8 at each corner: fH 187.2 to 209.1 Hz at tt, 173.7 to 207.5 Hz at slow_cold and 176.2 to 211.6 Hz at fast_hot, gain 46.33 to 46.42 dB, fL 0.30 to 1.40 Hz, and every operating point found. Sample 2 misses fh_cal_hz_mismatch at slow_cold (sensor notes, "Centring"). stage2_drop_mv spreads to 33.3, 26.8 and 31.8 mV on the samples at tt, slow_cold and fast_hot (stage 2 notes), against the ±20 mV of its own row, which judges the nominal netlist.
+Mismatch samples in the same run, 8 at each corner: fH 187.0 to 255.7 Hz at tt, 179.8 to 219.7 Hz at slow_cold and 185.5 to 303.3 Hz at fast_hot, gain 46.33 to 46.42 dB, fL 0.30 to 1.91 Hz, and every operating point found. Sample 3 latches code 14 at tt and fast_hot (15 at slow_cold) while its fH at code 8 is within 2% of the nominal's, so its sensor reads Gm low, and it misses fh_cal_hz_mismatch at tt and fast_hot. Stage 2's new devices moved the mismatch draws of every later instance, the sensor's included, so these samples are other draws than those of the `.ci/run` of 41892bb, where sample 2 missed at slow_cold with 173.7 Hz and the rest spread from 176.2 to 211.6 Hz. stage2_drop_mv spreads over −3.3 to 13.5 mV on the samples (stage 2 notes).
 
 On the schematic at tt (`--schematic --at probe_devices=1`) the DC path carries 18.5 pA and the pseudo-resistor 0.134 pA, with out1 38.1 mV below vref. The extracted stage 1 calibrates 2% lower than the schematic at the same code (193.2 against 197.4 Hz at code 6).
 
@@ -216,20 +216,20 @@ With the first comparator and VTH = 44 units, the mismatch samples at tt (calibr
 
 ## Noise budget
 
-From the channel's own .noise summary (`channel_noise` at the latched code, `noise v(out) vin dec 20 1 200 1000`, then `python3 -m alacortexamp.measure --dir RUN budget`, which groups the devices by term and adds their input-referred shares from 1 to 200 Hz in quadrature). Schematic of this commit, against the plan's budget at fast_hot (shared/architecture.md, "Second revision: the noise budget"):
+From the channel's own .noise summary (`channel_noise` at the latched code, `noise v(out) vin dec 20 1 200 1000`, then `python3 -m alacortexamp.measure --dir RUN budget`, which groups the devices by term and adds their input-referred shares from 1 to 200 Hz in quadrature). Schematic of this commit, against the plan's budget at fast_hot ("alacortexamp architecture", section "Second revision: the noise budget"):
 
-| Term (µV rms) | tt, code 6 | fast_hot, code 3 | Plan, fast_hot, C1 = 400 units |
-|---|---|---|---|
-| Input pair (both devices, gate term included) | 3.94 | 4.60 | 4.11 |
-| of which the inverting input's gate term | 1.20 | 2.35 | 1.54 |
-| DC path sink | 1.13 | 1.39 | 1.54 |
-| Servo amplifier | 2.22 | 2.87 | 1.0 |
-| OTA1's other devices | 2.59 | 3.25 | 1.5 |
-| Stage 2 | 3.36 | 3.60 | 0.8 |
-| The rest (DC path bias, pseudo-resistors, bias, buffer, electrode) | 0.53 | 0.86 | 0.5 |
-| Total | 6.32 | 7.46 | 5.0 |
+| Term (µV rms) | tt, code 7 | fast_hot, code 3 | Plan, fast_hot, C1 = 400 units | Before this commit, tt and fast_hot |
+|---|---|---|---|---|
+| Input pair (both devices, gate term included) | 3.92 | 4.60 | 4.11 | 3.94, 4.60 |
+| of which the inverting input's gate term | 1.21 | 2.35 | 1.54 | 1.20, 2.35 |
+| DC path sink | 1.16 | 1.39 | 1.54 | 1.13, 1.39 |
+| Servo amplifier | 2.33 | 2.88 | 1.0 | 2.22, 2.87 |
+| OTA1's other devices | 2.56 | 3.25 | 1.5 | 2.59, 3.25 |
+| Stage 2 | 0.18 | 0.29 | 0.8 | 3.36, 3.60 |
+| The rest (DC path bias, pseudo-resistors, bias, buffer, electrode) | 0.56 | 0.86 | 0.5 | 0.53, 0.86 |
+| Total | 5.39 | 6.54 | 5.0 | 6.32, 7.46 |
 
-Stage 2's pair (0.15/1 µm since it had to carry less gate current) is now the largest allocation term after OTA1's other devices. The third design (below) took the gate term to 1.53 µV and the servo to 0.60 µV at fast_hot and was not kept.
+The last column is the budget with stage 2's 0.15/1 µm lv pair (tt at code 6). Stage 2's thick-oxide pair (stage 2 notes) took its term from 3.60 to 0.29 µV at fast_hot, so the servo amplifier and OTA1's other devices are now the allocation terms above the plan. The third design (below) took the gate term to 1.53 µV and the servo to 0.60 µV at fast_hot and was not kept.
 
 Attempts on the noise row (calibrate):
 
@@ -246,7 +246,7 @@ Attempt 5 tested whether a higher fH at tt cuts stage 2's share near the band ed
 
 With attempt 3 the row was met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_hot the inverting input device makes 3.6 µV (its gate term alone 2.3 µV into 360 pF), the servo amplifier 2.8 µV, the OTA's other devices 3.2 µV (the sink bias device XPB1 and the tail give 1.4 and 1.2 µV through imperfect common-mode rejection) and stage 2 2.6 µV. The servo's share reaches the input as the sink's gm times the amplifier's input noise, with a noise gain near one. A larger inverting input would cut it, but its gate current times R_in sets out1's offset, which already uses most of the pseudo-resistor's budget. An NMOS follower at that input leaks under 20 fA and would allow a large device, but that version did not converge at tt and slow_cold.
 
-Attempts after the third design, each on the netlist of this commit unless it says otherwise. Calibrate runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0` on the working tree of the attempt, with `--schematic` where the table says schematic, and the budgets are `channel_noise` at codes 7 and 3 then `measure budget`:
+Attempts after the third design, each on the stage 1 of attempts 0 to 5, which this commit keeps, unless it says otherwise. Calibrate runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0` on the working tree of the attempt, with `--schematic` where the table says schematic, and the budgets are `channel_noise` at codes 7 and 3 then `measure budget`:
 
 | Attempt | Change | tt | fast_hot | Kept |
 |---|---|---|---|---|
@@ -254,10 +254,11 @@ Attempts after the third design, each on the netlist of this commit unless it sa
 | 14 | and stage 2's pair of thick oxide, 2 fingers of 20/8 µm (stage 2 notes), budget, schematic | 4.98 µV | 6.01 µV | no |
 | 15 | and the source level sink at twice the servo's tail, against the latched state, extracted | | | no: tt sample 1 found no op at any step factor tried (1.1, 1.3, 2 and 10) |
 | 16 | 14 with a thick-oxide sink of 0.3/100 µm, extracted (`signoff run`) | 4.96 µV | 5.95 µV | no: tone gain 44.88 dB at fast_hot, no op at slow_cold (nominal, 6 of 24 samples, model bench) |
-| 17 | this commit's servo with the thick-oxide sink, its source on vss, and 14's pair, extracted | | 6.51 µV | no: out1 rose 333 mV over the tone at fast_hot (tone gain 30.46 dB) |
-| 18 | this commit's stage 1 with 14's pair of stage 2 alone, extracted (`signoff run`) | 5.38 µV | 6.81 µV | no: 5 of 8 slow_cold samples and the model bench at slow_cold found no op |
+| 17 | the lv servo with the thick-oxide sink, its source on vss, and 14's pair, extracted | | 6.51 µV | no: out1 rose 333 mV over the tone at fast_hot (tone gain 30.46 dB) |
+| 18 | the stage 1 of attempts 0 to 5 with 14's pair of stage 2 alone, extracted (`signoff run`) | 5.38 µV | 6.81 µV | no: 5 of 8 slow_cold samples and the model bench at slow_cold found no op |
+| 19 | and a 1/1 µm thin-oxide gate from stage 2's summing node to vref2 (stage 2 notes), extracted (`signoff run`) | 5.38 µV | 6.81 µV | yes: every op found, 4.68 µV at slow_cold |
 
-Attempt 16 meets the noise row at every corner (4.68 µV at slow_cold for attempt 18, 4.44 to 4.54 µV on the slow_cold samples of 16 that converged), so the limit is not physics: the servo's share falls to 0.9 µV with inputs of thick oxide, and stage 2's to 0.3 µV with a pair of thick oxide. What stops both is the same pair of problems. A servo whose inputs draw no gate current loses the offset step that lets this commit's servo follow the change of code within 1 ms (section "Thick-oxide servo"), and gates that draw no current take away the conductance that the gmin path of the operating point leaned on, so ops at slow_cold are lost. A wider pair of 80/8 µm for stage 2 (attempt 18) did not bring them back: on copies of the five failing slow_cold runs one converged. The budget of attempt 18 (schematic, tt and fast_hot, µV): pair 3.92 and 4.60 (gate term 1.21 and 2.35), sink 1.16 and 1.39, servo 2.33 and 2.88, OTA1's other devices 2.56 and 3.25, stage 2 0.18 and 0.29, the rest 0.55 and 0.86, total 5.39 and 6.54.
+Attempt 16 meets the noise row at every corner (4.68 µV at slow_cold for attempt 18, 4.44 to 4.54 µV on the slow_cold samples of 16 that converged), so the limit is not physics: the servo's share falls to 0.9 µV with inputs of thick oxide, and stage 2's to 0.3 µV with a pair of thick oxide. What stops both is the same pair of problems. A servo whose inputs draw no gate current loses the offset step that lets this commit's servo follow the change of code within 1 ms (section "Thick-oxide servo"), and gates that draw no current take away the conductance that the gmin path of the operating point leaned on, so ops at slow_cold are lost. A wider pair of 80/8 µm for stage 2 (attempt 18) did not bring them back: on copies of the five failing slow_cold runs one converged. For stage 2 a thin-oxide gate of 1 µm² from the summing node to vref2 gives that conductance back, and attempt 19 with it found every operating point of the sign-off benches, so it is kept. The servo's problems remain. The budget of attempt 18 (schematic, tt and fast_hot, µV): pair 3.92 and 4.60 (gate term 1.21 and 2.35), sink 1.16 and 1.39, servo 2.33 and 2.88, OTA1's other devices 2.56 and 3.25, stage 2 0.18 and 0.29, the rest 0.55 and 0.86, total 5.39 and 6.54.
 
 ## Settling after calibration
 
@@ -265,10 +266,12 @@ Attempt 16 meets the noise row at every corner (4.68 µV at slow_cold for attemp
 
 | Corner | Code | out | out1 | out2 |
 |---|---|---|---|---|
-| tt | 6 | 9.7 s | 9.3 s | 9.7 s |
-| fast_hot | 3 | 28.6 s | 0.85 s | 28.6 s |
+| tt | 6 | 9.3 s | 8.5 s | 9.3 s |
+| fast_hot | 3 | 29.8 s | 0.84 s | 29.8 s |
 
-This is far above 1 s, and it is not mended. Stage 1's share is the step of the input pair's gate current when the search moves the tail from code 8 to the latched code. At that moment the servo's sink still carries the old current, and the difference flows through the pseudo-resistor across C2 until the servo takes it back. The servo's loop has a fast pole near k·gm/C2 + 1/(R·C2), which sets fL, and a slow one near gm/(R_in·C_int) divided by the first, so its last millivolts take seconds. At fast_hot stage 1 settles within 0.85 s, and stage 2's own pseudo-resistor sets the 28.6 s.
+At fast_hot out and out2 stay within 2 mV after 1.4 s but wander by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion reads 29.8 s there. The lv pair of stage 2 before this commit gave 9.7 and 28.6 s for out.
+
+This is far above 1 s, and it is not mended. Stage 1's share is the step of the input pair's gate current when the search moves the tail from code 8 to the latched code. At that moment the servo's sink still carries the old current, and the difference flows through the pseudo-resistor across C2 until the servo takes it back. The servo's loop has a fast pole near k·gm/C2 + 1/(R·C2), which sets fL, and a slow one near gm/(R_in·C_int) divided by the first, so its last millivolts take seconds. At fast_hot stage 1 settles within 0.84 s, and the rest is stage 2's output wandering within 1.5 mV.
 
 A linear servo cannot settle to 1 mV within 1 s without pushing fL toward 2 Hz. The mend has to hold the loops fast while the code changes: during the search and for a few cycles after done, R_in and the pseudo-resistors across C2 and C2b switched low (for stage 1 about 70 GΩ and 1 GΩ, so ω0 is near 180 rad/s and damped), released once the sink carries the new current. That needs a signal from the logic that outlasts done, and switches in both feedback cells that leak far less than a pA when off. The switched values must also leave out1's offset where it is (the servo input's gate current times R_in is 27 mV at tt), or out1 drifts again after the release.
 
@@ -415,16 +418,16 @@ What the next attempt needs, in order: a hold of the servo during and after the 
 
 ## Other benches
 
-Stage 1 extracted, this commit:
+Stage 1 extracted, `signoff run signoff/alacortexamp.toml` of this commit's sources:
 
 | Bench | Corner | Figure |
 |---|---|---|
-| stability | tt, codes 0 and 15 | pm1 91.5 and 91.6 deg (crossover 142 and 258 Hz), pm2 88.0 and 88.6 deg |
-| stability | slow_cold, codes 0 and 15 | pm1 91.6 and 91.8 deg, pm2 88.7 and 89.3 deg |
-| stability | fast_hot, codes 0 and 15 | pm1 91.5 and 91.5 deg, pm2 87.6 and 88.1 deg |
-| psrr | tt, slow_cold, fast_hot | 78.1, 76.3 and 82.0 dB |
-| thd | tt | 0.102% |
-| function | tt | 46.25 dB, 3.80 µW, code 6 |
+| stability | tt, codes 0 and 15 | pm1 91.5 and 91.7 deg, pm2 88.2 and 88.8 deg |
+| stability | slow_cold, codes 0 and 15 | pm1 91.6 and 91.8 deg, pm2 89.1 and 89.7 deg |
+| stability | fast_hot, codes 0 and 15 | pm1 91.5 and 91.5 deg, pm2 87.5 and 87.9 deg |
+| psrr | tt, slow_cold, fast_hot | 77.9, 76.0 and 81.5 dB |
+| thd | tt | 0.19% (0.19% at slow_cold and 0.18% at fast_hot, `thd --corner slow_cold,fast_hot`) |
+| function | tt, slow_cold, fast_hot | 46.39, 46.35 and 46.38 dB; 3.82 µW and code 7 at tt |
 
 None of these runs shows a transient operating point.
 
@@ -432,8 +435,8 @@ None of these runs shows a transient operating point.
 
 - noise_uvrms: 6.33 µV at tt and 7.71 µV at fast_hot against 6 µV (.ci/run of 41892bb). Five attempts on this design, seven on the third design and six after it are recorded (sections "Noise budget", "Third design (not kept)" and "Thick-oxide servo (not kept)"). Attempt 16 met the row at every corner extracted, and the next attempt needs its two fixes: a hold of the servo across the change of code, and operating points that do not rest on gate current.
 - The latched state of the DC path (section DC path): a 6 nA pulse did not latch this commit's netlist, and a stronger one was not run. Its recovery from that pulse takes seconds.
-- Settling after calibration: 9.7 s at tt and 28.6 s at fast_hot (section "Settling after calibration"). The mend, a hold of the loops during and after the search, also decides whether the third design can come back.
-- Large-signal drift, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of this commit. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. The stage 2 notes trace it to the pair's headroom while out2's mean follows out1's settling ("Open issue: compression at the 1 mV tone" and "Attempt: a pair of thick oxide"). The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
+- Settling after calibration: 9.3 s at tt and 29.8 s at fast_hot, where out stays within 2 mV after 1.4 s (section "Settling after calibration"). The mend, a hold of the loops during and after the search, also decides whether the third design can come back.
+- Large-signal drift with stage 2's lv pair before this commit, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of this commit. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. The stage 2 notes trace it to the pair's headroom while out2's mean follows out1's settling ("Open issue: compression at the 1 mV tone" and "Attempt: a pair of thick oxide"). The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
 - Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them. The third design's netlists lost small-signal ops on 1 to 3 of 8 slow_cold samples in every state we ran.
 - Sample 2 at slow_cold calibrates to 173.7 Hz, below the 176 Hz of fh_cal_hz_mismatch, which now judges the samples at every corner (sensor notes, "Centring").
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so calibrate prints them only with `--schematic --at probe_devices=1`. out1_offset_mv is printed in every run.

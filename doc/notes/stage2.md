@@ -1,6 +1,6 @@
 # Stage 2 design notes
 
-Stage 2 is a capacitive-feedback amplifier around ota5t. C1b is 18 units of 250 fF cmim (4.5 pF) from `in` to the summing node, C2b is 8 units from the summing node to `out`, and its own pseudo-resistor (`pseudores_stage2`, ip/pseudores_stage2.spice) sits across C2b with its `ref` on vref2. The tables of the first sections below come from the first cut of the block (8:4 units, 0.15/2 um pair with its wells at the tail, the shared `pseudores`). The OTA's non-inverting input is vref2. All currents come from the diode on `ibias` (20 nA sunk by the bias block).
+Stage 2 is a capacitive-feedback amplifier around ota5t. C1b is 18 units of 250 fF cmim (4.5 pF) from `in` to the summing node, C2b is 8 units from the summing node to `out`, and its own pseudo-resistor (`pseudores_stage2`, ip/pseudores_stage2.spice) sits across C2b with its `ref` on vref2. The input pair is thick oxide (section Thick-oxide pair). The tables of the first sections below come from the first cut of the block (8:4 units, 0.15/2 um pair with its wells at the tail, the shared `pseudores`). The OTA's non-inverting input is vref2. All currents come from the diode on `ibias` (20 nA sunk by the bias block).
 
 ## OTA (ota5t)
 
@@ -107,32 +107,32 @@ The shared pseudo-resistor gave stage2_drop_mv = 25.7 mV and fL2 = 2.67 Hz at fa
 
 At DC the stage is a follower through the pseudo-resistor, so the pair's offset adds to the drop one for one. With 0.15 um2 of gate the pair spreads stage2_drop_mv over 9.0 to 26.8 mV on the 8 mismatch samples at tt (6.5 mV sigma, `calibrate --corner tt --samples 8`), while the row itself runs on the nominal netlist. The same run gives fl_hz 0.42 to 0.76 Hz and gain_db 46.34 to 46.38 dB. In the `.ci/run` of 41892bb, with the mismatch samples at every corner, stage2_drop_mv reaches 33.3, 26.8 and 31.8 mV at tt, slow_cold and fast_hot. The row judges the nominal netlist, and a row on the samples waits for a pair of more area with a return of its own (attempt below), since only that brings the offset down.
 
-## Open issue: compression at the 1 mV tone
+## Thick-oxide pair
 
-With the function bench's 1 mV, 20 Hz tone (about ±200 mV at out2), stage 2's gain out2/out1 falls over the three periods of the tone from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot, while stage 1's output amplitude holds (the function bench with `--at ain=0,0.25m,1m` and `python3 -m alacortexamp.measure stages`). Stage 2 alone with the tone (`bench/dev/stage2_tone.sp`) traced it to the pair, not the pseudo-resistor. The pair's tail sits only Vsg (0.2 to 0.3 V) above vref2, so XM2 leaves saturation once out2 rises 0.1 to 0.15 V above vref2. After calibration out1's mean is still settling (stage 1 notes, "Settling after calibration"), out2's mean follows it with stage 2's gain, and the tone's top peak runs into that limit. A two-stage OTA mended the swing of stage 2 alone, but its channel operating point failed at slow_cold. THD at 100 Hz with a 1 mV peak, with stage 1 extracted (`signoff sim signoff/alacortexamp.toml thd function --corner C`): 0.15% at slow_cold and 2.65% at fast_hot, where the tone's gain is 45.47 dB (function row, at least 45). The THD row of the specification is at tt only. A row of our own at slow_cold and fast_hot (1% or less) waits for the mend of this compression, since it would fail at fast_hot now.
+The pair is sg13_hv_pmos, two fingers of 20/8 µm a side (320 µm² each) with the wells at the tail. Its gate current is below a fA, so the pseudo-resistor carries only its elements' own leakage, and the pair's area, which sets both its 1/f noise and its offset, costs no drop. The 0.15/1 µm lv pair before it gave 3.6 µV at the channel input at fast_hot and spread stage2_drop_mv to 33 mV on the mismatch samples. `bench/dev/stage2_hvpair.sp` compares candidate devices at 10 nA with the gate at vref2 (Vsg, gate current, gate capacitance and noise from 1 to 200 Hz at the gate). At fast_hot and tt (`signoff sim bench/dev/dev.toml stage2_hvpair --corner tt,fast_hot --schematic`) 40/8 µm gives 4.32 and 3.87 µV with Vsg of 0.39 and 0.52 V, and 10/4 µm 7.28 and 6.88 µV. L = 8 µm raises Vsg, so the output stays in saturation up to 0.3 V above vref2 at fast_hot, while the tail keeps 0.18 V at slow_cold. Wells on vdd lost the channel's operating point at slow_cold and 1.32 V.
 
-## Attempt: a pair of thick oxide (not kept)
+With the pair alone the channel lost its operating point on 5 of the 8 slow_cold samples and in the model bench at slow_cold (attempt 18 of the stage 1 notes). A pair of 80/8 µm did not bring them back. The lv pair's gates tunnel, and that conductance was part of what the gmin path of these operating points followed (stage 1 notes, "Gmin path on the mismatch samples"). XGL, a 1/1 µm lv PMOS with its gate on the summing node and its source, drain and well on vref2, puts that conductance back: 0.14, 0.74 and 4.2 pS at zero bias at slow_cold, tt and fast_hot (a one-device sweep of ±50 mV). In the closed loop the summing node sits at vref2 plus the OTA's offset, so XGL carries under 30 fA. With it, copies of the five failing runs and the model deck converged, and so did every run of the sign-off benches.
 
-The committed pair is still 0.15/1 µm. We tried sg13_hv_pmos, two fingers of 20/8 µm a side (320 µm² each) with the wells at the tail, whose gate current is below a fA, so the pseudo-resistor carries only its elements' own leakage and the pair's area costs no drop. `bench/dev/stage2_hvpair.sp` compares candidate devices at 10 nA with the gate at vref2 (Vsg, gate current, gate capacitance and noise from 1 to 200 Hz at the gate). At fast_hot and tt (`signoff sim bench/dev/dev.toml stage2_hvpair --corner tt,fast_hot --schematic`) 40/8 µm gives 4.32 and 3.87 µV with Vsg of 0.39 and 0.52 V, and 10/4 µm 7.28 and 6.88 µV. L = 8 µm raises Vsg, so the output stays in saturation up to 0.3 V above vref2 at fast_hot, while the tail keeps 0.18 V at slow_cold. Wells on vdd lost the channel's operating point at slow_cold and 1.32 V.
-
-Stage 2 alone in closed loop (a deck of this stage with the buffer, not kept): vref2 − out 0.7, −2.4 and 9.3 mV at tt, slow_cold and fast_hot, fH 12.2, 9.5 and 15.4 kHz, fL 0.11, 0.04 and 0.69 Hz, and THD at 100 Hz with 97 mV at its input 0.26, 0.26 and 0.24%. With this commit's stage 1 extracted (`signoff run signoff/alacortexamp.toml` on the working tree of the attempt, attempt 18 of the stage 1 notes):
+Stage 2 alone in closed loop (a deck of this stage with the buffer, without XGL, not kept): vref2 − out 0.7, −2.4 and 9.3 mV at tt, slow_cold and fast_hot, fH 12.2, 9.5 and 15.4 kHz, fL 0.11, 0.04 and 0.69 Hz, and THD at 100 Hz with 97 mV at its input 0.26, 0.26 and 0.24%. In the channel, with stage 1 extracted (`signoff run signoff/alacortexamp.toml` of this commit's sources, and `signoff sim signoff/alacortexamp.toml thd --corner slow_cold,fast_hot` for THD at those corners):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| stage2_drop_mv, nominal | 0.79 mV | −2.36 mV | 9.57 mV |
-| stage2_drop_mv, 8 samples | −0.14 to 2.40 mV | −3.86 to −0.96 mV (the 7 runs that reached it) | 8.84 to 11.05 mV |
-| Gain of a 20 Hz, 1 mV tone (function) | 46.38 dB | 46.35 dB | 46.39 dB |
-| THD at 100 Hz, 1 mV peak (thd) | 0.19% | | |
+| stage2_drop_mv, nominal | 2.29 mV | −1.83 mV | 12.09 mV |
+| stage2_drop_mv, 8 samples | 1.14 to 3.77 mV | −3.28 to −0.66 mV | 10.20 to 13.47 mV |
+| Gain of a 20 Hz, 1 mV tone (function) | 46.39 dB | 46.35 dB | 46.39 dB |
+| THD at 100 Hz, 1 mV peak (thd) | 0.19% | 0.19% | 0.18% |
 | Channel noise | 5.38 µV | 4.68 µV | 6.81 µV |
-| Stage 2 term of the budget (schematic) | 0.18 µV | | 0.29 µV |
+| Stage 2 term of the budget (schematic, without XGL) | 0.18 µV | | 0.29 µV |
 
-Its largest devices are then the pseudo-resistor's elements (0.19 and 0.15 µV at fast_hot) and the mirror. It was not kept because the channel's operating point was lost on 5 of the 8 slow_cold samples and in the model bench at slow_cold, where the committed pair finds every one. A pair of 80/8 µm did not bring them back (one of the five converged on copies of the failing runs). The gates of the lv pair tunnel, and that conductance is part of what the gmin path of these operating points follows (stage 1 notes, "Gmin path on the mismatch samples").
+The largest stage 2 devices in the budget are now the pseudo-resistor's elements (0.19 and 0.15 µV at fast_hot) and the mirror. The stability bench gives pm2 of 87.5 to 89.7 deg at codes 0 and 15 of the three corners. stage2_drop_mv is a row of our own on the nominal netlist, and stage2_drop_mv_mismatch judges the 8 samples at each corner against the same ±20 mV.
 
-On the tone: with this pair and the thick-oxide servo of the stage 1 notes, stage 2 alone kept its gain (2.135 at fast_hot in every 50 ms window of a 97 mV, 20 Hz tone), and an input drift of 90 mV with a 45 ms time constant brought its fall back (2.128, 2.038 and 1.980 over the windows). In the channel at fast_hot out1 rose by about 100 mV after calibration with that servo, and by about 20 mV with this commit's servo, where the tone's gain was 46.21 dB and THD 0.86% on the schematic. So the compression of the section above follows out1's settling, and the pair's headroom sets how much of it stage 2 can take.
+## Compression at the 1 mV tone (mended)
+
+With the 0.15/1 µm pair, stage 2's gain out2/out1 fell over the three periods of the function bench's 1 mV, 20 Hz tone (about ±200 mV at out2) from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot, while stage 1's output amplitude held (`--at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure stages`). THD at 100 Hz was 0.15% at slow_cold and 2.65% at fast_hot. That pair's tail sat only 0.2 to 0.3 V above vref2, so XM2 left saturation once out2 rose 0.1 to 0.15 V above vref2, and out2's mean was still following out1's settling after calibration (stage 1 notes, "Settling after calibration"), so the tone's top peak ran into that limit. Stage 2 alone with the thick-oxide pair kept its gain at fast_hot (2.135 in every 50 ms window of a 97 mV, 20 Hz tone), and an input drift of 90 mV with a 45 ms time constant brought the fall back (2.128, 2.038 and 1.980 over the windows), so what is left depends on how far out1 moves after calibration. With this commit's servo out1 moves about 20 mV over the tone at fast_hot (schematic, without XGL), and THD is 0.18 to 0.19% at every corner. thd_pct_corners, a row of our own, judges it at slow_cold and fast_hot against the specification's 1%.
 
 ## Attempt: a gate-current return of its own (not kept)
 
-This section records an attempt on the noise of this stage that was not kept. The committed ota5t still has the 0.15/1 µm pair of the section Results. The attempt's replica, servo and sinks sat inside ota5t, and its pair was 4 µm² a device. It met the noise within 0.1 µV, but on the slow_cold mismatch samples the output moved from −46 to +75 mV and two of eight runs found no operating point, so the row stage2_drop_mv would fail there (subsection Open issues of this attempt).
+This section records an attempt on the noise of this stage that was not kept, made when the pair was still 0.15/1 µm. The attempt's replica, servo and sinks sat inside ota5t, and its pair was 4 µm² a device. It met the noise within 0.1 µV, but on the slow_cold mismatch samples the output moved from −46 to +75 mV and two of eight runs found no operating point, so the row stage2_drop_mv would fail there (subsection Open issues of this attempt).
 
 ### Why the pair grew
 
