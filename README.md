@@ -49,7 +49,7 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` of this co
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 | Logic flow: KLayout DRC markers on the filled layout (stretch) | 0 | 13 | | | flow | missed: density rules of a whole chip, met by the chip's fill |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of CICOMMIT on a clean clone with an empty HOME (CISECONDS s on 8 cores). Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. THD at slow_cold and fast_hot and stage 2's output on the samples are rows of our own. Stage 2's thick-oxide pair came in with this table, and with its devices the mismatch draws of the sensor moved, so the samples are other draws than in earlier tables: sample 3 latches code 14 at tt and fast_hot and misses the fH row on the samples (`signoff/pending`). After calibration the output takes 9.3 s at tt to settle within 1 mV, and at fast_hot it is within 2 mV after 1.4 s but wanders by up to 1.5 mV (doc/notes/stage1.md, "Settling after calibration"). A third stage 1 and a thick-oxide servo, built for the noise row and not kept, are recorded there.
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of 247d9a4 on a clean clone with an empty HOME (755 s on 8 cores). Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. THD at slow_cold and fast_hot and stage 2's output on the samples are rows of our own. Stage 2's thick-oxide pair came in with this table, and with its devices the mismatch draws of the sensor moved, so the samples are other draws than in earlier tables: sample 3 latches code 14 at tt and fast_hot and misses the fH row on the samples (`signoff/pending`). After calibration the output takes 9.3 s at tt to settle within 1 mV, and at fast_hot it is within 2 mV after 1.4 s but wanders by up to 1.5 mV (doc/notes/stage1.md, "Settling after calibration"). A third stage 1 and a thick-oxide servo, built for the noise row and not kept, are recorded there.
 
 The drawn cells, from `signoff run signoff/ota_fc.toml` and `signoff run signoff/stage1_feedback.toml` (DRC, LVS and extraction by signoff, with one row of our own on each cell):
 
