@@ -2,12 +2,12 @@
 
 * BIAS AND TAIL
 XPD ibias ibias vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; diode on 20 nA, 16 nA/um, gm/ID 28
-XPT tail ibias vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; tail 1:1, Vsd 0.4 V at slow_cold
+XPT tail ibias vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; tail 1:1, Vsd 0.18 V at slow_cold under the thick-oxide pair
 
 * INPUT PAIR
 * Thick oxide, so the pair draws no gate current through the pseudo-resistor. Wells at the tail,
 * since with wells on vdd the channel's operating point was not found at slow_cold and 1.32 V.
-XM1 mirror inp tail tail sg13_hv_pmos w=40u l=8u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; long for Vsg, XM2 saturated 0.3 V above vref2 at fast_hot, tail Vsd 0.15 V at slow_cold
+XM1 mirror inp tail tail sg13_hv_pmos w=40u l=8u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; long for Vsg, XM2 saturated 0.3 V above vref2 at fast_hot
 XM2 out inn tail tail sg13_hv_pmos w=40u l=8u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; matched to XM1, 320 um2 for 1/f noise and offset
 * The thick-oxide gates leave the summing node with the pseudo-resistor alone, whose elements
 * saturate while the loop is open, and the operating point was lost on slow_cold samples.
