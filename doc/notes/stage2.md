@@ -109,7 +109,7 @@ At DC the stage is a follower through the pseudo-resistor, so the pair's offset 
 
 ## Thick-oxide pair
 
-The pair is sg13_hv_pmos, two fingers of 20/8 µm a side (320 µm² each) with the wells at the tail. Its gate current is below a fA, so the pseudo-resistor carries only its elements' own leakage, and the pair's area, which sets both its 1/f noise and its offset, costs no drop. The 0.15/1 µm lv pair before it gave 3.6 µV at the channel input at fast_hot and spread stage2_drop_mv to 33 mV on the mismatch samples. `bench/dev/stage2_hvpair.sp` compares candidate devices at 10 nA with the gate at vref2 (Vsg, gate current, gate capacitance and noise from 1 to 200 Hz at the gate). At fast_hot and tt (`signoff sim bench/dev/dev.toml stage2_hvpair --corner tt,fast_hot --schematic`) 40/8 µm gives 4.32 and 3.87 µV with Vsg of 0.39 and 0.52 V, and 10/4 µm 7.28 and 6.88 µV. L = 8 µm raises Vsg, so the output stays in saturation up to 0.3 V above vref2 at fast_hot, while the tail keeps 0.18 V at slow_cold. Wells on vdd lost the channel's operating point at slow_cold and 1.32 V.
+The pair is sg13_hv_pmos, two fingers of 20/8 µm a side (320 µm² each) with the wells at the tail. Its gate current is below a fA, so the pseudo-resistor carries only its elements' own leakage, and the pair's area, which sets both its 1/f noise and its offset, costs no drop. The 0.15/1 µm lv pair before it gave 3.6 µV at the channel input at fast_hot and spread stage2_drop_mv to 33 mV on the mismatch samples. The second part of `bench/dev/stage2_pair.sp` compares thick-oxide candidates at 10 nA with the gate at vref2, the well at the source and the drain 50 mV below the gate (Vsg, gate current, gate capacitance and noise from 1 to 200 Hz at the gate). At fast_hot and tt (`signoff sim bench/dev/dev.toml stage2_pair --corner tt,fast_hot --schematic`) 40/8 µm gives 4.32 and 3.87 µV with Vsg of 0.39 and 0.52 V, and 10/4 µm 7.28 and 6.88 µV. L = 8 µm raises Vsg, so the output stays in saturation up to 0.3 V above vref2 at fast_hot, while the tail keeps 0.18 V at slow_cold. Wells on vdd lost the channel's operating point at slow_cold and 1.32 V.
 
 With the pair alone the channel lost its operating point on 5 of the 8 slow_cold samples and in the model bench at slow_cold (attempt 18 of the stage 1 notes). A pair of 80/8 µm did not bring them back. The lv pair's gates tunnel, and that conductance was part of what the gmin path of these operating points followed (stage 1 notes, "Gmin path on the mismatch samples"). XGL, a 1/1 µm lv PMOS with its gate on the summing node and its source, drain and well on vref2, puts that conductance back: 0.14, 0.74 and 4.2 pS at zero bias at slow_cold, tt and fast_hot (a one-device sweep of ±50 mV). In the closed loop the summing node sits at vref2 plus the OTA's offset, so XGL carries under 30 fA. With it, copies of the five failing runs and the model deck converged, and so did every run of the sign-off benches.
 
