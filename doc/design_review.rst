@@ -101,7 +101,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
      - The .ac, .noise and loop-gain benches linearise at .op, and a failed .op silently falls back to a transient operating point with the servo at its rail.
      - medium
      - ``calibrate``, ``stability``, ``psrr`` and the model bench switch the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance. Each gmin step gets up to 1000 Newton iterations (``itl2``), since the servo's return from its rail near a shunt of 1e-12 S took more than the default 50 on three extracted samples (``bench/dev/op_gmin_path.sp``, stage 1 notes). The step factor of the gmin stepping is held at 1.1 (``gminfactor``), which takes a third of the CPU of ngspice's 10 at the same rate of failed ops on mismatch draws (stage 1 notes, "Step factor").
-     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 with stage 1 extracted, and 8 of 8 at slow_cold and fast_hot too (outside CI). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners): 286 ops converged; the two that fail (slow_cold, 1.32 V, sample 5, codes 0 and 6) are an open item of the stage 1 notes. Thick-oxide gates in the servo or in stage 2's pair lost ops at slow_cold in ``signoff run`` (attempts 16 and 18 of the stage 1 notes). Stage 2's thick-oxide pair is in this commit with a 1 µm² thin-oxide gate from its summing node to VREF2 (XGL), whose conductance the gmin path follows, and every op of ``signoff run`` was found with it (attempt 19).
+     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 at each of the three corners with stage 1 extracted (``.ci/run`` of 247d9a4). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners) found 286 ops before stage 2's thick-oxide pair; on the draws of this commit its slow_cold points at 1.32 V found 31 of 32, and the one that fails (sample 3, code 8) is an open item of the stage 1 notes. Thick-oxide gates in the servo or in stage 2's pair lost ops at slow_cold in ``signoff run`` (attempts 16 and 18 of the stage 1 notes). Stage 2's thick-oxide pair is in this commit with a 1 µm² thin-oxide gate from its summing node to VREF2 (XGL), whose conductance the gmin path follows, and every op of ``signoff run`` was found with it (attempt 19).
    * - S1
      - Filtered bias lines hold an old code. vbn and vcp follow ibias, which the code sets, and a filter slow enough to cut 1/f noise (τ ≥ 0.3 s) still holds code 8's level when a later code latches. The replica is the same cell and gets 8 cycles to settle at power-up.
      - high
