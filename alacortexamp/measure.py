@@ -401,7 +401,7 @@ def _settle(arguments):
 BUDGET_TERMS = (
     ("pair_gate", r"xstage1\.xota\.xmn1\..*_(igs|igd)$"),
     ("pair", r"xstage1\.xota\.xm[np]1\."),
-    ("dc_sink", r"xstage1\.xfb\.xdc\.xsk\."),
+    ("dc_sink", r"xstage1\.xfb\.xdc\.xs[kl]\."),  # the sink and the leak device that shares its current
     ("dc_servo", r"xstage1\.xfb\.xdc\.x(at|ap|an|ad|am)\."),
     ("dc_rest", r"xstage1\.xfb\.xdc\."),
     ("ota1_other", r"xstage1\.xota\."),

@@ -70,8 +70,8 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - 12
      - Gate current through stage 2's pseudo-resistor pulls its output below VREF2, by up to 170 mV at slow_cold, out of the available swing.
      - high
-     - Stage 2's input pair is thick oxide (2 × 20/8 µm, wells at the tail), so it draws no gate current, and it has a pseudo-resistor of its own (``ip/pseudores_stage2.spice``, elements 0.15/12 µm). The drop is bounded to ±20 mV at every corner, on the nominal netlist and on the mismatch samples, by two rows of the project's own configuration.
-     - ``stage2_drop_mv`` (calibrate, every corner, extracted): 2.3 mV at tt, −1.8 mV at slow_cold and 12.1 mV at fast_hot, met. ``stage2_drop_mv_mismatch``: −3.3 to 13.5 mV on the 24 samples, met.
+     - Stage 2 has a pseudo-resistor of its own (``ip/pseudores_stage2.spice``, elements 0.15/12 µm). Its input pair is thin oxide, 1/4 µm with wells on vdd, and a tunnelling return (XK, a 2.3/1 µm lv gate biased the other way round) with a junction leak (XJ) takes the pair's gate current out of the summing node (stage 2 notes, "Thin-oxide pair with a tunnelling return"). A thick-oxide pair that drew no gate current was taken out, since the specification's devices are sg13_lv MOS, cap_cmim and rppd. The drop is judged against ±20 mV at every corner, on the nominal netlist and on the mismatch samples, by two rows of the project's own configuration.
+     - ``stage2_drop_mv`` (calibrate, every corner, extracted): −1.5 mV at tt, 7.0 mV at slow_cold and 5.1 mV at fast_hot, met. ``stage2_drop_mv_mismatch``: −6.4 to 17.2 mV on 23 of the 24 samples; slow_cold sample 3 gives 36.9 mV, open in ``signoff/pending``.
    * - 13
      - A gate-current mirror at 6 pA adds its own shot noise, about 3.8 µV with a 1:1 mirror and a matched dummy, and breaks the noise limit.
      - medium
@@ -80,8 +80,8 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - R1
      - Each part of the input device's gate current makes its own shot noise, so a 60/10 µm device at fast_hot draws 15 pA net and makes the noise of 116 pA. With C1 = 200 pF at bcs that term alone is 5.4 µV.
      - high
-     - C1 = 400 units and C2 = 4 units. The pair is four 10/15 µm fingers a side, whose gate noise at fast_hot is 77 pA equivalent (``bench/dev/input_gate_noise.sp``). Five recorded attempts on the noise (``doc/notes/stage1.md``). The row is still missed at tt and fast_hot and stands in ``signoff/pending`` with its analysis.
-     - ``bench/dev/input_gate_noise.sp`` at the three corners (gate short-circuit noise). ``bench/dev/channel_noise.sp`` at tt, fast_hot and slow_cold. ``calibrate`` noise_uvrms, extracted: 6.32, 5.70 and 7.72 µV at tt, slow_cold and fast_hot (.ci/run of 0eb7968).
+     - C1 = 400 units and C2 = 4 units. The pair is four 10/15 µm fingers a side, whose gate noise at fast_hot is 77 pA equivalent (``bench/dev/input_gate_noise.sp``). The attempts on the noise are recorded in ``doc/notes/stage1.md`` ("Noise budget"). With OTA1's bias units, sink diode and folding sinks given area, a leak device beside the DC path's sink and more area in the servo (attempts 20 to 22), the row is met at every corner.
+     - ``bench/dev/input_gate_noise.sp`` at the three corners (gate short-circuit noise). ``bench/dev/channel_noise.sp`` at tt, fast_hot and slow_cold. ``calibrate`` noise_uvrms, extracted: 5.13, 4.48 and 5.92 µV at tt, slow_cold and fast_hot (``signoff run`` of this commit; 6.32, 5.70 and 7.72 µV in the .ci/run of 0eb7968).
    * - R2
      - The device table was taken at tt's node voltages. At fast_hot a 150/4 µm device reverses its gate current, and the net current moves 0.14 pA per mV of drain voltage.
      - high
@@ -95,27 +95,27 @@ The plan of the channel was reviewed before design work by reviewers who had no 
    * - R4
      - Stage 2's elements leak about 0.39 pA onto its summing node at fast_hot, which fixes fL2 at 1.64 Hz or more at a 20 mV drop.
      - high
-     - A pseudo-resistor of stage 2's own with 0.15/12 µm elements and 8/4 µm followers: 0.093 pA on the summing node at fast_hot with the 0.15/1 µm lv pair of that time. C1b = 18 and C2b = 8 units. The pair is now thick oxide (2 × 20/8 µm), with no gate current on the summing node (stage 2 notes, "Thick-oxide pair").
-     - ``bench/dev/stage2_leak.sp`` at fast_hot (summing-node current against the pseudo-resistor's DC sweep). ``stage2_drop_mv`` and ``fl_hz`` at every corner: 12.1 mV and 1.36 Hz at fast_hot, extracted, and ``stage2_drop_mv_mismatch`` on the 8 samples of each corner: −3.3 to 13.5 mV.
+     - A pseudo-resistor of stage 2's own with 0.15/12 µm elements and 8/4 µm followers: 0.093 pA on the summing node at fast_hot with the 0.15/1 µm lv pair of that time. C1b = 18 and C2b = 8 units. The pair is now 1/4 µm of thin oxide, whose gate current (0.35 and 1.25 pA at tt and fast_hot) a tunnelling return and a junction leak take out of the summing node (stage 2 notes).
+     - ``bench/dev/stage2_leak.sp`` at fast_hot (summing-node current against the pseudo-resistor's DC sweep). ``stage2_drop_mv`` and ``fl_hz`` at every corner: 5.1 mV and 1.38 Hz at fast_hot, extracted, and ``stage2_drop_mv_mismatch`` on the 8 samples of each corner: −6.4 to 36.9 mV, open at slow_cold sample 3.
    * - R5
      - The .ac, .noise and loop-gain benches linearise at .op, and a failed .op silently falls back to a transient operating point with the servo at its rail.
      - medium
      - ``calibrate``, ``stability``, ``psrr`` and the model bench switch the fallback off (``optran 1 1 1 0 0 0``), so a failed op stops the run. The decks' small-signal ops run at ngspice's default reltol (1e-3), since at 1e-4 the servo's op was found only by chance. Each gmin step gets up to 1000 Newton iterations (``itl2``), since the servo's return from its rail near a shunt of 1e-12 S took more than the default 50 on three extracted samples (``bench/dev/op_gmin_path.sp``, stage 1 notes). The step factor of the gmin stepping is held at 1.1 (``gminfactor``), which takes a third of the CPU of ngspice's 10 at the same rate of failed ops on mismatch draws (stage 1 notes, "Step factor").
-     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 at each of the three corners with stage 1 extracted (``.ci/run`` of 247d9a4). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners) found 286 ops before stage 2's thick-oxide pair; on the draws of this commit its slow_cold points at 1.32 V found 31 of 32, and the one that fails (sample 3, code 8) is an open item of the stage 1 notes. Thick-oxide gates in the servo or in stage 2's pair lost ops at slow_cold in ``signoff run`` (attempts 16 and 18 of the stage 1 notes). Stage 2's thick-oxide pair is in this commit with a 1 µm² thin-oxide gate from its summing node to VREF2 (XGL), whose conductance the gmin path follows, and every op of ``signoff run`` was found with it (attempt 19).
+     - ``calibrate`` at every corner, at both supply ends of tt and at the crossings: every op converged. ``stability`` at the three corners and both codes: every op converged. ``calibrate --samples 8``: 8 of 8 at each of the three corners with stage 1 extracted (``signoff run`` of this commit). Outside CI, ``bench/dev/op_codes.sp`` on 288 mismatch points (8 samples, three supplies, four codes, three corners) found 286 ops before stage 2's thick-oxide pair; with the servo of attempt 21 (stage 1 notes) its slow_cold points at 1.32 V found 32 of 32 on the stage 2 of 247d9a4, and it was not rerun on this commit's thin-oxide stage 2. Thick-oxide gates, which the specification's device list does not include, lost ops at slow_cold (attempts 16 and 18 of the stage 1 notes). With the thin-oxide stage 2 of this commit every op of ``signoff run`` was found; a draft of it lost the op of ``stability`` at slow_cold and code 15 with the servo of 247d9a4 (stage 2 notes).
    * - S1
      - Filtered bias lines hold an old code. vbn and vcp follow ibias, which the code sets, and a filter slow enough to cut 1/f noise (τ ≥ 0.3 s) still holds code 8's level when a later code latches. The replica is the same cell and gets 8 cycles to settle at power-up.
      - high
-     - No filter on any bias line of ota_fc. In the third design (stage 1 notes, "Third design (not kept)") OTA1's other devices got area only where the bias lines stay fast: sinks of 2/160 µm units put about 60 pF on vbn, the replica read the previous trial's code, and they went back to 1/80 µm. The calibrate bench can start from a supply ramp (``ramp_us``) instead of its operating point.
-     - ``calibrate --schematic`` from its operating point against ``--at ramp_us=10`` (a 10 µs supply ramp) on this commit: 202.93 and 202.93 Hz at slow_cold (1.08 V), 207.16 and 207.16 Hz at fast_hot (1.32 V). The replica's trials against the settled sensor: ``bench/dev/calibrate_trace.sp`` and ``sensor_kickback --at code=4,6,7,9`` (sensor notes, "Replica settling between trials").
+     - No filter on any bias line of ota_fc. OTA1's other devices got area only where the bias lines stay fast. In the third design (stage 1 notes, "Third design (not kept)") sinks of 2/160 µm units put about 60 pF on vbn behind one 12 nA diode, the replica read the previous trial's code, and they went back to 1/80 µm. In this commit vbn is driven by a sink diode of 7 units at 84 nA (sensor notes, "Fold margin"), so the sinks are 2/160 µm units again and vbn settles about as fast as it did with 1/80 µm units on one diode. The calibrate bench can start from a supply ramp (``ramp_us``) instead of its operating point.
+     - ``calibrate --schematic`` from its operating point against ``--at ramp_us=10`` (a 10 µs supply ramp) on this commit: 201.53 and 201.53 Hz at slow_cold (1.08 V), 207.40 and 207.40 Hz at fast_hot (1.32 V). ``calibrate --samples 8`` with stage 1 extracted, every sample inside 176 to 224 Hz at the three corners (189.3 to 209.0 Hz, ``signoff run`` of this commit). The replica's trials against the settled sensor: ``bench/dev/calibrate_trace.sp`` and ``sensor_kickback --at code=4,6,7,9`` (sensor notes, "Replica settling between trials"), not rerun on this commit.
    * - S2
      - The DC path's sink carries the net gate current in weak inversion and adds 2q times it as shot noise at the summing node, a second gate term.
      - high
      - Budgeted as its own term of the channel's noise budget. In the third design the drains sat at vref, the gate's noise followed its net current (34 pA at fast_hot), and the sink with a leakage device carried that same current.
-     - ``bench/dev/channel_noise.sp`` then ``python3 -m alacortexamp.measure budget`` at tt and fast_hot (stage 1 notes, "Noise budget"): on this commit gate term 1.21 and 2.35 µV, sink 1.16 and 1.39 µV; on the third design gate term 0.81 and 1.53 µV, sink and leakage device 0.86 and 1.77 µV. ``calibrate`` noise_uvrms at every corner (open, ``signoff/pending``).
+     - ``bench/dev/channel_noise.sp`` then ``python3 -m alacortexamp.measure budget`` at tt and fast_hot (stage 1 notes, "Noise budget"): on this commit gate term 1.22 and 2.38 µV, sink with its leak device 1.15 and 1.40 µV; on the third design gate term 0.81 and 1.53 µV, sink and leakage device 0.86 and 1.77 µV. ``calibrate`` noise_uvrms at every corner: 5.13, 4.48 and 5.92 µV, met (``signoff run`` of this commit).
    * - S3
      - A low-pass between the servo and the sink cannot cut the amplifier's noise without taking the loop's phase margin from 71° to about 17°.
      - high
-     - No filter in the servo loop. The third design cut the servo's share at fast_hot (2.87 to 0.60 µV) with a PMOS leakage device at Vsg = 0 that carries most of the gate current there, so the servo's own sink carries a few pA and its gm, which scales the servo's noise, falls with it. Servo inputs of more area were rejected, since their gate current through R_in moved out1 by up to 528 mV. Neither is in this commit, whose servo gives 2.33 and 2.88 µV at tt and fast_hot. A servo with thick-oxide inputs took the share to 0.86 and 0.90 µV (against 2.22 and 2.87 µV at that time) by area alone and met the noise row at every corner with stage 1 extracted, and it is not kept: without the lv inputs' offset step the sink did not follow the change of code, and operating points at slow_cold were lost (stage 1 notes, "Thick-oxide servo (not kept)").
+     - No filter in the servo loop. A PMOS leak device of 3/40 µm at Vsg = 0 (XSL) carries a fixed part of the gate current where it is largest, at fast_hot, so the servo's own sink carries less and its gm, which scales the servo's noise, falls; it is sized against the extracted gate current and passes at most 41% of the smallest at fast_hot (the third design's 10/40 µm device, sized on the schematic, passed more than the extracted gate and railed the servo). The servo's non-inverting input and tail got area. The servo's share is 2.10 and 1.60 µV at tt and fast_hot, against 1.0 µV in the plan: the 2/2 µm inverting input cannot grow, since its gate current through R_in moves out1, and a PMOS diode in the sink's source that met 1.0 µV lost operating points at tt and slow_cold. A servo with thick-oxide inputs took the share to 0.90 µV, and it is outside the specification's devices (stage 1 notes, "Thick-oxide servo (not kept)").
      - Servo share from the budget (stage 1 notes). ``calibrate`` fl_hz and fl_hz_mismatch at every corner. On the third design the channel's response from ``calibrate`` (ac.dat) rose to midband with no peaking below 10 Hz at tt and fast_hot, and its settling, which the leakage device slowed at fast_hot, is in the stage 1 notes.
    * - S4
      - The C1 trade ignored the low cut-off: at 250 units fL reaches about 2.3 Hz at fast_hot.

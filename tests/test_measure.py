@@ -364,6 +364,7 @@ inoise_total_n.xchannel.xstage1.xota.xmn1.nsg13_lv_pmos_igd = 1.6000000000e-06
 inoise_total_n.xchannel.xstage1.xota.xmn1.nsg13_lv_pmos_idid = 6.0000000000e-04
 inoise_total_n.xchannel.xstage1.xota.xmp1.nsg13_lv_pmos = 3.0000000000e-06
 inoise_total_n.xchannel.xstage1.xfb.xdc.xsk.nsg13_lv_nmos = 1.0000000000e-06
+inoise_total_n.xchannel.xstage1.xfb.xdc.xsl.nsg13_lv_pmos = 1.0000000000e-06
 inoise_total_n.xchannel.xstage1.xfb.xdc.xan.nsg13_lv_pmos = 1.0000000000e-06
 inoise_total_n.xchannel.xbias.xr1.xr1.nr1_body thermal noise = 6.0000000000e-07
 inoise_total_n.xchannel.xstage2.xota.xm1.nsg13_lv_pmos = 1.0000000000e-06
@@ -375,7 +376,7 @@ def test_budget_groups_devices_once():
     figures = dict(measure.noise_budget(SUMMARY.splitlines()))
     assert figures["pair"] == pytest.approx(math.sqrt(18) * 1e-6)
     assert figures["pair_gate"] == pytest.approx(2.0e-6)
-    assert figures["dc_sink"] == pytest.approx(1e-6)
+    assert figures["dc_sink"] == pytest.approx(math.sqrt(2) * 1e-6)
     assert figures["dc_servo"] == pytest.approx(1e-6)
     assert figures["stage2"] == pytest.approx(1e-6)
     assert figures["rest"] == 0

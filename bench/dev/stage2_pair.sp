@@ -12,6 +12,8 @@ cs s 0 1k
 hout out 0 vd 1
 xm d g s b sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 
+* Thick oxide is outside the specification's devices (sg13_lv MOS, cap_cmim, rppd). This part is the
+* record of the thick-oxide pair that was tried and taken out (doc/notes/stage2.md).
 * THICK-OXIDE DEVICE WITH ITS WELL AT ITS SOURCE AND ITS DRAIN 50 MV BELOW THE GATE
 vgh gh 0 {0.3*vdd} ac 0
 vdh dh 0 {0.3*vdd-0.05}

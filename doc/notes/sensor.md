@@ -234,16 +234,42 @@ To set the trim on the final ota_fc:
 3. Move VTH by n = (200/mean − 1)/s units, with s = 0.023 × fH step / ramp step, using the mean of the corners' means, in steps of half a unit.
 4. Rerun step 1 and the kickback check of "Kickback at the decision".
 
-Stage 2's thick-oxide pair and its leak gate XGL (stage 2 notes) moved the mismatch draws of every instance after stage 2 in the netlist, the sensor's included, so the samples of later runs are other draws. In the `signoff run` of that commit's sources sample 3 latches code 14 at tt and fast_hot and 15 at slow_cold, seven to eleven codes above the nominal, while its stage 1 at code 8 is within 2% of the nominal's: 255.7 and 303.3 Hz after calibration at tt and fast_hot. Its sensor reads Gm far low. The integrator's ramp over each trial, from a copy of the run's deck that saves the sensor's nodes (reset level to the value at the cmp_clk edge, 15.3 µs):
+In the `signoff run` of 247d9a4 sample 3 latched code 14 at tt and fast_hot and 15 at slow_cold, seven to eleven codes above the nominal, while its stage 1 at code 8 was within 2% of the nominal's: 255.7 and 303.3 Hz after calibration at tt and fast_hot. The section "Fold margin" below gives the cause and the fix.
 
-| Trial | Nominal tt | Sample 3, tt |
+## Fold margin
+
+A copy of the tt sample 3 run deck of that commit (calibrate, stage 1 extracted, not kept) saved the replica's nodes. The integrator's ramp over each trial, from the reset level to the value at the cmp_clk edge (15.3 µs), and the replica's right fold node (foldr, the drain of the input device on inn) at the end of the trial:
+
+| Trial | Nominal tt: code, ramp, foldr | Sample 3, tt: code, ramp, foldr |
 |---|---|---|
-| 1 | code 8, 80.4 mV | code 8, 67.2 mV |
-| 2 | code 4, 69.4 mV | code 12, 54.4 mV |
-| 3 | code 6, 72.7 mV | code 14, 69.4 mV |
-| 4 | code 7, 76.5 mV | code 15, 79.3 mV |
+| 1 | 8, 80.3 mV, 0.250 V | 8, 67.1 mV, 0.446 V |
+| 2 | 4, 69.3 mV, 0.235 V | 12, 54.3 mV, 0.732 V |
+| 3 | 6, 72.6 mV, 0.257 V | 14, 69.3 mV, 0.618 V |
+| 4 | 7, 76.4 mV, 0.254 V | 15, 79.2 mV, 0.528 V |
 
-The reset level is the same within 1.5 mV and the quarter step within 0.06 mV, so the ramp itself is short: 16% at code 8, and at code 12 it is below code 8's, where the nominal rises by about 2.7 mV a code. Stage 1 at code 14 gives 255.7 Hz, so the shared bit lines do reach the OTA. The replica or its bias does not follow the code within a trial on this draw, which is the subject of "Replica settling between trials". It is not analysed further yet, and it is the first thing to look at for fh_cal_hz_mismatch.
+The fold node of the nominal sits at one sink Vgs (0.25 V), and the sample's right fold node rose to 0.45 to 0.79 V: that side's folding sink carried less than its input device, so its cascode branch was cut off and the replica's output current stopped following Gm times the quarter step. In ota_fc each folding sink (7 units) stands only one unit (12 nA at code 8) above its input device's half of the tail (6 units), and the quarter step moves about 9% of that half across the pair, which leaves about 6% of the sink's current for mismatch. vbn came from one 2/4 µm PMOS bias unit into one 1/80 µm sink diode, whose mismatch sets both sinks together. On this draw the margin was gone: the ramp was 16% short at code 8, and at code 12, where the pair takes 17% more current while vbn was still rising from code 8's level (216.7 mV at the start of the trial, 222.9 mV at its end, 229.7 mV three trials later), it was shorter still.
+
+The fix is in ota_fc, so stage 1 and the replica share it: the sink diode is 7 units of 1/80 µm, 1:1 with each sink, fed by 7 bias units (XPB1), which cuts the mismatch of vbn by √7 and drives vbn with 84 nA instead of 12 nA. The bias units (XPD, XPT, XPB1, XPB2) went from 2/4 to 4/8 µm at the same W/L for their 1/f noise (stage 1 notes, "Noise budget", attempt 20). Stage 1 draws 72 nA more at code 8 (about 86 nW at 1.2 V), and the replica only while the sensor runs.
+
+Calibrate with stage 1 extracted, 8 samples at each corner (`signoff sim signoff/alacortexamp.toml calibrate --corner tt,fast_hot,slow_cold --samples 8 -j 2` on the working tree of this change, with stage 2's thick-oxide pair of that time):
+
+| Corner | Nominal: code, fH | Samples: codes, fH |
+|---|---|---|
+| tt | 6, 193.1 Hz | 5 to 8, 183.1 to 209.4 Hz |
+| fast_hot | 3, 202.9 Hz | 1 to 4, 182.6 to 210.0 Hz |
+| slow_cold | 11, 192.8 Hz | 9 to 14, 178.0 to 208.0 Hz |
+
+Every sample is inside 176 to 224 Hz. Sample 3 now calibrates to code 5 and 185.0 Hz at tt.
+
+The folding sinks, the sink diode and the sink replicas then went to 2/160 µm units (stage 1 notes, attempt 22), which puts about four times the gate area on vbn. With the 7-unit diode vbn settles about as fast as with 1/80 µm units on one diode, and the `signoff run` of this commit (stage 2 of thin oxide, stage 1 extracted) gives:
+
+| Corner | Nominal: code, fH | 8 samples, fH |
+|---|---|---|
+| tt | 7, 199.3 Hz | 190.1 to 207.0 Hz |
+| fast_hot | 3, 201.5 Hz | 193.0 to 209.0 Hz |
+| slow_cold | 11, 190.8 Hz | 189.3 to 204.0 Hz |
+
+The supply ends at tt give 198.8 and 200.0 Hz. The ladder stays at VTH = 43 units: the lowest sample sits 7.6% above 176 Hz and the highest 6.7% below 224 Hz. The kickback check of "Kickback at the decision" was not rerun, since ota_fc's output stage and the integrator's load did not change.
 
 ## Replica settling between trials
 

@@ -33,7 +33,8 @@ At L = 10 µm every finger up to 30 µm wide reverses the current at fast_hot (�
 A slow servo holds out1 at vref by driving an NMOS sink whose drain is the summing node. The pseudo-resistor stays in parallel, so the residue through it is set by the servo's offset, not by matching pA currents.
 
 - Sink: lv NMOS 0.15/100 µm. It passes about 190 pA at Vgs = 0 at fast_hot (`sink_dc`), so its source sits one PMOS diode (8/40 µm, 3 nA) below vref and its gate can go below its source. Its gate sits 0.07 V above its source at tt and 0.03 V below at fast_hot.
-- Amplifier: PMOS-input 5-transistor stage at 3 nA. The inverting input is 2/2 µm, because its gate current flows through the integrator resistor. The non-inverting input has the same W/L at 8/8 µm, since its gate current flows into vref.
+- Leak device XSL: lv PMOS 3/40 µm at Vsg = 0 from the summing node to the sink's source level, its well on the summing node. It passes 8.7 pA at fast_hot at either supply end and 0.45 pA at tt, a fixed part of the input pair's gate current where that current is largest, so the sink carries less there and its gm, which scales the servo's noise, falls (attempt 21 of "Noise budget"). It is sized against the extracted gate current: at fast_hot the sink carried 21.3, 28.7, 39.1 and 55.5 pA at codes 0, 3, 8 and 15 at 1.32 V and 27.0 to 59.0 pA at 1.08 V, and XSL passes at most 41% of the smallest. The third design's leak device of 10/40 µm had been sized on the schematic's current and passed more than the extracted gate (section "Third design (not kept)").
+- Amplifier: PMOS-input 5-transistor stage at 3 nA. The inverting input is 2/2 µm, because its gate current flows through the integrator resistor. The non-inverting input has the same W/L at 16/16 µm, since its gate current flows into vref, and the tail is 4/32 µm; both got area for 1/f in attempt 21. The mirror stays 2/40 µm: at 4/80 µm its length no longer matched the source level sink XSI's and out1 moved by −40 mV at fast_hot and 1.08 V.
 - Integrator: two pseudores in series from out1 into the inverting input (R_in), C_int = 5 units of 8 pF from the amplifier output, and C_in = 1 pF from out1. The proportional path C_in/C_int adds damping that does not rest on the pseudo-resistor across C2. The loop is s² + s(k·gm/C2 + 1/(R·C2)) + gm/(R_in·C_int·C2), with k = C_in/C_int and gm the sink's.
 
 Calibrate at the latched code (dcpath_pa, pseudores_pa and out1_offset_mv are printed from the operating point of the .ac):
@@ -44,7 +45,7 @@ Calibrate at the latched code (dcpath_pa, pseudores_pa and out1_offset_mv are pr
 | fast_hot | 3 | 23.3 pA | 0.269 pA | −21.8 mV | 0.46 pA |
 | slow_cold | 14 | 11.6 pA | 0.087 pA | −28.8 mV | 0.10 pA |
 
-The offset of out1 is the inverting input's gate current (about 0.1 pA at tt) times R_in, and it uses 85 to 90% of the pseudo-resistor's budget at tt and slow_cold. Under mismatch it goes past it (below).
+The offset of out1 is the inverting input's gate current (about 0.1 pA at tt) times R_in, and it uses 85 to 90% of the pseudo-resistor's budget at tt and slow_cold. At fast_hot a second part adds to it: the mirror diode XAD sits at Vgs = Vds = 0.03 V, out of saturation, which gives the amplifier about −23 mV of systematic input offset (operating points of the schematic, attempt 21), and the pseudo-resistor's elements across C2 leak 0.39 pA there on the extracted netlist. Under mismatch it goes past it (below).
 
 A DC path with an lv sink has a second stable state. With the servo's output at its upper rail, the lv sink's gate tunnels into its source and into the summing node. Once the gate supplies all of the current that holds the source level, the source rises to the summing node's level and the sink can no longer pull that node down, so nothing brings the servo back. We met this state on the thick-oxide servo of the section "Thick-oxide servo (not kept)", whose output stage and source level are the same as here, and it held for 2 s in a transient. This commit's servo also sources up to its 3 nA tail into the sink's gate. A transient of this commit's extracted channel at fast_hot and code 3 (a copy of calibrate's run deck, not kept, from the operating point of the code, a 6 nA pulse into the sink's gate from 50 to 100 ms, 1.5 s in all) did not enter it: the gate rose to 1.09 V, the source to 0.61 V (vref 0.66 V) and out1 to the upper rail, and after the pulse the source came back to 0.48 V. The servo then wound up the other way: its output fell to near 0 V, out1 went to the lower rail, and the gate was still climbing at about 40 mV/s at 1.5 s. So a stronger push than this one is needed to latch this netlist, and its recovery from a large upset takes seconds. The sign-off benches all start from an operating point in regulation. The thick-oxide sink removes the tunnelling (section "Thick-oxide servo (not kept)").
 
@@ -218,18 +219,18 @@ With the first comparator and VTH = 44 units, the mismatch samples at tt (calibr
 
 From the channel's own .noise summary (`channel_noise` at the latched code, `noise v(out) vin dec 20 1 200 1000`, then `python3 -m alacortexamp.measure --dir RUN budget`, which groups the devices by term and adds their input-referred shares from 1 to 200 Hz in quadrature). Schematic of this commit, against the plan's budget at fast_hot ("alacortexamp architecture", section "Second revision: the noise budget"):
 
-| Term (µV rms) | tt, code 7 | fast_hot, code 3 | Plan, fast_hot, C1 = 400 units | Before this commit, tt and fast_hot |
+| Term (µV rms) | tt, code 7 | fast_hot, code 3 | Plan, fast_hot, C1 = 400 units | 247d9a4, tt and fast_hot |
 |---|---|---|---|---|
-| Input pair (both devices, gate term included) | 3.92 | 4.60 | 4.11 | 3.94, 4.60 |
-| of which the inverting input's gate term | 1.21 | 2.35 | 1.54 | 1.20, 2.35 |
-| DC path sink | 1.16 | 1.39 | 1.54 | 1.13, 1.39 |
-| Servo amplifier | 2.33 | 2.88 | 1.0 | 2.22, 2.87 |
-| OTA1's other devices | 2.56 | 3.25 | 1.5 | 2.59, 3.25 |
-| Stage 2 | 0.18 | 0.29 | 0.8 | 3.36, 3.60 |
-| The rest (DC path bias, pseudo-resistors, bias, buffer, electrode) | 0.56 | 0.86 | 0.5 | 0.53, 0.86 |
-| Total | 5.39 | 6.54 | 5.0 | 6.32, 7.46 |
+| Input pair (both devices, gate term included) | 3.92 | 4.62 | 4.11 | 3.92, 4.60 |
+| of which the inverting input's gate term | 1.22 | 2.38 | 1.54 | 1.21, 2.35 |
+| DC path sink and leak device XSL | 1.15 | 1.40 | 1.54 | 1.16, 1.39 (sink alone) |
+| Servo amplifier | 2.10 | 1.60 | 1.0 | 2.33, 2.88 |
+| OTA1's other devices | 2.10 | 2.35 | 1.5 | 2.56, 3.25 |
+| Stage 2 | 0.64 | 0.85 | 0.8 | 0.18, 0.29 (thick-oxide pair) |
+| The rest (DC path bias, pseudo-resistors, bias, buffer, electrode) | 0.74 | 0.73 | 0.5 | 0.56, 0.86 |
+| Total | 5.12 | 5.71 | 5.0 | 5.39, 6.54 |
 
-The last column is the budget with stage 2's 0.15/1 µm lv pair (tt at code 6). Stage 2's thick-oxide pair (stage 2 notes) took its term from 3.60 to 0.29 µV at fast_hot, so the servo amplifier and OTA1's other devices are now the allocation terms above the plan. The third design (below) took the gate term to 1.53 µV and the servo to 0.60 µV at fast_hot and was not kept.
+The DC path's rest (0.47 and 0.44 µV) and the channel's rest (0.27 and 0.59 µV) are one line here. The budget counts XSL with the sink, since it carries part of the sink's current and its shot noise is that current's (`measure budget` puts xsk and xsl in one term). Against 247d9a4 the servo fell by area and by the leak device (attempt 21), OTA1's other devices by area where the bias lines stay fast (attempts 20 and 22), and stage 2 rose, since its pair is thin oxide again (stage 2 notes). The extracted channel gives about 0.2 µV more than this schematic budget at fast_hot (5.92 against 5.71 µV at code 3).
 
 Attempts on the noise row (calibrate):
 
@@ -256,9 +257,23 @@ Attempts after the third design, each on the stage 1 of attempts 0 to 5, which t
 | 16 | 14 with a thick-oxide sink of 0.3/100 µm, extracted (`signoff run`) | 4.96 µV | 5.95 µV | no: tone gain 44.88 dB at fast_hot, no op at slow_cold (nominal, 6 of 24 samples, model bench) |
 | 17 | the lv servo with the thick-oxide sink, its source on vss, and 14's pair, extracted | | 6.51 µV | no: out1 rose 333 mV over the tone at fast_hot (tone gain 30.46 dB) |
 | 18 | the stage 1 of attempts 0 to 5 with 14's pair of stage 2 alone, extracted (`signoff run`) | 5.38 µV | 6.81 µV | no: 5 of 8 slow_cold samples and the model bench at slow_cold found no op |
-| 19 | and a 1/1 µm thin-oxide gate from stage 2's summing node to vref2 (stage 2 notes), extracted (`signoff run`) | 5.38 µV | 6.81 µV | yes: every op found, 4.68 µV at slow_cold |
+| 19 | and a 1/1 µm thin-oxide gate from stage 2's summing node to vref2 (stage 2 notes), extracted (`signoff run`) | 5.38 µV | 6.81 µV | for one commit (247d9a4): every op found, 4.68 µV at slow_cold; taken out, since thick oxide is outside the specification |
 
-Attempt 16 meets the noise row at every corner (4.68 µV at slow_cold for attempt 18, 4.44 to 4.54 µV on the slow_cold samples of 16 that converged), so the limit is not physics: the servo's share falls to 0.9 µV with inputs of thick oxide, and stage 2's to 0.3 µV with a pair of thick oxide. What stops both is the same pair of problems. A servo whose inputs draw no gate current loses the offset step that lets this commit's servo follow the change of code within 1 ms (section "Thick-oxide servo"), and gates that draw no current take away the conductance that the gmin path of the operating point leaned on, so ops at slow_cold are lost. A wider pair of 80/8 µm for stage 2 (attempt 18) did not bring them back: on copies of the five failing slow_cold runs one converged. For stage 2 a thin-oxide gate of 1 µm² from the summing node to vref2 gives that conductance back, and attempt 19 with it found every operating point of the sign-off benches, so it is kept. The servo's problems remain. The budget of attempt 18 (schematic, tt and fast_hot, µV): pair 3.92 and 4.60 (gate term 1.21 and 2.35), sink 1.16 and 1.39, servo 2.33 and 2.88, OTA1's other devices 2.56 and 3.25, stage 2 0.18 and 0.29, the rest 0.55 and 0.86, total 5.39 and 6.54.
+Attempts 13 to 19 used thick-oxide devices, which the specification's device list does not include (section "Thick-oxide servo (not kept)"); they are kept here as a record. Attempt 16 met the noise row at every corner (4.68 µV at slow_cold for attempt 18, 4.44 to 4.54 µV on the slow_cold samples of 16 that converged): the servo's share falls to 0.9 µV with inputs of thick oxide, and stage 2's to 0.3 µV with a pair of thick oxide. What stops both is the same pair of problems. A servo whose inputs draw no gate current loses the offset step that lets the lv servo follow the change of code within 1 ms (section "Thick-oxide servo"), and gates that draw no current take away the conductance that the gmin path of the operating point leaned on, so ops at slow_cold are lost. A wider pair of 80/8 µm for stage 2 (attempt 18) did not bring them back: on copies of the five failing slow_cold runs one converged. For stage 2 a thin-oxide gate of 1 µm² from the summing node to vref2 gives that conductance back, and attempt 19 with it found every operating point of the sign-off benches. It was kept for one commit and then taken out with the thick-oxide pair. The budget of attempt 18 (schematic, tt and fast_hot, µV): pair 3.92 and 4.60 (gate term 1.21 and 2.35), sink 1.16 and 1.39, servo 2.33 and 2.88, OTA1's other devices 2.56 and 3.25, stage 2 0.18 and 0.29, the rest 0.55 and 0.86, total 5.39 and 6.54.
+
+Attempts within the specification's devices (sg13_lv MOS, cap_cmim, rppd), each on the row before it. Extracted runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 8` on the working tree of the attempt; the budgets are `channel_noise` on the schematic then `measure budget`:
+
+| Attempt | Change | tt | fast_hot | Kept |
+|---|---|---|---|---|
+| 20 | ota_fc: sink diode of 7 units fed by 7 bias units (the fold margin of the sensor notes), bias units 4/8 µm in place of 2/4 µm, with stage 2's thick-oxide pair of 247d9a4, extracted | 5.34 µV | 6.68 µV | yes; OTA1's other devices 3.25 to 2.80 µV at fast_hot (schematic) |
+| 21 | servo: leak device XSL 3/40 µm, non-inverting input 16/16 µm, tail 4/32 µm (section DC path), on 247d9a4's OTA, extracted, nominal | 5.31 µV | 6.22 µV | yes; servo 2.88 to 1.68 µV at fast_hot, every op found (also `op_codes` at slow_cold and 1.32 V, 32 of 32) |
+| 21b | and a PMOS diode of 4/40 µm in the sink's source to halve its gm, schematic budget | | 5.995 µV | no: `channel_noise` found no op at tt and slow_cold, as in the third design's attempt 8 |
+| 21c | 21 with the servo mirror at 4/80 µm | | 6.19 µV | no: out1 at −48.8 mV at fast_hot and −69.5 mV at fast_hot and 1.08 V |
+| 22 | 20, 21 and stage 2's thin-oxide pair with its tunnelling return (stage 2 notes), with ota_fc's folding sinks, sink diode and sink replicas in 2/160 µm units (four times the area at the same W/L), extracted, 8 samples | 5.13 µV | 5.92 µV | yes: 4.48 µV at slow_cold; the sinks' 1/f fell from 1.20 to 0.60 µV each at fast_hot |
+
+Attempt 22 meets the row at every corner with stage 1 extracted, with 1.3% of margin at fast_hot. The 2/160 µm sinks had slowed vbn in the third design, when one 12 nA diode drove it. With the 7-unit diode of attempt 20 (84 nA) vbn settles about as fast as it did with 1/80 µm units on one diode, and calibrate's samples stay inside the fH row (sensor notes). The price is area: ota_fc grows from 47,481 µm² (247d9a4) to 110,630 µm². Without attempt 21 the schematic budget at fast_hot would be about 6.17 µV, so the leak device is needed, and its cut of the sink's gm slows the servo's following of the change of code: out1's mean moves by about 30 mV over the function bench's three periods at fast_hot (`function` then `measure stages`), and stage 2 carries that to out2 (section "Settling after calibration").
+
+What limits the row now: the inverting servo input XAN is 2.39 of its 2.43 µV flicker at fast_hot and cannot grow, since its net gate current is a small difference of a source-side and a drain-side part whose balance flips between corners (2/2 µm: +201, −46 and −27 fA at fast_hot, tt and slow_cold; 4/8 µm: +11, −224 and −117 fA, a one-device sweep), and through R_in that current moves out1. The leak device is capped at about half of the smallest gate current at fast_hot. The input pair's own 1/f (2.31 and 2.27 µV at fast_hot) and its gate term (2.38 µV) are the trade of finding R1.
 
 ## Settling after calibration
 
@@ -284,6 +299,8 @@ We tried the hold on copies of the settling deck, with ideal switches driven by 
 So the hold needs R_in switched to about 10 GΩ rather than shorted (far above the 23 MΩ of 1/gm of the servo's input), with 6 to 8 pF more of C_in switched in for damping. It must be asserted only after reset is released, and it needs a logic output that outlasts done while the clock still runs, with longer clk_cycles in the benches. None of this is built. The thick-oxide servo (attempt 13, schematic, same bench) settled in 7.4 s at tt (out1 in 2.2 s, stage 2's pseudo-resistor setting the rest) and 1.7 s at fast_hot (out1 in 1.3 s).
 
 ## Thick-oxide servo (not kept)
+
+The specification builds the channel from sg13_lv MOS, cap_cmim and rppd ("alacortexamp specification", second paragraph). Thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos) are outside that list, so neither this servo nor stage 2's thick-oxide pair can come back, and attempts 13 to 19 below, which used them, show what such devices would give and not a way open to this design.
 
 The servo amplifier's share of the noise is its input noise times the sink's gm, so it falls with the inverting input's area. An lv PMOS input cannot grow, because its gate current flows through R_in and moves out1 (section DC path). We built a servo with thick-oxide NMOS inputs, whose gate current is below a fA, and ran it in the channel with stage 2's thick-oxide pair (stage 2 notes). It met the noise row at every corner with stage 1 drawn and extracted, and it is not in this commit, for the three reasons below.
 

@@ -1,6 +1,6 @@
 # Stage 2 design notes
 
-Stage 2 is a capacitive-feedback amplifier around ota5t. C1b is 18 units of 250 fF cmim (4.5 pF) from `in` to the summing node, C2b is 8 units from the summing node to `out`, and its own pseudo-resistor (`pseudores_stage2`, ip/pseudores_stage2.spice) sits across C2b with its `ref` on vref2. The input pair is thick oxide (section Thick-oxide pair). The tables of the first sections below come from the first cut of the block (8:4 units, 0.15/2 um pair with its wells at the tail, the shared `pseudores`). The OTA's non-inverting input is vref2. All currents come from the diode on `ibias` (20 nA sunk by the bias block).
+Stage 2 is a capacitive-feedback amplifier around ota5t. C1b is 18 units of 250 fF cmim (4.5 pF) from `in` to the summing node, C2b is 8 units from the summing node to `out`, and its own pseudo-resistor (`pseudores_stage2`, ip/pseudores_stage2.spice) sits across C2b with its `ref` on vref2. The input pair is a thin-oxide 1/4 µm PMOS pair with a tunnelling return of its gate current (section "Thin-oxide pair with a tunnelling return"). A thick-oxide pair stood here for one commit and was taken out, since the specification builds the channel from sg13_lv MOS, cap_cmim and rppd only (section "Thick-oxide pair (not kept)"). The tables of the first sections below come from the first cut of the block (8:4 units, 0.15/2 um pair with its wells at the tail, the shared `pseudores`). The OTA's non-inverting input is vref2. All currents come from the diode on `ibias` (20 nA sunk by the bias block).
 
 ## OTA (ota5t)
 
@@ -107,13 +107,65 @@ The shared pseudo-resistor gave stage2_drop_mv = 25.7 mV and fL2 = 2.67 Hz at fa
 
 At DC the stage is a follower through the pseudo-resistor, so the pair's offset adds to the drop one for one. With 0.15 um2 of gate the pair spreads stage2_drop_mv over 9.0 to 26.8 mV on the 8 mismatch samples at tt (6.5 mV sigma, `calibrate --corner tt --samples 8`), while the row itself runs on the nominal netlist. The same run gives fl_hz 0.42 to 0.76 Hz and gain_db 46.34 to 46.38 dB. In the `.ci/run` of 41892bb, with the mismatch samples at every corner, stage2_drop_mv reaches 33.3, 26.8 and 31.8 mV at tt, slow_cold and fast_hot. The row judges the nominal netlist, and a row on the samples waits for a pair of more area with a return of its own (attempt below), since only that brings the offset down.
 
-## Thick-oxide pair
+## Thin-oxide pair with a tunnelling return
 
-The pair is sg13_hv_pmos, two fingers of 20/8 µm a side (320 µm² each) with the wells at the tail. Its gate current is below a fA, so the pseudo-resistor carries only its elements' own leakage, and the pair's area, which sets both its 1/f noise and its offset, costs no drop. The 0.15/1 µm lv pair before it gave 3.6 µV at the channel input at fast_hot and spread stage2_drop_mv to 33 mV on the mismatch samples. The second part of `bench/dev/stage2_pair.sp` compares thick-oxide candidates at 10 nA with the gate at vref2, the well at the source and the drain 50 mV below the gate (Vsg, gate current, gate capacitance and noise from 1 to 200 Hz at the gate). At fast_hot and tt (`signoff sim bench/dev/dev.toml stage2_pair --corner tt,fast_hot --schematic`) 40/8 µm gives 4.32 and 3.87 µV with Vsg of 0.39 and 0.52 V, and 10/4 µm 7.28 and 6.88 µV. L = 8 µm raises Vsg, so the output stays in saturation up to 0.3 V above vref2 at fast_hot, while the tail keeps 0.18 V at slow_cold. Wells on vdd lost the channel's operating point at slow_cold and 1.32 V.
+The specification builds the channel from sg13_lv MOS, cap_cmim and rppd ("alacortexamp specification", second paragraph). The thick-oxide pair of the next section is outside that list, so the pair went back to thin oxide. The lv pair's noise wants area (about 4 µm² a device for 0.8 µV at the channel input), and 4 µm² of thin oxide tunnels about 0.35, 0.11 and 1.25 pA into the summing node at tt, slow_cold and fast_hot (`stage2_leak`, wells on vdd), against a pseudo-resistor of 0.62, 1.55 and 0.09 TΩ. This design takes that current out again with a gate of the same oxide biased the other way round.
+
+| Device | Size | Reason |
+|---|---|---|
+| Tail | 0.625/2 µm on the 1.25/2 µm diode, 10 nA | stage 2's thermal noise is negligible at the channel input, and a lower Vsg lowers the channel part of the gate current |
+| Input pair XM1, XM2 | lv PMOS 1/4 µm, wells on vdd | 4 µm² for 1/f (29 µV gate-referred at fast_hot, 1 to 200 Hz); the reverse body bias raises Vsg to 0.30 V at fast_hot, so XM2 stays saturated with out 0.2 V above vref2 (wells at the tail gave 1.97% THD at fast_hot, wells at the gates 3.1%) |
+| Mirror XN1, XN2 | lv NMOS 1/80 µm | the 2/40 µm mirror sat at 0.09 V at fast_hot, near triode, and gave about 20 mV of the OTA's own offset |
+| Replica XR, its sink XNR | lv PMOS 8/1 µm, well at its source; copy of XN1 | sets vk one Vsg below vref2 with XM1's current |
+| Return XK | lv PMOS 2.3/1 µm, source, drain and well on the summing node, gate on vk | tunnels out of the summing node 0.15, 0.044 and 0.44 pA per µm of width at tt, slow_cold and fast_hot, a current that follows XM2's over the corners |
+| Junction leak XJ | lv NMOS 1/1 µm, gate, source and drain on the summing node, each diffusion a 0.3 µm by 45 µm strip | its junctions leak to the substrate by perimeter, about 30 times more at fast_hot than at tt, where XK alone falls short |
+
+XK's width and XJ's perimeter were set on calibrate's stage2_drop_mv at the three corners. XGL, the thin-oxide gate that the thick-oxide pair needed for its operating point, is gone: the pair's own gates give the summing node its conductance again.
+
+Attempts, on the schematic (`stage2_leak`, `calibrate --schematic`, `thd`, run on a copy of the tree with stage 1 as it was in 247d9a4):
+
+| # | Change | Result |
+|---|---|---|
+| E1 | 1/4 µm pair, wells on vdd, 5 nA a side, a 10 GΩ test resistor from the summing node to out (experiment only) | THD 0.14% at the three corners; drop 6.4 / 3.0 / 18.4 mV at tt / slow_cold / fast_hot |
+| E2 | wells at the gates | THD 1.08% at tt, 3.14% at fast_hot (headroom) |
+| E3 | wells at the tail | THD 1.97% at fast_hot |
+| L1 | wells on vdd, the real pseudo-resistor, no return | gate current 0.35 / 0.11 / 1.25 pA against 735 / 1541 / 88 GΩ: the pseudo-resistor saturates |
+| C1 | replica XR 2/1 µm, return XK 1.85/1 µm | drop 3.3 / 19.3 / 28.1 mV |
+| C2 | XR 8/1 µm, XK 2.4/1 µm, a first XJ | drop −2.1 / 4.0 / 28.1 mV; at fast_hot about 22 mV was the OTA's own offset, with the 2/40 µm mirror at 0.09 V |
+| C3 | mirror 1/80 µm | drop −7.8 / −0.1 / 17.3 mV |
+| C4 | XK 2.3 µm, XJ's area raised | drop 0.1 / 7.1 / 18.4 mV: the junction leaks by perimeter, not area |
+| C5 | XJ with 180 µm of perimeter (kept) | below |
+
+One-device sweeps ruled out a return at a fixed bias (gate on vss or on the mirror node), which does not track the pair over the corners, and a generated vk at vref2 − Vsg, which cannot reach that level at slow_cold (Vsg 0.41 V against vref2 at 0.32 V). A servo on the drop would have to be slower than the pseudo-resistor's pole, about 0.05 Hz at slow_cold.
+
+Figures of design C5 on the schematic with that stage 1 (`channel_noise --at code_noise=7` and `3` then `measure budget`; `calibrate --samples 8 -j 3`; `thd function stability --corner tt,slow_cold,fast_hot`):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Stage 2 term of the noise budget | 0.64 µV (code 7) | | 0.83 µV (code 3) |
+| stage2_drop_mv, nominal | −1.4 mV | 7.1 mV | 5.1 mV |
+| stage2_drop_mv, 8 samples | −9.9 to 11.0 mV | −2.7 to 27.9 mV (sample 3 outside) | −3.6 to 8.8 mV |
+| THD at 100 Hz, 1 mV peak | 0.08% | 0.19% | 0.90% |
+| Gain of the 20 Hz, 1 mV tone | 46.56 dB | 46.53 dB | 46.42 dB |
+| pm2, codes 0 and 15 | 81.1, 81.7 deg | 83.0 deg, no op at code 15 | 78.8, 79.3 deg |
+
+The op that was not found (stability, slow_cold, code 15) failed in gmin and source stepping on stage 1's DC path nodes; with the stage 1 of this commit the same run converged (pm2 82.9 and 83.4 deg at codes 0 and 15, schematic). The return matches XM2's gate current to about 9% on the nominal netlist, and at slow_cold, where the pseudo-resistor is 1.55 TΩ, 10 fA of error is 15 mV, so the samples spread to ±15 mV there. calibrate's supply ends move the drop too: −14.5 and +11.7 mV at tt (1.08 and 1.32 V) and 35.9 mV at slow_cold and 1.32 V (schematic, this commit's stage 1), since the gate current follows the supply through Vsg and the return follows it less. The rows of our own judge the three corners at their nominal supply, so that supply end is not judged; it is an open item below. The figures of this commit with stage 1 extracted are in the README and the stage 1 notes.
+
+Open items of this design:
+
+- The return rests on the kit's models of gate tunnelling and of junction leakage by perimeter tracking each other over temperature and supply. Both are modelled, neither is measured here, and the datasheet says so.
+- slow_cold at 1.32 V: 36 mV of drop. A pseudo-resistor whose R rises less from fast_hot to slow_cold would relax the return's accuracy everywhere.
+- THD at fast_hot is 0.90%, close to the 1% of our own row.
+
+## Thick-oxide pair (not kept)
+
+This section records a pair that was in the netlist for one commit (247d9a4 to 51bdfd6) and was taken out because sg13_hv_pmos is not among the specification's devices. It met every stage 2 figure, so it marks what the thin-oxide design gives up. Its figures below are those of 247d9a4.
+
+The pair was sg13_hv_pmos, two fingers of 20/8 µm a side (320 µm² each) with the wells at the tail. Its gate current is below a fA, so the pseudo-resistor carries only its elements' own leakage, and the pair's area, which sets both its 1/f noise and its offset, costs no drop. The 0.15/1 µm lv pair before it gave 3.6 µV at the channel input at fast_hot and spread stage2_drop_mv to 33 mV on the mismatch samples. The second part of `bench/dev/stage2_pair.sp` compares thick-oxide candidates at 10 nA with the gate at vref2, the well at the source and the drain 50 mV below the gate (Vsg, gate current, gate capacitance and noise from 1 to 200 Hz at the gate). At fast_hot and tt (`signoff sim bench/dev/dev.toml stage2_pair --corner tt,fast_hot --schematic`) 40/8 µm gives 4.32 and 3.87 µV with Vsg of 0.39 and 0.52 V, and 10/4 µm 7.28 and 6.88 µV. L = 8 µm raises Vsg, so the output stays in saturation up to 0.3 V above vref2 at fast_hot, while the tail keeps 0.18 V at slow_cold. Wells on vdd lost the channel's operating point at slow_cold and 1.32 V.
 
 With the pair alone the channel lost its operating point on 5 of the 8 slow_cold samples and in the model bench at slow_cold (attempt 18 of the stage 1 notes). A pair of 80/8 µm did not bring them back. The lv pair's gates tunnel, and that conductance was part of what the gmin path of these operating points followed (stage 1 notes, "Gmin path on the mismatch samples"). XGL, a 1/1 µm lv PMOS with its gate on the summing node and its source, drain and well on vref2, puts that conductance back: 0.14, 0.74 and 4.2 pS at zero bias at slow_cold, tt and fast_hot (a one-device sweep of ±50 mV). In the closed loop the summing node sits at vref2 plus the OTA's offset, so XGL carries under 30 fA. With it, copies of the five failing runs and the model deck converged, and so did every run of the sign-off benches.
 
-Stage 2 alone in closed loop (a deck of this stage with the buffer, without XGL, not kept): vref2 − out 0.7, −2.4 and 9.3 mV at tt, slow_cold and fast_hot, fH 12.2, 9.5 and 15.4 kHz, fL 0.11, 0.04 and 0.69 Hz, and THD at 100 Hz with 97 mV at its input 0.26, 0.26 and 0.24%. In the channel, with stage 1 extracted (`signoff run signoff/alacortexamp.toml` of this commit's sources, and `signoff sim signoff/alacortexamp.toml thd --corner slow_cold,fast_hot` for THD at those corners):
+Stage 2 alone in closed loop (a deck of this stage with the buffer, without XGL, not kept): vref2 − out 0.7, −2.4 and 9.3 mV at tt, slow_cold and fast_hot, fH 12.2, 9.5 and 15.4 kHz, fL 0.11, 0.04 and 0.69 Hz, and THD at 100 Hz with 97 mV at its input 0.26, 0.26 and 0.24%. In the channel, with stage 1 extracted (`signoff run signoff/alacortexamp.toml` of 247d9a4's sources, and `signoff sim signoff/alacortexamp.toml thd --corner slow_cold,fast_hot` for THD at those corners):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -126,9 +178,9 @@ Stage 2 alone in closed loop (a deck of this stage with the buffer, without XGL,
 
 The largest stage 2 devices in the budget are now the pseudo-resistor's elements (0.19 and 0.15 µV at fast_hot) and the mirror. The stability bench gives pm2 of 87.5 to 89.7 deg at codes 0 and 15 of the three corners. stage2_drop_mv is a row of our own on the nominal netlist, and stage2_drop_mv_mismatch judges the 8 samples at each corner against the same ±20 mV.
 
-## Compression at the 1 mV tone (mended)
+## Compression at the 1 mV tone
 
-With the 0.15/1 µm pair, stage 2's gain out2/out1 fell over the three periods of the function bench's 1 mV, 20 Hz tone (about ±200 mV at out2) from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot, while stage 1's output amplitude held (`--at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure stages`). THD at 100 Hz was 0.15% at slow_cold and 2.65% at fast_hot. That pair's tail sat only 0.2 to 0.3 V above vref2, so XM2 left saturation once out2 rose 0.1 to 0.15 V above vref2, and out2's mean was still following out1's settling after calibration (stage 1 notes, "Settling after calibration"), so the tone's top peak ran into that limit. Stage 2 alone with the thick-oxide pair kept its gain at fast_hot (2.135 in every 50 ms window of a 97 mV, 20 Hz tone), and an input drift of 90 mV with a 45 ms time constant brought the fall back (2.128, 2.038 and 1.980 over the windows), so what is left depends on how far out1 moves after calibration. With this commit's servo out1 moves about 20 mV over the tone at fast_hot (schematic, without XGL), and THD is 0.18 to 0.19% at every corner. thd_pct_corners, a row of our own, judges it at slow_cold and fast_hot against the specification's 1%.
+With the 0.15/1 µm pair, stage 2's gain out2/out1 fell over the three periods of the function bench's 1 mV, 20 Hz tone (about ±200 mV at out2) from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot, while stage 1's output amplitude held (`--at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure stages`). THD at 100 Hz was 0.15% at slow_cold and 2.65% at fast_hot. That pair's tail sat only 0.2 to 0.3 V above vref2, so XM2 left saturation once out2 rose 0.1 to 0.15 V above vref2, and out2's mean was still following out1's settling after calibration (stage 1 notes, "Settling after calibration"), so the tone's top peak ran into that limit. Stage 2 alone with the thick-oxide pair kept its gain at fast_hot (2.135 in every 50 ms window of a 97 mV, 20 Hz tone), and an input drift of 90 mV with a 45 ms time constant brought the fall back (2.128, 2.038 and 1.980 over the windows), so what is left depends on how far out1 moves after calibration. With the servo of 247d9a4 out1 moved about 20 mV over the tone at fast_hot (schematic, without XGL), and THD was 0.18 to 0.19% at every corner. The thin-oxide 1/4 µm pair that replaced it keeps headroom through its wells on vdd (Vsg 0.30 V at fast_hot) and gives 0.08 to 0.90% on the schematic (section "Thin-oxide pair with a tunnelling return"). thd_pct_corners, a row of our own, judges it at slow_cold and fast_hot against the specification's 1%.
 
 ## Attempt: a gate-current return of its own (not kept)
 
