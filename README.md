@@ -23,40 +23,43 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` of this co
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Midband gain at 20 Hz | 45 to 47 dB | 46.39 | 46.35 | 46.38 | calibrate | met |
-| Midband gain, 8 samples | 45 to 47 dB | 46.38 to 46.41 | 46.33 to 46.37 | 46.35 to 46.42 | calibrate | met |
-| fH after calibration | 176 to 224 Hz | 201.1 | 199.1 | 201.8 | calibrate | met |
-| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 200.6, 193.5 | | | calibrate | met |
-| fH after calibration, 8 samples | 176 to 224 Hz | 187.0 to 255.7 | 179.8 to 219.7 | 185.5 to 303.3 | calibrate | open (sample 3 at tt and fast_hot) |
-| Code found | 0 to 15 | 7 | 12 | 3 | calibrate | |
-| fH before calibration (code 8) | | 208.3 | 173.6 | 243.5 | calibrate | |
+| Midband gain at 20 Hz | 45 to 47 dB | 46.59 | 46.55 | 46.54 | calibrate | met |
+| Midband gain, 8 samples | 45 to 47 dB | 46.58 to 46.59 | 46.54 to 46.56 | 46.52 to 46.55 | calibrate | met |
+| fH after calibration | 176 to 224 Hz | 199.3 | 190.8 | 201.5 | calibrate | met |
+| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 198.8, 200.0 | | | calibrate | met |
+| fH after calibration, 8 samples | 176 to 224 Hz | 190.1 to 207.0 | 189.3 to 204.0 | 193.0 to 209.0 | calibrate | met |
+| Code found | 0 to 15 | 7 | 11 | 3 | calibrate | |
+| fH before calibration (code 8) | | 206.5 | 172.0 | 242.6 | calibrate | |
 | Calibration cycles | at most 40 | 20 | 20 | 20 | calibrate | met |
-| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 5.38 | 4.68 | 6.81 | calibrate | open |
-| Low cut-off | at most 2 Hz | 0.59 | 0.32 | 1.36 | calibrate | met |
-| Low cut-off, 8 samples | at most 2 Hz | 0.58 to 0.78 | 0.30 to 0.36 | 1.34 to 1.91 | calibrate | met |
-| Stage 2 output against vref2 | within 20 mV | 2.3 | −1.8 | 12.1 | calibrate | met |
-| Stage 2 output against vref2, 8 samples | within 20 mV | 1.1 to 3.8 | −3.3 to −0.7 | 10.2 to 13.5 | calibrate | met |
-| Power after calibration | at most 12 uW | 3.82 | | | function | met |
-| THD at 100 Hz, 1 mV peak | at most 1 % | 0.19 | 0.19 | 0.18 | thd | met |
-| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.39 | 46.35 | 46.38 | function | met |
-| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.7 | 91.6, 91.8 | 91.5, 91.5 | stability | met |
-| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 88.2, 88.8 | 89.1, 89.7 | 87.5, 87.9 | stability | met |
+| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 5.13 | 4.48 | 5.92 | calibrate | met |
+| Low cut-off | at most 2 Hz | 0.60 | 0.31 | 1.38 | calibrate | met |
+| Low cut-off, 8 samples | at most 2 Hz | 0.53 to 0.62 | 0.29 to 0.34 | 1.22 to 1.48 | calibrate | met |
+| Stage 2 output against vref2 (own row) | within 20 mV | −1.5 | 7.0 | 5.1 | calibrate | met |
+| Stage 2 output against vref2, 8 samples (own row) | within 20 mV | −6.4 to 17.2 | 4.0 to 36.9 | 1.2 to 14.9 | calibrate | open (slow_cold sample 3) |
+| Power after calibration | at most 12 uW | 3.90 | | | function | met |
+| THD at 100 Hz, 1 mV peak | at most 1 % | 0.08 | 0.18 (own row) | 1.40 (own row) | thd | met at tt; open at fast_hot |
+| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.57 | 46.54 | 46.31 | function | met |
+| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.8 | 91.6, 91.9 | 91.6, 91.6 | stability | met |
+| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 80.7, 81.4 | 82.6, 83.2 | 78.4, 78.9 | stability | met |
 | Bias start-up, 10 us ramp | at most 100 us | 51.2 | 54.3 | 47.9 | startup | met |
 | Bias start-up after a 20 us dip to 0 V, 10 us ramp | at most 100 us | 49.3 | 53.4 | 42.9 | startup | met |
-| PSRR at 100 Hz (stretch) | at least 50 dB | 77.9 | 76.0 | 81.5 | psrr | met |
-| fH of the Verilog-A model against the transistors, worst of 16 codes | at most 8 % | 0.71 | 0.96 | 0.35 | model | met |
+| PSRR at 100 Hz (stretch) | at least 50 dB | 77.1 | 75.8 | 79.5 | psrr | met |
+| Low cut-off of 0.5 Hz or less (stretch) | at most 0.5 Hz | 0.60 | 0.31 | 1.38 | calibrate | missed at tt and fast_hot |
+| fH of the Verilog-A model against the transistors, worst of 16 codes | at most 8 % | 5.04 | 4.68 | 5.46 | model | met |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | logic | met |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 | Logic flow: KLayout DRC markers on the filled layout (stretch) | 0 | 13 | | | flow | missed: density rules of a whole chip, met by the chip's fill |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of 247d9a4 on a clean clone with an empty HOME (755 s on 8 cores). Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. THD at slow_cold and fast_hot and stage 2's output on the samples are rows of our own. Stage 2's thick-oxide pair came in with this table, and with its devices the mismatch draws of the sensor moved, so the samples are other draws than in earlier tables: sample 3 latches code 14 at tt and fast_hot and misses the fH row on the samples (`signoff/pending`). After calibration the output takes 9.3 s at tt to settle within 1 mV, and at fast_hot it is within 2 mV after 1.4 s but wanders by up to 1.5 mV (doc/notes/stage1.md, "Settling after calibration"). A third stage 1 and a thick-oxide servo, built for the noise row and not kept, are recorded there.
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from a `signoff run` of 980d0c4's sources on 8 cores. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. THD at slow_cold and fast_hot and stage 2's output against vref2 are rows of our own, and two of them are open in `signoff/pending`: stage 2's output on slow_cold sample 3 (36.9 mV) and THD at fast_hot (1.40%).
+
+The channel is built from sg13_lv MOS, cap_cmim and rppd only, as the specification asks. A thick-oxide stage 2 pair that stood in 247d9a4 to 51bdfd6 was taken out for that reason; stage 2 now has a 1/4 um thin-oxide pair whose gate current a tunnelling return and a junction leak take out of its summing node (doc/notes/stage2.md). Its figures rest on the kit's models of gate tunnelling and junction leakage tracking each other, which nothing here has measured. After calibration the output takes 26.1 s at tt and 2.4 s at fast_hot to settle within 1 mV (schematic, doc/notes/stage1.md, "Settling after calibration"), and that drift over the first 150 ms is what lifts THD at fast_hot. The model's agreement moved from under 1% to about 5% with OTA1's new bias units and sink diode, and the cause is not found (doc/notes/model.md).
 
 The drawn cells, from `signoff run signoff/ota_fc.toml` and `signoff run signoff/stage1_feedback.toml` (DRC, LVS and extraction by signoff, with one row of our own on each cell):
 
 | Cell | Area | Extracted wiring | DRC | LVS | Own row, tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|
-| ota_fc | 47,481 um2 | 1347 fF | clean | match | open-loop DC gain 73.35 / 73.16 / 72.75 dB (at least 72) |
-| stage1_feedback | 575,242 um2 | 8208 fF | MIM.gR only (open) | match | C1/C2 99.91 / 99.92 / 99.90 (99 to 101) |
+| ota_fc | 110,627 um2 | 3393 fF | clean | match | open-loop DC gain 74.51 / 74.37 / 73.19 dB (at least 72) |
+| stage1_feedback | 575,242 um2 | 8255 fF | MIM.gR only (open) | match | C1/C2 99.89 / 99.89 / 99.88 (99 to 101) |
 
 MIM.gR is the kit's recommended total MIM area for a whole chip (174,800 um2), which the feedback cell alone exceeds twice over (353,147 um2 of MIM), since C1 = 400 pF is sized from the noise row. A chip of several channels needs a smaller C1 or the foundry's consent. `make layout-plot` draws `doc/plots/stage1_layout.png`.
 

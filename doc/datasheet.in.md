@@ -45,7 +45,7 @@ Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and
 
 A start-up time of 0 means that the bias had settled before the supply reached 90 %.
 
-The noise row of the specification (6 uV rms) is not met at fast_hot, and the chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1. Both stand in `signoff/pending` with their analysis.
+Every row of the specification is met. Two rows of the project's own are open in `signoff/pending`: THD at fast_hot (1.40 % against 1 %, from the output's drift in the first 150 ms after calibration) and stage 2's output against VREF2 on one slow_cold mismatch sample (36.9 mV against 20 mV). The chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1, also in `signoff/pending`. Stage 2's input pair is thin oxide, and a tunnelling return and a junction leak carry its gate current; its DC level rests on the kit's models of those two currents tracking each other over temperature and supply, which nothing here has measured.
 
 ## High cut-off before and after calibration
 
@@ -89,24 +89,24 @@ The output reaches its operating point slowly after the search. The search moves
 
 | Corner | out | out1 (stage 1) | out2 (stage 2) |
 |---|---|---|---|
-| tt | 9.3 s | 8.5 s | 9.3 s |
-| fast_hot | 29.8 s | 0.84 s | 29.8 s |
+| tt | 26.1 s | 26.3 s | 26.1 s |
+| fast_hot | 2.39 s | 1.78 s | 2.39 s |
 
-At fast_hot out and out2 stay within 2 mV after 1.4 s but wander by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion reads 29.8 s there.
+Run on the sources of 980d0c4. Over the first 150 ms after calibration at fast_hot stage 2's output sits 84 to 125 mV below VREF2, which is why THD at fast_hot is above 1 %.
 
 Recordings taken in the first seconds after power-up carry this offset transient. Its mend is open (stage 1 notes, "Settling after calibration").
 
 ## Model
 
-The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` on this commit (stage 1 extracted):
+The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` of 980d0c4's sources (stage 1 extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Worst fH error of the model over the 16 codes (limit 8 %) | 0.71 % | 0.96 % | 0.35 % |
-| Code from the model's trip rule | 7 | 12 | 4 |
-| Code found by the logic on transistors | 7 | 12 | 3 |
+| Worst fH error of the model over the 16 codes (limit 8 %) | 5.04 % | 4.68 % | 5.46 % |
+| Code from the model's trip rule | 8 | 13 | 4 |
+| Code found by the logic on transistors | 7 | 11 | 3 |
 
-The model's trip rule uses the replica's static current, which settles one code higher than the transient search at fast_hot. From `make model-temp` (model, blocks simulated at each temperature, run at 72a15c0 with the first comparator and VTH = 44 units, not yet again on this sensor), the code does not move from 0 to 70 C at any corner, and fH with the power-up code held stays between 200.6 and 208.6 Hz. The largest drift, −3.0 % from 0 to 70 C, is at fast_hot.
+The model reads fH about 5 % low at every code since OTA1 got its 7-unit sink diode and 4/8 um bias units; the cause is not found (doc/notes/model.md). Its trip rule uses the replica's static current, which settles one or two codes higher than the transient search. From `make model-temp` (model, blocks simulated at each temperature, run at 72a15c0 with the first comparator and VTH = 44 units, not yet again on this sensor), the code does not move from 0 to 70 C at any corner, and fH with the power-up code held stays between 200.6 and 208.6 Hz. The largest drift, −3.0 % from 0 to 70 C, is at fast_hot.
 
 ![Code and fH against temperature, model](model/temperature.png)
 
@@ -114,7 +114,7 @@ The model's trip rule uses the replica's static current, which settles one code 
 
 ## Layout
 
-Stage 1 is drawn as two cells: ota_fc (47,481 um2, common-centroid input pair with dummies) and stage1_feedback (575,242 um2, a 22 by 22 capacitor array with C2 at its centre inside a dummy ring, the pseudo-resistor and the DC servo). The other blocks are not drawn yet.
+Stage 1 is drawn as two cells: ota_fc (110,627 um2, common-centroid input pair with dummies) and stage1_feedback (575,242 um2, a 22 by 22 capacitor array with C2 at its centre inside a dummy ring, the pseudo-resistor and the DC servo). The other blocks are not drawn yet.
 
 | Per channel | Value |
 |---|---|

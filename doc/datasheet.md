@@ -40,30 +40,30 @@ Each calibration trial integrates during the clock's low phase, so the calibrate
 
 ## Electrical characteristics
 
-Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-24, sources at 5f05aa8-dirty, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out.
+Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-24, sources at 980d0c4-dirty, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out.
 
 | Parameter | Unit | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
-| Midband gain at 20 Hz | dB | 46.39 | 46.35 | 46.38 | 45 to 47 |
-| fH before calibration (code 8) | Hz | 208.3 | 173.6 | 243.5 |  |
-| Code found by the search |  | 7 | 12 | 3 | 0 to 15 |
-| fH after calibration | Hz | 201.1 | 199.1 | 201.8 | 176 to 224 |
-| fH at the next code up | Hz | 208.3 | 205.2 | 208.7 |  |
+| Midband gain at 20 Hz | dB | 46.59 | 46.55 | 46.54 | 45 to 47 |
+| fH before calibration (code 8) | Hz | 206.5 | 172.0 | 242.6 |  |
+| Code found by the search |  | 7 | 11 | 3 | 0 to 15 |
+| fH after calibration | Hz | 199.3 | 190.8 | 201.5 | 176 to 224 |
+| fH at the next code up | Hz | 206.5 | 197.1 | 208.3 |  |
 | Calibration time | clock cycles | 20 | 20 | 20 | 40 max |
-| Low cut-off | Hz | 0.59 | 0.32 | 1.36 | 2 max |
-| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 5.38 | 4.68 | 6.81 | 6 max |
-| Stage 1 output offset from VREF | mV | -31.5 | -24.3 | -27.7 |  |
-| Gain of a 20 Hz, 1 mV tone | dB | 46.39 | 46.35 | 46.38 | 45 to 47 |
-| Supply and reference power after calibration | uW | 3.82 | 2.85 | 5.33 | 12 max at tt |
-| THD at 100 Hz, 1 mV peak | % | 0.19 | 0.19 | 0.18 | 1 max at tt |
-| PSRR at 100 Hz | dB | 77.9 | 76.0 | 81.5 | 50 min (stretch) |
-| Input capacitance at 20 Hz | pF | 396 | 433 | 357 |  |
+| Low cut-off | Hz | 0.60 | 0.31 | 1.38 | 2 max |
+| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 5.13 | 4.48 | 5.92 | 6 max |
+| Stage 1 output offset from VREF | mV | -28.9 | -23.4 | -24.9 |  |
+| Gain of a 20 Hz, 1 mV tone | dB | 46.57 | 46.54 | 46.31 | 45 to 47 |
+| Supply and reference power after calibration | uW | 3.90 | 2.91 | 5.44 | 12 max at tt |
+| THD at 100 Hz, 1 mV peak | % | 0.08 | 0.18 | 1.40 | 1 max at tt |
+| PSRR at 100 Hz | dB | 77.1 | 75.8 | 79.5 | 50 min (stretch) |
+| Input capacitance at 20 Hz | pF | 397 | 434 | 357 |  |
 | Bias start-up after a 10 us supply ramp | us | 51.2 | 54.3 | 47.9 | 100 max |
 | Bias start-up after a 1000 us supply ramp | us | 0.0 | 0.0 | 0.0 | 100 max |
 
 A start-up time of 0 means that the bias had settled before the supply reached 90 %.
 
-The noise row of the specification (6 uV rms) is not met at fast_hot, and the chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1. Both stand in `signoff/pending` with their analysis.
+Every row of the specification is met. Two rows of the project's own are open in `signoff/pending`: THD at fast_hot (1.40 % against 1 %, from the output's drift in the first 150 ms after calibration) and stage 2's output against VREF2 on one slow_cold mismatch sample (36.9 mV against 20 mV). The chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1, also in `signoff/pending`. Stage 2's input pair is thin oxide, and a tunnelling return and a junction leak carry its gate current; its DC level rests on the kit's models of those two currents tracking each other over temperature and supply, which nothing here has measured.
 
 ## High cut-off before and after calibration
 
@@ -71,13 +71,13 @@ fH at code 8 (before calibration) and after calibration at the three corners and
 
 | Corner | fH at code 8 (Hz) | Code found | fH after calibration (Hz) | fH at the next code (Hz) |
 | --- | --- | --- | --- | --- |
-| tt | 208.3 | 7 | 201.1 | 208.3 |
-| slow_cold | 173.6 | 12 | 199.1 | 205.2 |
-| fast_hot | 243.5 | 3 | 201.8 | 208.7 |
-| slow_cold_high | 174.4 | 12 | 200.1 | 206.2 |
-| fast_hot_low | 240.7 | 3 | 198.6 | 206.3 |
-| slow_mos_fast_passives | 253.7 | 2 | 196.6 | 206.2 |
-| fast_mos_slow_passives | 166.0 | 12 | 191.2 | 199.4 |
+| tt | 206.5 | 7 | 199.3 | 206.5 |
+| slow_cold | 172.0 | 11 | 190.8 | 197.1 |
+| fast_hot | 242.6 | 3 | 201.5 | 208.3 |
+| slow_cold_high | 172.7 | 11 | 191.7 | 198.0 |
+| fast_hot_low | 239.6 | 3 | 198.0 | 205.7 |
+| slow_mos_fast_passives | 251.4 | 3 | 204.4 | 213.8 |
+| fast_mos_slow_passives | 165.7 | 12 | 190.5 | 198.6 |
 
 The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70 C), slow_mos_fast_passives (ss, 1.08 V, 0 C, bcs passives) and fast_mos_slow_passives (ff, 1.32 V, 70 C, wcs passives).
 
@@ -87,11 +87,11 @@ The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70
 
 | Figure | Unit | tt schematic | tt extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Code found |  | 7 | 7 | 12 | 12 | 3 | 3 |
-| fH after calibration | Hz | 205.1 | 201.1 | 202.8 | 199.1 | 206.7 | 201.8 |
-| Midband gain | dB | 46.40 | 46.39 | 46.36 | 46.35 | 46.37 | 46.38 |
-| Low cut-off | Hz | 0.61 | 0.59 | 0.33 | 0.32 | 1.35 | 1.36 |
-| Noise, 1 to 200 Hz | uV rms | 5.39 | 5.38 | 4.66 | 4.68 | 6.64 | 6.81 |
+| Code found |  | 6 | 7 | 12 | 11 | 3 | 3 |
+| fH after calibration | Hz | 196.1 | 199.3 | 201.5 | 190.8 | 207.4 | 201.5 |
+| Midband gain | dB | 46.60 | 46.59 | 46.57 | 46.55 | 46.53 | 46.54 |
+| Low cut-off | Hz | 0.58 | 0.60 | 0.33 | 0.31 | 1.41 | 1.38 |
+| Noise, 1 to 200 Hz | uV rms | 5.09 | 5.13 | 4.46 | 4.48 | 5.74 | 5.92 |
 
 ![Input-referred noise density](plots/noise_corners.png)
 
@@ -101,14 +101,14 @@ Eight mismatch samples at tt with fixed seeds (stage 1 extracted, calibrate benc
 
 | Sample | Code | fH at code 8 (Hz) | fH after calibration (Hz) | Gain (dB) | fL (Hz) | Noise (uV rms) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 6 | 208.7 | 193.1 | 46.40 | 0.60 | 5.29 |
-| 2 | 6 | 201.4 | 187.0 | 46.39 | 0.59 | 5.25 |
-| 3 | 14 | 210.5 | 255.7 | 46.41 | 0.78 | 5.64 |
-| 4 | 9 | 206.8 | 214.5 | 46.39 | 0.64 | 5.48 |
-| 5 | 7 | 217.5 | 208.9 | 46.38 | 0.62 | 5.45 |
-| 6 | 6 | 209.0 | 193.9 | 46.38 | 0.58 | 5.36 |
-| 7 | 7 | 207.6 | 200.0 | 46.40 | 0.59 | 5.34 |
-| 8 | 7 | 212.0 | 203.8 | 46.39 | 0.60 | 5.41 |
+| 1 | 7 | 207.8 | 200.2 | 46.59 | 0.60 | 5.12 |
+| 2 | 7 | 206.0 | 199.8 | 46.59 | 0.62 | 5.14 |
+| 3 | 6 | 205.0 | 190.1 | 46.58 | 0.53 | 5.11 |
+| 4 | 7 | 206.2 | 198.9 | 46.59 | 0.60 | 5.10 |
+| 5 | 7 | 210.6 | 202.5 | 46.59 | 0.59 | 5.16 |
+| 6 | 8 | 207.0 | 207.0 | 46.59 | 0.58 | 5.14 |
+| 7 | 6 | 207.7 | 192.2 | 46.58 | 0.61 | 5.11 |
+| 8 | 7 | 205.9 | 198.0 | 46.59 | 0.60 | 5.12 |
 
 ## Electrode impedance
 
@@ -116,16 +116,16 @@ The input capacitance at 20 Hz is about C1, so the electrode's series capacitanc
 
 | Electrode (series C, R) | tt gain (dB) | slow_cold gain (dB) | fast_hot gain (dB) |
 | --- | --- | --- | --- |
-| 500 pF, 5 kOhm | 41.35 | 40.96 | 41.72 |
-| 1 nF, 5 kOhm | 43.53 | 43.26 | 43.75 |
-| 2 nF, 5 kOhm | 44.86 | 44.69 | 44.98 |
-| 5 nF, 5 kOhm | 45.76 | 45.67 | 45.81 |
-| 10 nF, 5 kOhm | 46.09 | 46.02 | 46.10 |
-| 100 nF, 100 kOhm | 46.39 | 46.35 | 46.37 |
-| 100 nF, 1 MOhm | 46.34 | 46.30 | 46.33 |
-| 100 nF, 5 MOhm | 45.94 | 45.83 | 45.99 |
-| 100 nF, 10 MOhm | 45.11 | 44.88 | 45.27 |
-| 100 nF, 20 MOhm | 43.00 | 42.55 | 43.40 |
+| 500 pF, 5 kOhm | 41.54 | 41.15 | 41.88 |
+| 1 nF, 5 kOhm | 43.72 | 43.45 | 43.91 |
+| 2 nF, 5 kOhm | 45.05 | 44.88 | 45.14 |
+| 5 nF, 5 kOhm | 45.96 | 45.86 | 45.97 |
+| 10 nF, 5 kOhm | 46.28 | 46.22 | 46.26 |
+| 100 nF, 100 kOhm | 46.58 | 46.54 | 46.53 |
+| 100 nF, 1 MOhm | 46.53 | 46.49 | 46.49 |
+| 100 nF, 5 MOhm | 46.13 | 46.02 | 46.15 |
+| 100 nF, 10 MOhm | 45.30 | 45.06 | 45.43 |
+| 100 nF, 20 MOhm | 43.18 | 42.72 | 43.56 |
 
 The gain stays within 45 to 47 dB at every corner for a series capacitance of 5 nF or more (at 5 kOhm) and a series resistance of 5 MOhm or less (at 100 nF).
 
@@ -141,24 +141,24 @@ The output reaches its operating point slowly after the search. The search moves
 
 | Corner | out | out1 (stage 1) | out2 (stage 2) |
 |---|---|---|---|
-| tt | 9.3 s | 8.5 s | 9.3 s |
-| fast_hot | 29.8 s | 0.84 s | 29.8 s |
+| tt | 26.1 s | 26.3 s | 26.1 s |
+| fast_hot | 2.39 s | 1.78 s | 2.39 s |
 
-At fast_hot out and out2 stay within 2 mV after 1.4 s but wander by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion reads 29.8 s there.
+Run on the sources of 980d0c4. Over the first 150 ms after calibration at fast_hot stage 2's output sits 84 to 125 mV below VREF2, which is why THD at fast_hot is above 1 %.
 
 Recordings taken in the first seconds after power-up carry this offset transient. Its mend is open (stage 1 notes, "Settling after calibration").
 
 ## Model
 
-The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` on this commit (stage 1 extracted):
+The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` of 980d0c4's sources (stage 1 extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Worst fH error of the model over the 16 codes (limit 8 %) | 0.71 % | 0.96 % | 0.35 % |
-| Code from the model's trip rule | 7 | 12 | 4 |
-| Code found by the logic on transistors | 7 | 12 | 3 |
+| Worst fH error of the model over the 16 codes (limit 8 %) | 5.04 % | 4.68 % | 5.46 % |
+| Code from the model's trip rule | 8 | 13 | 4 |
+| Code found by the logic on transistors | 7 | 11 | 3 |
 
-The model's trip rule uses the replica's static current, which settles one code higher than the transient search at fast_hot. From `make model-temp` (model, blocks simulated at each temperature, run at 72a15c0 with the first comparator and VTH = 44 units, not yet again on this sensor), the code does not move from 0 to 70 C at any corner, and fH with the power-up code held stays between 200.6 and 208.6 Hz. The largest drift, −3.0 % from 0 to 70 C, is at fast_hot.
+The model reads fH about 5 % low at every code since OTA1 got its 7-unit sink diode and 4/8 um bias units; the cause is not found (doc/notes/model.md). Its trip rule uses the replica's static current, which settles one or two codes higher than the transient search. From `make model-temp` (model, blocks simulated at each temperature, run at 72a15c0 with the first comparator and VTH = 44 units, not yet again on this sensor), the code does not move from 0 to 70 C at any corner, and fH with the power-up code held stays between 200.6 and 208.6 Hz. The largest drift, −3.0 % from 0 to 70 C, is at fast_hot.
 
 ![Code and fH against temperature, model](model/temperature.png)
 
@@ -166,7 +166,7 @@ The model's trip rule uses the replica's static current, which settles one code 
 
 ## Layout
 
-Stage 1 is drawn as two cells: ota_fc (47,481 um2, common-centroid input pair with dummies) and stage1_feedback (575,242 um2, a 22 by 22 capacitor array with C2 at its centre inside a dummy ring, the pseudo-resistor and the DC servo). The other blocks are not drawn yet.
+Stage 1 is drawn as two cells: ota_fc (110,627 um2, common-centroid input pair with dummies) and stage1_feedback (575,242 um2, a 22 by 22 capacitor array with C2 at its centre inside a dummy ring, the pseudo-resistor and the DC servo). The other blocks are not drawn yet.
 
 | Per channel | Value |
 |---|---|

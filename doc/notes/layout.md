@@ -40,7 +40,7 @@ The DC path (stage1_dcpath of stage1 commit 304ac8a) comes next down: the servo 
 
 ## ota_fc
 
-The input pair is 2 x 4 units of 10/15 um (one finger each), drawn as two rows, ABBA over BAAB, with a dummy at both ends of each row. The dummies have gate, source and drain on the tail, so LVS drops them. The pair's n-well sits on the tail and is enclosed by an n+ ring (tail) and a p+ ring (vss). The folding sinks (7/80 um, 7 fingers) are split into parts of 4 and 3 fingers and interleaved on two rows (XNSL, XNSR over XNSR, XNSL), so both sinks have the same centroid height and mirrored centroids across the row. The bias devices and cascodes fill a third NMOS row, and every PMOS with its well on vdd shares one n-well.
+The input pair is 2 x 4 units of 10/15 um (one finger each), drawn as two rows, ABBA over BAAB, with a dummy at both ends of each row. The dummies have gate, source and drain on the tail, so LVS drops them. The pair's n-well sits on the tail and is enclosed by an n+ ring (tail) and a p+ ring (vss). The folding sinks (14/160 um, 7 fingers of 2/160 um) are split into parts of 4 and 3 fingers and interleaved on two rows (XNSL, XNSR over XNSR, XNSL), so both sinks have the same centroid height and mirrored centroids across the row. The bias devices and cascodes fill a third NMOS row (the sink diode XNB1 is 7 fingers of 2/160 um there), and every PMOS with its well on vdd shares one n-well. The 160 um sinks set the cell's width.
 
 | Port | Label |
 |---|---|
@@ -48,12 +48,12 @@ The input pair is 2 x 4 units of 10/15 um (one finger each), drawn as two rows, 
 
 ## Results
 
-From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.toml` on the extracted netlists (C only):
+From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.toml` of 980d0c4's sources on the extracted netlists (C only):
 
 | Cell | Area | Wiring | DRC | LVS | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| stage1_feedback | 575,242 um2 | 8208 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.91 | 99.92 | 99.90 |
-| ota_fc | 47,481 um2 | 1347 fF | clean | match | DC gain, at least 72 dB | 73.35 | 73.16 | 72.75 |
+| stage1_feedback | 575,242 um2 | 8255 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.89 | 99.89 | 99.88 |
+| ota_fc | 110,627 um2 | 3393 fF | clean | match | DC gain, at least 72 dB | 74.51 | 74.37 | 73.19 |
 
 The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). Before the DC path was drawn the cell measured 418,938 um2 and gave 99.97 to 99.98. The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
 

@@ -57,6 +57,10 @@ The model's sensor agrees with the logic at slow_cold and fast_hot and settles o
 
 Stage 1 alone, closed-loop at code 8 (stage1_fh_hz), gives 208.8, 174.0 and 244.0 Hz at tt, slow_cold and fast_hot, which shows that stage 2 and the buffer move the channel's fH by under 0.2%.
 
+### After the fold margin of ota_fc
+
+In the `signoff run` of 980d0c4 (stage 1 extracted, ota_fc with its 7-unit sink diode, 4/8 µm bias units and 2/160 µm sinks, the servo's leak device and stage 2 of thin oxide) the model reads low at every code: fh_error_pct is 5.04, 4.68 and 5.46% at tt, slow_cold and fast_hot, against the limit of 8%. At code 8 the model gives 196.9, 164.7 and 230.9 Hz against 206.5, 172.0 and 242.6 Hz on the transistors, and stage 1 alone in closed loop (stage1_fh_hz) gives 206.7, 172.3 and 242.0 Hz, so the gap is in the model's stage 1 (ωH1 from Gm, β, A0 and CL_eff), not in stage 2 or the buffer. Model bench runs at tt on copies of the tree (`signoff sim signoff/alacortexamp.toml model --corner tt`) narrow it down: with 1/80 µm sinks 4.10%, and with that and stage 2 of 247d9a4 4.35%, or the servo of 247d9a4 4.09%. So most of the change came with attempt 20 of the stage 1 notes (the 7-unit sink diode and the 4/8 µm bias units), which did not move Gm at 10 Hz in the OTA deck (2.00 µS at code 8). The cause is not found; a second pole of the OTA from the larger bias gates or the sink diode's lower impedance on vbn is a guess that no run has tested. The model's code after calibration is 8, 13 and 4 against the logic's 7, 11 and 3.
+
 ## Planted fault
 
 tests/faults/model_ibias.patch swaps the bias lines of stage 1 and the buffer in ip/channel.spice. Stage 1 then runs from the fixed buffer line (20 bias units) at every code, while the block simulations still bias ota_fc from ibias1. Under `signoff run signoff/alacortexamp.toml --only faults -j 3`, which plants the patch in a copy, the model row failed at all three corners with fh_error_pct from 42.8 to 48.2% (48.2% at slow_cold), against the limit of 8%. That run was stopped during its unpatched baseline, which reruns every row of the configuration, so its verdict on the other two faults was not read. In the `.ci/run` of 0eb7968 the fault failed the row at all three corners (42.7 to 48.2%), and startup_dead and sar_polarity were caught too. The unpatched model row is the agreement table above.

@@ -215,7 +215,7 @@ The search keeps the highest code whose trial does not trip, so fH after calibra
 
 The runs at 43 units started from the supply ramp that the calibrate bench took up meanwhile, and both columns ran on the same draft of ota_fc, one with 2/160 µm sink units.
 
-On a third design of ota_fc (stage 1 notes, "Third design (not kept)") the same comparator and hold put the samples inside 176 to 224 Hz at tt and fast_hot with VTH = 42 units (194.8 to 202.4 Hz and 192.5 to 213.2 Hz). That design was not kept, and on the ota_fc of this commit the trim was set again, with stage 1 extracted (`signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 8`, from the supply ramp):
+On a third design of ota_fc (stage 1 notes, "Third design (not kept)") the same comparator and hold put the samples inside 176 to 224 Hz at tt and fast_hot with VTH = 42 units (194.8 to 202.4 Hz and 192.5 to 213.2 Hz). That design was not kept, and on the ota_fc of that time the trim was set again, with stage 1 extracted (`signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 8`, from the supply ramp):
 
 | VTH | slow_cold: nominal, samples | tt: nominal, samples | fast_hot: nominal, samples |
 |---|---|---|---|
@@ -261,7 +261,7 @@ Calibrate with stage 1 extracted, 8 samples at each corner (`signoff sim signoff
 
 Every sample is inside 176 to 224 Hz. Sample 3 now calibrates to code 5 and 185.0 Hz at tt.
 
-The folding sinks, the sink diode and the sink replicas then went to 2/160 µm units (stage 1 notes, attempt 22), which puts about four times the gate area on vbn. With the 7-unit diode vbn settles about as fast as with 1/80 µm units on one diode, and the `signoff run` of this commit (stage 2 of thin oxide, stage 1 extracted) gives:
+The folding sinks, the sink diode and the sink replicas then went to 2/160 µm units (stage 1 notes, attempt 22), which puts about four times the gate area on vbn. With the 7-unit diode vbn settles about as fast as with 1/80 µm units on one diode, and the `signoff run` of 980d0c4 (stage 2 of thin oxide, stage 1 extracted) gives:
 
 | Corner | Nominal: code, fH | 8 samples, fH |
 |---|---|---|

@@ -47,7 +47,7 @@ Calibrate at the latched code (dcpath_pa, pseudores_pa and out1_offset_mv are pr
 
 The offset of out1 is the inverting input's gate current (about 0.1 pA at tt) times R_in, and it uses 85 to 90% of the pseudo-resistor's budget at tt and slow_cold. At fast_hot a second part adds to it: the mirror diode XAD sits at Vgs = Vds = 0.03 V, out of saturation, which gives the amplifier about −23 mV of systematic input offset (operating points of the schematic, attempt 21), and the pseudo-resistor's elements across C2 leak 0.39 pA there on the extracted netlist. Under mismatch it goes past it (below).
 
-A DC path with an lv sink has a second stable state. With the servo's output at its upper rail, the lv sink's gate tunnels into its source and into the summing node. Once the gate supplies all of the current that holds the source level, the source rises to the summing node's level and the sink can no longer pull that node down, so nothing brings the servo back. We met this state on the thick-oxide servo of the section "Thick-oxide servo (not kept)", whose output stage and source level are the same as here, and it held for 2 s in a transient. This commit's servo also sources up to its 3 nA tail into the sink's gate. A transient of this commit's extracted channel at fast_hot and code 3 (a copy of calibrate's run deck, not kept, from the operating point of the code, a 6 nA pulse into the sink's gate from 50 to 100 ms, 1.5 s in all) did not enter it: the gate rose to 1.09 V, the source to 0.61 V (vref 0.66 V) and out1 to the upper rail, and after the pulse the source came back to 0.48 V. The servo then wound up the other way: its output fell to near 0 V, out1 went to the lower rail, and the gate was still climbing at about 40 mV/s at 1.5 s. So a stronger push than this one is needed to latch this netlist, and its recovery from a large upset takes seconds. The sign-off benches all start from an operating point in regulation. The thick-oxide sink removes the tunnelling (section "Thick-oxide servo (not kept)").
+A DC path with an lv sink has a second stable state. With the servo's output at its upper rail, the lv sink's gate tunnels into its source and into the summing node. Once the gate supplies all of the current that holds the source level, the source rises to the summing node's level and the sink can no longer pull that node down, so nothing brings the servo back. We met this state on the thick-oxide servo of the section "Thick-oxide servo (not kept)", whose output stage and source level are the same as here, and it held for 2 s in a transient. The servo of 247d9a4 also sources up to its 3 nA tail into the sink's gate. A transient of 247d9a4's extracted channel at fast_hot and code 3 (a copy of calibrate's run deck, not kept, from the operating point of the code, a 6 nA pulse into the sink's gate from 50 to 100 ms, 1.5 s in all) did not enter it: the gate rose to 1.09 V, the source to 0.61 V (vref 0.66 V) and out1 to the upper rail, and after the pulse the source came back to 0.48 V. The servo then wound up the other way: its output fell to near 0 V, out1 went to the lower rail, and the gate was still climbing at about 40 mV/s at 1.5 s. So a stronger push than this one is needed to latch that netlist, and its recovery from a large upset takes seconds. The sign-off benches all start from an operating point in regulation. The thick-oxide sink removes the tunnelling (section "Thick-oxide servo (not kept)").
 
 ## Operating point
 
@@ -201,15 +201,15 @@ So both 10 and 1.1 fail about one op in 150 on mismatch draws at slow_cold, at d
 
 The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. With the full ladder step the ratio was first set to 6.75 (VTH = 108 units) and the OTA tail grew from 10 to 12 units, so the codes stay inside the range. The sensor now takes a quarter of the step (see the sensor notes), and VTH is 44 units of the ladder.
 
-Calibrate with stage 1 extracted (`signoff run signoff/alacortexamp.toml` of this commit's sources), with the larger comparator and VTH = 43 units (sensor notes):
+Calibrate with stage 1 extracted (`signoff run signoff/alacortexamp.toml` of 980d0c4's sources), with the larger comparator and VTH = 43 units (sensor notes):
 
 | Corner | Code | fH after calibration | fH at code 8 | fL | Gain at 20 Hz | Noise, 1 to 200 Hz | out1 − vref |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 201.1 Hz | 208.3 Hz | 0.59 Hz | 46.39 dB | 5.38 µV | −31.5 mV |
-| slow_cold | 12 | 199.1 Hz | 173.6 Hz | 0.32 Hz | 46.35 dB | 4.68 µV | −24.3 mV |
-| fast_hot | 3 | 201.8 Hz | 243.5 Hz | 1.36 Hz | 46.38 dB | 6.81 µV | −27.7 mV |
+| tt | 7 | 199.3 Hz | 206.5 Hz | 0.60 Hz | 46.59 dB | 5.13 µV | −28.9 mV |
+| slow_cold | 11 | 190.8 Hz | 172.0 Hz | 0.31 Hz | 46.55 dB | 4.48 µV | −23.4 mV |
+| fast_hot | 3 | 201.5 Hz | 242.6 Hz | 1.38 Hz | 46.54 dB | 5.92 µV | −24.9 mV |
 
-Mismatch samples in the same run, 8 at each corner: fH 187.0 to 255.7 Hz at tt, 179.8 to 219.7 Hz at slow_cold and 185.5 to 303.3 Hz at fast_hot, gain 46.33 to 46.42 dB, fL 0.30 to 1.91 Hz, and every operating point found. Sample 3 latches code 14 at tt and fast_hot (15 at slow_cold) while its fH at code 8 is within 2% of the nominal's, so its sensor reads Gm low, and it misses fh_cal_hz_mismatch at tt and fast_hot. Stage 2's new devices moved the mismatch draws of every later instance, the sensor's included, so these samples are other draws than those of the `.ci/run` of 41892bb, where sample 2 missed at slow_cold with 173.7 Hz and the rest spread from 176.2 to 211.6 Hz. stage2_drop_mv spreads over −3.3 to 13.5 mV on the samples (stage 2 notes).
+Mismatch samples in the same run, 8 at each corner: codes 6 to 8, 11 to 13 and 2 to 4, fH 190.1 to 207.0 Hz at tt, 189.3 to 204.0 Hz at slow_cold and 193.0 to 209.0 Hz at fast_hot, gain 46.52 to 46.59 dB, fL 0.29 to 1.48 Hz, out1 − vref −37.2 to −14.2 mV, and every operating point found. Sample 3, which latched code 14 in the run of 247d9a4 from a starved fold node in the sensor's replica, calibrates with the others (sensor notes, "Fold margin"). stage2_drop_mv spreads over −6.4 to 36.9 mV on the samples, open at slow_cold sample 3 (stage 2 notes).
 
 On the schematic at tt (`--schematic --at probe_devices=1`) the DC path carries 18.5 pA and the pseudo-resistor 0.134 pA, with out1 38.1 mV below vref. The extracted stage 1 calibrates 2% lower than the schematic at the same code (193.2 against 197.4 Hz at code 6).
 
@@ -217,7 +217,7 @@ With the first comparator and VTH = 44 units, the mismatch samples at tt (calibr
 
 ## Noise budget
 
-From the channel's own .noise summary (`channel_noise` at the latched code, `noise v(out) vin dec 20 1 200 1000`, then `python3 -m alacortexamp.measure --dir RUN budget`, which groups the devices by term and adds their input-referred shares from 1 to 200 Hz in quadrature). Schematic of this commit, against the plan's budget at fast_hot ("alacortexamp architecture", section "Second revision: the noise budget"):
+From the channel's own .noise summary (`channel_noise` at the latched code, `noise v(out) vin dec 20 1 200 1000`, then `python3 -m alacortexamp.measure --dir RUN budget`, which groups the devices by term and adds their input-referred shares from 1 to 200 Hz in quadrature). Schematic of 980d0c4, against the plan's budget at fast_hot ("alacortexamp architecture", section "Second revision: the noise budget"):
 
 | Term (µV rms) | tt, code 7 | fast_hot, code 3 | Plan, fast_hot, C1 = 400 units | 247d9a4, tt and fast_hot |
 |---|---|---|---|---|
@@ -247,7 +247,7 @@ Attempt 5 tested whether a higher fH at tt cuts stage 2's share near the band ed
 
 With attempt 3 the row was met at tt and slow_cold and missed at fast_hot by 1.15 µV. At fast_hot the inverting input device makes 3.6 µV (its gate term alone 2.3 µV into 360 pF), the servo amplifier 2.8 µV, the OTA's other devices 3.2 µV (the sink bias device XPB1 and the tail give 1.4 and 1.2 µV through imperfect common-mode rejection) and stage 2 2.6 µV. The servo's share reaches the input as the sink's gm times the amplifier's input noise, with a noise gain near one. A larger inverting input would cut it, but its gate current times R_in sets out1's offset, which already uses most of the pseudo-resistor's budget. An NMOS follower at that input leaks under 20 fA and would allow a large device, but that version did not converge at tt and slow_cold.
 
-Attempts after the third design, each on the stage 1 of attempts 0 to 5, which this commit keeps, unless it says otherwise. Calibrate runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0` on the working tree of the attempt, with `--schematic` where the table says schematic, and the budgets are `channel_noise` at codes 7 and 3 then `measure budget`:
+Attempts after the third design, each on the stage 1 of attempts 0 to 5, which 247d9a4 kept, unless it says otherwise. Calibrate runs are `signoff sim signoff/alacortexamp.toml calibrate --corner C --samples 0` on the working tree of the attempt, with `--schematic` where the table says schematic, and the budgets are `channel_noise` at codes 7 and 3 then `measure budget`:
 
 | Attempt | Change | tt | fast_hot | Kept |
 |---|---|---|---|---|
@@ -277,16 +277,16 @@ What limits the row now: the inverting servo input XAN is 2.39 of its 2.43 µV f
 
 ## Settling after calibration
 
-`bench/dev/settling.sp` runs the calibration from the operating point, then 30 s with 5 ms steps, and takes each output's final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. Schematic of this commit (`signoff sim bench/dev/dev.toml settling --corner C --schematic`):
+`bench/dev/settling.sp` runs the calibration from the operating point, then 30 s with 5 ms steps, and takes each output's final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. Schematic (`signoff sim bench/dev/dev.toml settling --corner C --schematic`), on the sources of 980d0c4 and of 247d9a4:
 
-| Corner | Code | out | out1 | out2 |
-|---|---|---|---|---|
-| tt | 6 | 9.3 s | 8.5 s | 9.3 s |
-| fast_hot | 3 | 29.8 s | 0.84 s | 29.8 s |
+| Corner | Code | out | out1 | out2 | 247d9a4: out, out1, out2 |
+|---|---|---|---|---|---|
+| tt | 6 | 26.1 s | 26.3 s | 26.1 s | 9.3, 8.5, 9.3 s |
+| fast_hot | 3 | 2.39 s | 1.78 s | 2.39 s | 29.8, 0.84, 29.8 s |
 
-At fast_hot out and out2 stay within 2 mV after 1.4 s but wander by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion reads 29.8 s there. The lv pair of stage 2 before this commit gave 9.7 and 28.6 s for out.
+On 247d9a4 at fast_hot out and out2 stayed within 2 mV after 1.4 s but wandered by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion read 29.8 s there; the lv pair of stage 2 before it gave 9.7 and 28.6 s for out. On 980d0c4 the servo's leak device (attempt 21) lowers the sink's share of the gate current and with it the servo's gm, and out1 takes 26 s at tt. Over the function bench's three periods at fast_hot out1's mean moves from +7 to +37 mV and out2's from −84 to −125 mV against their references (`function --corner fast_hot`, then `measure stages`, extracted), which is what lifts THD at fast_hot to 1.40% (stage 2 notes).
 
-This is far above 1 s, and it is not mended. Stage 1's share is the step of the input pair's gate current when the search moves the tail from code 8 to the latched code. At that moment the servo's sink still carries the old current, and the difference flows through the pseudo-resistor across C2 until the servo takes it back. The servo's loop has a fast pole near k·gm/C2 + 1/(R·C2), which sets fL, and a slow one near gm/(R_in·C_int) divided by the first, so its last millivolts take seconds. At fast_hot stage 1 settles within 0.84 s, and the rest is stage 2's output wandering within 1.5 mV.
+This is far above 1 s, and it is not mended. Stage 1's share is the step of the input pair's gate current when the search moves the tail from code 8 to the latched code. At that moment the servo's sink still carries the old current, and the difference flows through the pseudo-resistor across C2 until the servo takes it back. The servo's loop has a fast pole near k·gm/C2 + 1/(R·C2), which sets fL, and a slow one near gm/(R_in·C_int) divided by the first, so its last millivolts take seconds. On 247d9a4 stage 1 settled within 0.84 s at fast_hot, and the rest was stage 2's output wandering within 1.5 mV.
 
 A linear servo cannot settle to 1 mV within 1 s without pushing fL toward 2 Hz. The mend has to hold the loops fast while the code changes: during the search and for a few cycles after done, R_in and the pseudo-resistors across C2 and C2b switched low (for stage 1 about 70 GΩ and 1 GΩ, so ω0 is near 180 rad/s and damped), released once the sink carries the new current. That needs a signal from the logic that outlasts done, and switches in both feedback cells that leak far less than a pA when off. The switched values must also leave out1's offset where it is (the servo input's gate current times R_in is 27 mV at tt), or out1 drifts again after the release.
 
@@ -325,10 +325,10 @@ Calibrate with stage 1 extracted (`signoff run signoff/alacortexamp.toml` on the
 The servo's share of the budget fell from 2.22 and 2.87 µV to 0.86 and 0.90 µV at tt and fast_hot (`channel_noise` at codes 6 and 3, schematic, with stage 2's old pair).
 
 - Latched state. With an lv sink (0.15/100 µm), calibrate at fast_hot with stage 1 extracted (attempts 13 and 14) found the operating point of code 3 with out1 at 55 mV (gain 8.68 and 8.73 dB), the sink's gate at 1.27 V and its source 10 mV above vref. The sink's gate tunnelled 1.30 nA into its source and 1.29 nA into the summing node, and its channel passed the same 1.3 nA on from the summing node, so the source level sink's 2.6 nA came from the gate and none from the diode. The sink then had no drain-source voltage left to pull the summing node down. A 2 s transient from that point, with a 20 nA pulse into the gate for 30 ms, stayed there, so it is a second stable state and not an artefact of the op. A source level sink of twice the servo's tail removed it at this point but lost other operating points (attempt 15). The thick-oxide sink has no gate current, and the operating point of the same run came out in regulation (out1 11.6 mV below vref). Its gate then sits 0.3 to 0.55 V above its source, and the servo's output must reach about 0.9 V at slow_cold.
-- Settling of the tone. After calibration at fast_hot, out1 rose by about 100 mV over the function bench's three periods (+40, +82 and +101 mV in the mean of each period, `measure stages`) and out2 went down with it by the gain of stage 2, so the tone met stage 2's floor and its gain fell to 44.88 dB. The search changes the code from 8 to 3 at fast_hot, and the input pair's gate current falls with the tail current. The sink's source level follows the code through its 1.5 nA and rose by 15 mV, which cut the sink's current but not by as much as the gate current fell. The lv servo of this commit adds a step of its own: its input offset moves by −8 mV with the code (integ − vref from −13.3 to −21.2 mV), and the integrator carries that to the sink's gate within 1 ms, so the sink's gate-source voltage falls by 23 mV in all, and out1 moves by only 20 mV. That step is a property of the lv inputs and not a design choice. These traces come from a copy of the function bench that saves the servo's nodes (fast_hot, schematic, with the lv sink), not kept. A servo that keeps out1 within 1 mV of its level across a change of code needs the hold of section "Settling after calibration". A capacitor from a node that steps with the code into integ would give the thick-oxide servo a step of its own (the integrator keeps that charge on C_int), but the step the sink needs changes in size and sign between the corners, and the capacitor would bring the bias line's noise into the loop, so we did not try it.
+- Settling of the tone. After calibration at fast_hot, out1 rose by about 100 mV over the function bench's three periods (+40, +82 and +101 mV in the mean of each period, `measure stages`) and out2 went down with it by the gain of stage 2, so the tone met stage 2's floor and its gain fell to 44.88 dB. The search changes the code from 8 to 3 at fast_hot, and the input pair's gate current falls with the tail current. The sink's source level follows the code through its 1.5 nA and rose by 15 mV, which cut the sink's current but not by as much as the gate current fell. The lv servo of 247d9a4 adds a step of its own: its input offset moves by −8 mV with the code (integ − vref from −13.3 to −21.2 mV), and the integrator carries that to the sink's gate within 1 ms, so the sink's gate-source voltage falls by 23 mV in all, and out1 moves by only 20 mV. That step is a property of the lv inputs and not a design choice. These traces come from a copy of the function bench that saves the servo's nodes (fast_hot, schematic, with the lv sink), not kept. A servo that keeps out1 within 1 mV of its level across a change of code needs the hold of section "Settling after calibration". A capacitor from a node that steps with the code into integ would give the thick-oxide servo a step of its own (the integrator keeps that charge on C_int), but the step the sink needs changes in size and sign between the corners, and the capacitor would bring the bias line's noise into the loop, so we did not try it.
 - Operating points. The slow_cold nominal run, 6 of 24 mismatch runs (tt sample 5 among them) and the model bench at slow_cold found no operating point. With the lv sink, tt sample 1 converged at gminfactor = 10 and not at 1.1. Doubling the source level sink, against the latched state, made that point fail at every step factor tried (1.3, 2 and 10).
 
-The lost operating points are not the thick-oxide servo's alone: stage 2's pair of thick oxide with this commit's stage 1 (attempt 18) lost 5 of 8 slow_cold samples and the model bench's stage 1 deck at slow_cold. On that deck, ops found from scratch at a fixed shunt on every node converged in regulation from 1e-8 down to 1e-15 S (out1 23 mV below vref, out2 4 mV above vref2 at 1e-15 S) and failed at the sign-off shunt of 1e-16 S. With the shunt at 1e-15 S (rshunt = 1e15) in copies of the failing runs, the model deck and slow_cold samples 2 and 7 converged, samples 4, 5 and 8 still lost their small-signal ops, and attempt 14's tt sample 1 converged. The fast_hot latched state was found at both shunts. A shunt of 1 fS is 0.2% of the smallest pseudo-resistor conductance, so it would be a fair setting, but it does not get every point through, and it stays at 1e-16 S.
+The lost operating points are not the thick-oxide servo's alone: stage 2's pair of thick oxide with 247d9a4's stage 1 (attempt 18) lost 5 of 8 slow_cold samples and the model bench's stage 1 deck at slow_cold. On that deck, ops found from scratch at a fixed shunt on every node converged in regulation from 1e-8 down to 1e-15 S (out1 23 mV below vref, out2 4 mV above vref2 at 1e-15 S) and failed at the sign-off shunt of 1e-16 S. With the shunt at 1e-15 S (rshunt = 1e15) in copies of the failing runs, the model deck and slow_cold samples 2 and 7 converged, samples 4, 5 and 8 still lost their small-signal ops, and attempt 14's tt sample 1 converged. The fast_hot latched state was found at both shunts. A shunt of 1 fS is 0.2% of the smallest pseudo-resistor conductance, so it would be a fair setting, but it does not get every point through, and it stays at 1e-16 S.
 
 The attempts on this servo are numbered 13 to 17 in the section "Noise budget".
 
@@ -435,27 +435,27 @@ What the next attempt needs, in order: a hold of the servo during and after the 
 
 ## Other benches
 
-Stage 1 extracted, `signoff run signoff/alacortexamp.toml` of this commit's sources:
+Stage 1 extracted, `signoff run signoff/alacortexamp.toml` of 980d0c4's sources:
 
 | Bench | Corner | Figure |
 |---|---|---|
-| stability | tt, codes 0 and 15 | pm1 91.5 and 91.7 deg, pm2 88.2 and 88.8 deg |
-| stability | slow_cold, codes 0 and 15 | pm1 91.6 and 91.8 deg, pm2 89.1 and 89.7 deg |
-| stability | fast_hot, codes 0 and 15 | pm1 91.5 and 91.5 deg, pm2 87.5 and 87.9 deg |
-| psrr | tt, slow_cold, fast_hot | 77.9, 76.0 and 81.5 dB |
-| thd | tt | 0.19% (0.19% at slow_cold and 0.18% at fast_hot, `thd --corner slow_cold,fast_hot`) |
-| function | tt, slow_cold, fast_hot | 46.39, 46.35 and 46.38 dB; 3.82 µW and code 7 at tt |
+| stability | tt, codes 0 and 15 | pm1 91.5 and 91.8 deg, pm2 80.7 and 81.4 deg |
+| stability | slow_cold, codes 0 and 15 | pm1 91.6 and 91.9 deg, pm2 82.6 and 83.2 deg |
+| stability | fast_hot, codes 0 and 15 | pm1 91.6 and 91.6 deg, pm2 78.4 and 78.9 deg |
+| psrr | tt, slow_cold, fast_hot | 77.1, 75.8 and 79.5 dB |
+| thd | tt | 0.08% (0.18% at slow_cold and 1.40% at fast_hot, the row thd_pct_corners, open) |
+| function | tt, slow_cold, fast_hot | 46.57, 46.54 and 46.31 dB; 3.90 µW and code 7 at tt |
 
 None of these runs shows a transient operating point.
 
 ## Open issues
 
-- noise_uvrms: 6.33 µV at tt and 7.71 µV at fast_hot against 6 µV (.ci/run of 41892bb). Five attempts on this design, seven on the third design and six after it are recorded (sections "Noise budget", "Third design (not kept)" and "Thick-oxide servo (not kept)"). Attempt 16 met the row at every corner extracted, and the next attempt needs its two fixes: a hold of the servo across the change of code, and operating points that do not rest on gate current.
-- The latched state of the DC path (section DC path): a 6 nA pulse did not latch this commit's netlist, and a stronger one was not run. Its recovery from that pulse takes seconds.
-- Settling after calibration: 9.3 s at tt and 29.8 s at fast_hot, where out stays within 2 mV after 1.4 s (section "Settling after calibration"). The mend, a hold of the loops during and after the search, also decides whether the third design can come back.
-- Large-signal drift with stage 2's lv pair before this commit, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of this commit. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. The stage 2 notes trace it to the pair's headroom while out2's mean follows out1's settling ("Open issue: compression at the 1 mV tone" and "Attempt: a pair of thick oxide"). The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
+- noise_uvrms is met at every corner with stage 1 extracted (5.13, 4.48 and 5.92 µV, `signoff run` of 980d0c4), with 1.3% of margin at fast_hot. The row rests on the servo's leak device, which slows the servo (below).
+- The latched state of the DC path (section DC path): a 6 nA pulse did not latch the netlist of 247d9a4, a stronger one was not run, and neither was rerun with the leak device XSL. Recovery from that pulse took seconds.
+- Settling after calibration: 26.1 s at tt and 2.39 s at fast_hot on 980d0c4 (section "Settling after calibration"), and out1's drift over the first 150 ms lifts THD at fast_hot to 1.40%, above our own row. The mend, a hold of the loops during and after the search, is not built.
+- Large-signal drift with stage 2's 0.15/1 µm lv pair of 41892bb, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of 41892bb. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. The stage 2 notes trace it to the pair's headroom while out2's mean follows out1's settling ("Open issue: compression at the 1 mV tone" and "Attempt: a pair of thick oxide"). The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
 - Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them. With stage 2's thick-oxide pair and XGL, whose devices moved the later instances' draws, `signoff sim bench/dev/dev.toml op_codes --corner slow_cold --samples 8 --at vdd=1.32` found 31 of 32 ops: sample 5 converges at every code, and sample 3 at code 8 does not. The third design's netlists lost small-signal ops on 1 to 3 of 8 slow_cold samples in every state we ran.
-- Sample 2 at slow_cold calibrates to 173.7 Hz, below the 176 Hz of fh_cal_hz_mismatch, which now judges the samples at every corner (sensor notes, "Centring").
+- fh_cal_hz_mismatch is met on the 24 samples of 980d0c4 (189.3 to 209.0 Hz) after the fold margin of ota_fc (sensor notes).
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so calibrate prints them only with `--schematic --at probe_devices=1`. out1_offset_mv is printed in every run.
 
 ## First cut

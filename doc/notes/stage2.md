@@ -149,7 +149,7 @@ Figures of design C5 on the schematic with that stage 1 (`channel_noise --at cod
 | Gain of the 20 Hz, 1 mV tone | 46.56 dB | 46.53 dB | 46.42 dB |
 | pm2, codes 0 and 15 | 81.1, 81.7 deg | 83.0 deg, no op at code 15 | 78.8, 79.3 deg |
 
-The op that was not found (stability, slow_cold, code 15) failed in gmin and source stepping on stage 1's DC path nodes; with the stage 1 of this commit the same run converged (pm2 82.9 and 83.4 deg at codes 0 and 15, schematic). The return matches XM2's gate current to about 9% on the nominal netlist, and at slow_cold, where the pseudo-resistor is 1.55 TΩ, 10 fA of error is 15 mV, so the samples spread to ±15 mV there. calibrate's supply ends move the drop too: −14.5 and +11.7 mV at tt (1.08 and 1.32 V) and 35.9 mV at slow_cold and 1.32 V (schematic, this commit's stage 1), since the gate current follows the supply through Vsg and the return follows it less. The rows of our own judge the three corners at their nominal supply, so that supply end is not judged; it is an open item below. The figures of this commit with stage 1 extracted are in the README and the stage 1 notes.
+The op that was not found (stability, slow_cold, code 15) failed in gmin and source stepping on stage 1's DC path nodes; with the stage 1 of 980d0c4 the same run converged (pm2 82.9 and 83.4 deg at codes 0 and 15, schematic). The return matches XM2's gate current to about 9% on the nominal netlist, and at slow_cold, where the pseudo-resistor is 1.55 TΩ, 10 fA of error is 15 mV, so the samples spread to ±15 mV there. calibrate's supply ends move the drop too: −14.5 and +11.7 mV at tt (1.08 and 1.32 V) and 35.9 mV at slow_cold and 1.32 V (schematic, the stage 1 of 980d0c4), since the gate current follows the supply through Vsg and the return follows it less. The rows of our own judge the three corners at their nominal supply, so that supply end is not judged; it is an open item below. The figures of 980d0c4 with stage 1 extracted are in the README and the stage 1 notes.
 
 Open items of this design:
 
