@@ -50,7 +50,7 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` of this co
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 | Logic flow: KLayout DRC markers on the filled layout (stretch) | 0 | 13 | | | flow | missed: density rules of a whole chip, met by the chip's fill |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from a `signoff run` of 980d0c4's sources on 8 cores. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. THD at slow_cold and fast_hot and stage 2's output against vref2 are rows of our own, and two of them are open in `signoff/pending`: stage 2's output on slow_cold sample 3 (36.9 mV) and THD at fast_hot (1.40%).
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of 313c40f (the circuits of 980d0c4) on a clean clone with an empty HOME (735 s on 8 cores), whose figures equal those of a `signoff run` of the same sources in the working tree. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. THD at slow_cold and fast_hot and stage 2's output against vref2 are rows of our own, and two of them are open in `signoff/pending`: stage 2's output on slow_cold sample 3 (36.9 mV) and THD at fast_hot (1.40%).
 
 The channel is built from sg13_lv MOS, cap_cmim and rppd only, as the specification asks. A thick-oxide stage 2 pair that stood in 247d9a4 to 51bdfd6 was taken out for that reason; stage 2 now has a 1/4 um thin-oxide pair whose gate current a tunnelling return and a junction leak take out of its summing node (doc/notes/stage2.md). Its figures rest on the kit's models of gate tunnelling and junction leakage tracking each other, which nothing here has measured. After calibration the output takes 26.1 s at tt and 2.4 s at fast_hot to settle within 1 mV (schematic, doc/notes/stage1.md, "Settling after calibration"), and that drift over the first 150 ms is what lifts THD at fast_hot. The model's agreement moved from under 1% to about 5% with OTA1's new bias units and sink diode, and the cause is not found (doc/notes/model.md).
 
