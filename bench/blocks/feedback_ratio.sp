@@ -1,5 +1,5 @@
 * stage 1 feedback network: C1/C2 from the current into the summing node held at vref
-.options method=gear reltol=1e-4
+.options method=gear
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/2}
 vin in 0 dc {vdd/2} ac 1
@@ -11,6 +11,8 @@ ibias ibias 0 12n
 xfb vdd 0 vref in sum out ibias stage1_feedback
 .control
 set num_threads=1
+* no transient fallback: a ratio read at an op that gmin and source stepping cannot find stops the run
+optran 1 1 1 0 0 0
 * 10 kHz lies well above the corners of the pseudo-resistor and of the summing node's DC path
 ac lin 1 10k 10k
 let c1_current = mag(i(vsum))

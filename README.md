@@ -59,7 +59,7 @@ The drawn cells, from `signoff run signoff/ota_fc.toml` and `signoff run signoff
 | Cell | Area | Extracted wiring | DRC | LVS | Own row, tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|
 | ota_fc | 110,627 um2 | 3393 fF | clean | match | open-loop DC gain 74.51 / 74.37 / 73.19 dB (at least 72) |
-| stage1_feedback | 575,242 um2 | 8255 fF | MIM.gR only (open) | match | C1/C2 99.89 / 99.89 / 99.88 (99 to 101) |
+| stage1_feedback | 575,242 um2 | 8255 fF | MIM.gR only (open) | match | C1/C2 99.89 / 99.92 / 99.88 (99 to 101) |
 
 MIM.gR is the kit's recommended total MIM area for a whole chip (174,800 um2), which the feedback cell alone exceeds twice over (353,147 um2 of MIM), since C1 = 400 pF is sized from the noise row. A chip of several channels needs a smaller C1 or the foundry's consent. `make layout-plot` draws `doc/plots/stage1_layout.png`.
 

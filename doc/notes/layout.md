@@ -52,10 +52,10 @@ From `signoff run signoff/stage1_feedback.toml` and `signoff run signoff/ota_fc.
 
 | Cell | Area | Wiring | DRC | LVS | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| stage1_feedback | 575,242 um2 | 8255 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.89 | 99.89 | 99.88 |
+| stage1_feedback | 575,242 um2 | 8255 fF | MIM.gR only | match | C1/C2, 99 to 101 | 99.89 | 99.92 | 99.88 |
 | ota_fc | 110,627 um2 | 3393 fF | clean | match | DC gain, at least 72 dB | 74.51 | 74.37 | 73.19 |
 
-The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). Before the DC path was drawn the cell measured 418,938 um2 and gave 99.97 to 99.98. The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
+The C1/C2 ratio comes from bench/blocks/feedback_ratio.sp (the summing node held at vref, the .ac currents at 10 kHz from in and from out), and it is 100.00 on the schematic at tt. Its op was found only by ngspice's transient fallback at reltol = 1e-4 (the servo's loop is open there, with out held). The deck now runs at the default reltol with the fallback off (`optran 1 1 1 0 0 0`), as calibrate does, and every corner's op is found by gmin or source stepping; slow_cold moved from 99.89 to 99.92 (`signoff run signoff/stage1_feedback.toml` of the commit that made the change). Each unit's MIM edge adds about 4 fF to its bottom plate in the extraction, which scales C1 and C2 alike (1.70 pF and 17 fF). Before the DC path was drawn the cell measured 418,938 um2 and gave 99.97 to 99.98. The DC gain comes from bench/blocks/ota_gain.sp, with the loop closed through a buffered 1 GOhm and 1 F low-pass so nothing loads the output, 120 nA into ibias and 10 pF on out.
 
 The planted fault tests/faults/layout_c1.patch gives the C1 unit beside the C2 block (column 12, row 10) the C2 role, so its top plate is strapped to out. LVS catches it as 399 units of C1 and 5 of C2.
 
