@@ -25,7 +25,7 @@ XCI5 gate integ cap_cmim w=73u l=73u
 XSK sum gate source vss sg13_lv_nmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long and narrow, 12 pA near Vgs = 0.01 V at tt
 XSD source source vref vref sg13_lv_pmos w=8u l=40u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; source level diode, 320 um2 for 1/f
 XSI source adiode vss vss sg13_lv_nmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode current, equal to one amplifier branch
-* The leak PMOS at Vsg = 0 carries a fixed part of the input gate current at fast_hot only,
+* The leak PMOS at Vsg = 0 carries a part of the input gate current, most of it at fast_hot,
 * so the servo's sink carries less there and its gm, which sets the servo's share, falls.
 XSL source sum sum sum sg13_lv_pmos w=3u l=40u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 8.7 pA at fast_hot (either supply), 0.45 pA at tt, 41% of the extracted gate current at code 0 and fast_hot (21 pA)
 
