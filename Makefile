@@ -86,7 +86,7 @@ tt: cosim layout $(DEPS)
 # the crossings, the calibration trace and the electrode sweep at each corner's code. A run
 # that fails leaves its cells as 'no result', so make goes on and the tables show it.
 DATASHEET := build/datasheet
-DATASHEET_CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+DATASHEET_CROSSINGS = $(shell $(PYTHON) -c "from alacortexamp.datasheet import CROSSINGS; print(','.join(CROSSINGS))")
 
 datasheet: cosim layout $(DEPS)
 	rm -rf $(DATASHEET)

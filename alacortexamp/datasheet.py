@@ -7,7 +7,8 @@ import re
 import subprocess
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-CROSSINGS = ("slow_cold_high", "fast_hot_low", "slow_mos_fast_passives", "fast_mos_slow_passives")
+CROSSINGS = ("slow_cold_high", "slow_hot_low", "slow_hot_high", "fast_hot_low", "fast_cold_low", "fast_cold_high",
+             "typical_cold", "typical_hot", "slow_mos_fast_passives", "fast_mos_slow_passives")
 SAMPLES = 8
 ELECTRODE_CAPS = (("500p", "500 pF"), ("1n", "1 nF"), ("2n", "2 nF"), ("5n", "5 nF"), ("10n", "10 nF"))
 ELECTRODE_RESISTORS = (("100k", "100 kOhm"), ("1meg", "1 MOhm"), ("5meg", "5 MOhm"), ("10meg", "10 MOhm"),
@@ -86,9 +87,9 @@ CHARACTERISTICS = (
     ("Low cut-off", "Hz", "calibrate", "fl_hz", 2, "2 max"),
     ("Input-referred noise, 1 to 200 Hz (.noise)", "uV rms", "calibrate", "noise_uvrms", 2, "6 max"),
     ("Stage 1 output offset from VREF", "mV", "calibrate", "out1_offset_mv", 1, ""),
-    ("Gain of a 20 Hz, 1 mV tone", "dB", "function", "gain_db", 2, "45 to 47"),
+    ("Gain of a 20 Hz, 1 mV tone, from the operating point", "dB", "function", "gain_db", 2, "45 to 47"),
     ("Supply and reference power after calibration", "uW", "function", "power_uw", 2, "12 max at tt"),
-    ("THD at 100 Hz, 1 mV peak", "%", "thd", "thd_pct", 2, "1 max at tt"),
+    ("THD at 100 Hz, 1 mV peak, from the operating point", "%", "thd", "thd_pct", 2, "1 max at tt"),
     ("PSRR at 100 Hz", "dB", "psrr", "psrr_db", 1, "50 min (stretch)"),
     ("Input capacitance at 20 Hz", "pF", "electrode", "in_cap_pf", 0, ""),
 )
@@ -150,9 +151,11 @@ def crossings(root):
     rows = []
     for name, values in list(corners.items()) + list(crossed.items()):
         rows.append([name] + [_cell(values, figure, digits) for figure, digits in
-                              (("fh_precal_hz", 1), ("code", 0), ("fh_hz", 1), ("fh_next_hz", 1))])
+                              (("fh_precal_hz", 1), ("code", 0), ("fh_hz", 1), ("fh_next_hz", 1), ("gain_db", 2),
+                               ("noise_uvrms", 2), ("stage2_drop_mv", 1))])
     return _table(["Corner", "fH at code 8 (Hz)", "Code found", "fH after calibration (Hz)",
-                   "fH at the next code (Hz)"], rows)
+                   "fH at the next code (Hz)", "Gain (dB)", "Noise (uV rms)", "Stage 2 output from VREF2 (mV)"],
+                  rows)
 
 
 def electrode(root):

@@ -16,7 +16,7 @@ alacortexamp is one electrocorticogram recording channel for IHP SG13G2. It coup
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
-| vref | input | mid-rail reference, VDD/2, from a source of a few kOhm. The channel draws about 0.6 uA from it (the VREF2 divider) |
+| vref | input | mid-rail reference at VDD/2, held free of VDD's ripple (not a divider of VDD), from a source of a few kOhm. The channel draws about 0.6 uA from it (the VREF2 divider) |
 | in | input | electrode, coupled through C1 |
 | out | output | channel output, near VREF2 + 0.3 V, 0.2 V peak swing into 2 pF |
 | clk | input, logic | 32.768 kHz, 50 +/- 1 % duty. The logic gates its own clock once the code is latched |
@@ -32,10 +32,17 @@ alacortexamp is one electrocorticogram recording channel for IHP SG13G2. It coup
 | Temperature | 0 to 70 C |
 | Clock | 32.768 kHz, duty 50 +/- 1 %, for at least 40 cycles after reset release |
 | Reset | rst_n low while the supply ramps; the clock may run during reset |
-| VREF | VDD/2 within a few mV, source resistance up to a few kOhm |
-| Electrode | series capacitance of 5 nF or more and series resistance of 5 MOhm or less (table below) |
+| VREF | VDD/2 within a few mV, source resistance up to a few kOhm, free of VDD's ripple |
+| Electrode | 5 kOhm and 100 nF in series, as in the testbench, for every row. The gain alone holds from 5 nF and up to 5 MOhm (table below) |
+| Start of recording | once the output has settled after power-up (section Settling after calibration) |
 
 Each calibration trial integrates during the clock's low phase, so the calibrated fH follows the duty cycle: each 1 % of duty error moves it by about 2 %. The code is found once, at power-up, and is kept while the temperature moves. The model runs below show how far fH drifts then.
+
+Stage 1 amplifies VREF by 1 + C1/C2 and the electrode's signal by C1/C2, so ripple on VREF reaches the output almost as if it were at the input. VREF must therefore not follow VDD, and a divider of VDD is not a usable source. The PSRR below is given with VREF held fixed while VDD carries the ripple.
+
+The electrode's series resistance forms a low-pass with C1 (400 pF), so a resistance far above the testbench's 5 kOhm lowers fH after calibration, which the search cannot see. A series capacitance below the testbench's 100 nF divides the signal with C1 and raises the input-referred noise. The electrode table below covers the midband gain alone.
+
+The rows hold once the output has settled after power-up. While it settles, the output sits far from its operating point, and a tone at the input fails its THD and gain rows. The THD and tone rows below start from the channel's operating point at the reset code, not from a supply ramp.
 
 ## Electrical characteristics
 
@@ -49,11 +56,19 @@ Every row of the specification is met. Two rows of the project's own are open in
 
 ## High cut-off before and after calibration
 
-fH at code 8 (before calibration) and after calibration at the three corners and at the crossings of the specification's ranges (stage 1 extracted, calibrate bench):
+fH at code 8 (before calibration) and after calibration at the three corners and at the crossings of the specification's ranges, with the midband gain, the noise and stage 2's output level at the latched code (stage 1 extracted, calibrate bench):
 
 {{crossings}}
 
-The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70 C), slow_mos_fast_passives (ss, 1.08 V, 0 C, bcs passives) and fast_mos_slow_passives (ff, 1.32 V, 70 C, wcs passives).
+| Crossing | Transistors | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| slow_cold_high | ss | 1.32 V | 0 C | wcs |
+| slow_hot_low, slow_hot_high | ss | 1.08, 1.32 V | 70 C | wcs |
+| fast_hot_low | ff | 1.08 V | 70 C | bcs |
+| fast_cold_low, fast_cold_high | ff | 1.08, 1.32 V | 0 C | bcs |
+| typical_cold, typical_hot | tt | 1.2 V | 0, 70 C | typical |
+| slow_mos_fast_passives | ss | 1.08 V | 0 C | bcs |
+| fast_mos_slow_passives | ff | 1.32 V | 70 C | wcs |
 
 ![Gain before and after calibration](plots/transfer_corners.png)
 
@@ -75,7 +90,7 @@ The input capacitance at 20 Hz is about C1, so the electrode's series capacitanc
 
 {{electrode}}
 
-The gain stays within 45 to 47 dB at every corner for a series capacitance of 5 nF or more (at 5 kOhm) and a series resistance of 5 MOhm or less (at 100 nF).
+The gain stays within 45 to 47 dB at every corner for a series capacitance of 5 nF or more (at 5 kOhm) and a series resistance of 5 MOhm or less (at 100 nF). This range is for the gain alone: the other rows are given with 5 kOhm and 100 nF.
 
 ## Calibration
 
@@ -94,7 +109,7 @@ The output reaches its operating point slowly after the search. The search moves
 
 Run on the sources of 980d0c4. Over the first 150 ms after calibration at fast_hot stage 2's output sits 84 to 125 mV below VREF2, which is why THD at fast_hot is above 1 %.
 
-Recordings taken in the first seconds after power-up carry this offset transient. Its mend is open (stage 1 notes, "Settling after calibration").
+The specification's rows hold once the output has settled. While it settles after a power-up, the output swings far from its operating point and a tone at the input clips, so it fails its THD and gain rows. The thd and function benches start from the operating point at the reset code and do not show this. The mend, a hold of the slow loops across the change of code, is not built (stage 1 notes, "Settling after calibration").
 
 ## Model
 
