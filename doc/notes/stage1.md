@@ -32,20 +32,21 @@ At L = 10 µm every finger up to 30 µm wide reverses the current at fast_hot (�
 
 A slow servo holds out1 at vref by driving an NMOS sink whose drain is the summing node. The pseudo-resistor stays in parallel, so the residue through it is set by the servo's offset, not by matching pA currents.
 
-- Sink: lv NMOS 0.15/100 µm. It passes about 190 pA at Vgs = 0 at fast_hot (`sink_dc`), so its source sits one PMOS diode (8/40 µm, 3 nA) below vref and its gate can go below its source. Its gate sits 0.07 V above its source at tt and 0.03 V below at fast_hot.
+- Sink: lv NMOS 0.15/100 µm. It passes about 190 pA at Vgs = 0 at fast_hot (`sink_dc`), so its source sits one PMOS diode XSD below vref and its gate can go below its source. Its gate sits 0.07 V above its source at tt and 0.03 V below at fast_hot. XSD is 8/80 µm in two fingers, fed by XSI (4/80 µm) with the current of one amplifier branch. Its W/L of 0.1 also places the servo's output, and so the drain of the inverting input, about 0.3 V below that input's gate (below).
 - Leak device XSL: lv PMOS 3/40 µm at Vsg = 0 from the summing node to the sink's source level, its well on the summing node. It passes 8.7 pA at fast_hot at either supply end and 0.45 pA at tt, a fixed part of the input pair's gate current where that current is largest, so the sink carries less there and its gm, which scales the servo's noise, falls (attempt 21 of "Noise budget"). It is sized against the extracted gate current: at fast_hot the sink carried 21.3, 28.7, 39.1 and 55.5 pA at codes 0, 3, 8 and 15 at 1.32 V and 27.0 to 59.0 pA at 1.08 V, and XSL passes at most 41% of the smallest. The third design's leak device of 10/40 µm had been sized on the schematic's current and passed more than the extracted gate (section "Third design (not kept)").
-- Amplifier: PMOS-input 5-transistor stage at 3 nA. The inverting input is 2/2 µm, because its gate current flows through the integrator resistor. The non-inverting input has the same W/L at 16/16 µm, since its gate current flows into vref, and the tail is 4/32 µm; both got area for 1/f in attempt 21. The mirror stays 2/40 µm: at 4/80 µm its length no longer matched the source level sink XSI's and out1 moved by −40 mV at fast_hot and 1.08 V.
+- Amplifier: PMOS-input 5-transistor stage at 3 nA. The inverting input XAN is 3/3 µm, because its gate current flows through the integrator resistor. The non-inverting input has the same W/L at 16/16 µm, since its gate current flows into vref. The tail is 8/64 µm and the mirror XAD/XAM 4/80 µm, the length of XSI, so XSI still copies one branch. XAN, the tail and the mirror got their area in attempt 27 of "Noise budget".
 - Integrator: two pseudores in series from out1 into the inverting input (R_in), C_int = 5 units of 8 pF from the amplifier output, and C_in = 1 pF from out1. The proportional path C_in/C_int adds damping that does not rest on the pseudo-resistor across C2. The loop is s² + s(k·gm/C2 + 1/(R·C2)) + gm/(R_in·C_int·C2), with k = C_in/C_int and gm the sink's.
 
-Calibrate at the latched code (dcpath_pa, pseudores_pa and out1_offset_mv are printed from the operating point of the .ac):
+Operating points at calibrate's latched code (screen deck of "Noise budget", schematic; the sink's and the pseudo-resistor's element currents):
 
-| Corner | Code | dcpath_pa | pseudores_pa | out1 − vref | Pseudo-resistor limit (half its saturation current) |
+| Corner | Code | Sink | Pseudo-resistor | out1 − vref | Pseudo-resistor limit (half its saturation current) |
 |---|---|---|---|---|---|
-| tt | 7 | 19.5 pA | 0.139 pA | −37.7 mV | 0.16 pA |
-| fast_hot | 3 | 23.3 pA | 0.269 pA | −21.8 mV | 0.46 pA |
-| slow_cold | 14 | 11.6 pA | 0.087 pA | −28.8 mV | 0.10 pA |
+| tt | 7 | 18.8 pA | 0.152 pA | −40.8 mV | 0.16 pA |
+| fast_hot | 3 | 13.6 pA | 0.006 pA | −7.0 mV | 0.46 pA |
+| fast_hot at 1.08 V | 3 | 22.1 pA | 0.351 pA | −27.2 mV | 0.46 pA |
+| slow_cold | 11 | 10.4 pA | 0.100 pA | −39.5 mV | 0.10 pA |
 
-The offset of out1 is the inverting input's gate current (about 0.1 pA at tt) times R_in, and it uses 85 to 90% of the pseudo-resistor's budget at tt and slow_cold. At fast_hot a second part adds to it: the mirror diode XAD sits at Vgs = Vds = 0.03 V, out of saturation, which gives the amplifier about −23 mV of systematic input offset (operating points of the schematic, attempt 21), and the pseudo-resistor's elements across C2 leak 0.39 pA there on the extracted netlist. Under mismatch it goes past it (below).
+The offset of out1 is the inverting input's net gate current times R_in plus the amplifier's own offset. That current is the difference of a source part and a drain part, and the drain part follows Vgd, which XSD sets. At W/L 0.1 the net current of the 3/3 µm XAN is 54 fA at tt and 38 fA at slow_cold, where R_in is largest, and −351 fA at fast_hot (schematic, latched code), and out1 uses 95 to 100% of the pseudo-resistor's budget at tt and slow_cold. At fast_hot the amplifier's systematic offset partly cancels the larger current: the mirror diode XAD sits at Vgs = Vds = 0.03 V, out of saturation, which gives the amplifier about −33 mV of input offset. A lower W/L of XSD (0.05) balances the two parts better, but the op at ff and 0 C was then lost (attempt 25).
 
 A DC path with an lv sink has a second stable state. With the servo's output at its upper rail, the lv sink's gate tunnels into its source and into the summing node. Once the gate supplies all of the current that holds the source level, the source rises to the summing node's level and the sink can no longer pull that node down, so nothing brings the servo back. We met this state on the thick-oxide servo of the section "Thick-oxide servo (not kept)", whose output stage and source level are the same as here, and it held for 2 s in a transient. The servo of 247d9a4 also sources up to its 3 nA tail into the sink's gate. A transient of 247d9a4's extracted channel at fast_hot and code 3 (a copy of calibrate's run deck, not kept, from the operating point of the code, a 6 nA pulse into the sink's gate from 50 to 100 ms, 1.5 s in all) did not enter it: the gate rose to 1.09 V, the source to 0.61 V (vref 0.66 V) and out1 to the upper rail, and after the pulse the source came back to 0.48 V. The servo then wound up the other way: its output fell to near 0 V, out1 went to the lower rail, and the gate was still climbing at about 40 mV/s at 1.5 s. So a stronger push than this one is needed to latch that netlist, and its recovery from a large upset takes seconds. The sign-off benches all start from an operating point in regulation. The thick-oxide sink removes the tunnelling (section "Thick-oxide servo (not kept)").
 
@@ -270,10 +271,18 @@ Attempts within the specification's devices (sg13_lv MOS, cap_cmim, rppd), each 
 | 21b | and a PMOS diode of 4/40 µm in the sink's source to halve its gm, schematic budget | | 5.995 µV | no: `channel_noise` found no op at tt and slow_cold, as in the third design's attempt 8 |
 | 21c | 21 with the servo mirror at 4/80 µm | | 6.19 µV | no: out1 at −48.8 mV at fast_hot and −69.5 mV at fast_hot and 1.08 V |
 | 22 | 20, 21 and stage 2's thin-oxide pair with its tunnelling return (stage 2 notes), with ota_fc's folding sinks, sink diode and sink replicas in 2/160 µm units (four times the area at the same W/L), extracted, 8 samples | 5.13 µV | 5.92 µV | yes: 4.48 µV at slow_cold; the sinks' 1/f fell from 1.20 to 0.60 µV each at fast_hot |
+| 23 | servo inverting input XAN 4/4 µm, schematic (`calibrate --corner fast_hot --at vdd=1.08 --schematic`) | | 5.79 µV at 1.08 V | no: calibrate at tt found no op (transient fallback before the calibration, then no op at the latched code) |
+| 24 | leak device XSL 3/28 and 3/20 µm, screen deck, schematic | | 5.91 and 5.78 µV at 1.08 V | no: at code 0 and 1.32 V the sink kept 3.1 and 0.03 pA of the 15 pA gate current, and out1 rose to +73 mV with 3/20 µm |
+| 25 | XAN 4/4 µm, XSD 8/160 µm (W/L 0.05), tail 8/64 µm, mirror and XSI 4/80 µm, non-inverting input 24/24 µm, screen deck, schematic | | 5.67 µV at 1.08 V | no: no op at ss, 0 C, code 0 and at ff, 0 C, 1.08 V |
+| 26 | 25's XAN, tail and XSD with the sink XSK at 0.3/200 µm, screen deck, schematic | | 5.66 µV at 1.08 V | no: no op at slow_cold |
+| 27 | XAN 3/3 µm, XSD 8/80 µm (W/L 0.1), tail 8/64 µm, mirror and XSI 4/80 µm, non-inverting input 24/24 µm, extracted, nominal | | 5.82 µV at 1.08 V | no: LU.a on the drawn cell, the 24 µm finger of the non-inverting input is too far from its well tie |
+| 27b | 27 with the non-inverting input back at 16/16 µm (in the netlist), extracted, 8 samples | 4.86 µV | 5.66 µV | yes: 5.82 µV at ff, 1.08 V, 70 C (5.80 to 5.86 µV on 8 samples), 4.39 µV at slow_cold, every op found |
 
 Attempt 22 meets the row at every corner with stage 1 extracted, with 1.3% of margin at fast_hot. The 2/160 µm sinks had slowed vbn in the third design, when one 12 nA diode drove it. With the 7-unit diode of attempt 20 (84 nA) vbn settles about as fast as it did with 1/80 µm units on one diode, and calibrate's samples stay inside the fH row (sensor notes). The price is area: ota_fc grows from 47,481 µm² (247d9a4) to 110,630 µm². Without attempt 21 the schematic budget at fast_hot would be about 6.17 µV, so the leak device is needed, and its cut of the sink's gm slows the servo's following of the change of code: out1's mean moves by about 30 mV over the function bench's three periods at fast_hot (`function` then `measure stages`), and stage 2 carries that to out2 (section "Settling after calibration").
 
-What limits the row now: the inverting servo input XAN is 2.39 of its 2.43 µV flicker at fast_hot and cannot grow, since its net gate current is a small difference of a source-side and a drain-side part whose balance flips between corners (2/2 µm: +201, −46 and −27 fA at fast_hot, tt and slow_cold; 4/8 µm: +11, −224 and −117 fA, a one-device sweep), and through R_in that current moves out1. The leak device is capped at about half of the smallest gate current at fast_hot. The input pair's own 1/f (2.31 and 2.27 µV at fast_hot) and its gate term (2.38 µV) are the trade of finding R1.
+At fast_hot the row was met at 1.32 V and missed at 1.08 V (6.20 µV, `calibrate --corner fast_hot --at vdd=1.08`, extracted). The input device's gate current rises from 23.0 to 31.9 pA when the supply falls (operating point of `channel_noise` at code 3, schematic). Its drain part, which flows the other way, follows Vgd, and the gate follows vref = vdd/2 while the fold node stays one sink Vgs above vss, so Vgd falls from 0.48 to 0.36 V and that part from 15.7 to 6.4 pA. The leak device passes a fixed 6.7 pA, so the sink carries 22.2 in place of 13.8 pA and its gm rises by 1.6. Every servo device and the sink's own 1/f reach the summing node through that gm, and each share rose by the same factor (XAN 1.45 to 2.29 µV, XAM 0.41 to 0.65 µV, the sink's flicker 0.44 to 0.70 µV) while the servo's operating point stayed where it was. A leak that follows the supply would mend the cause, but in one-device decks (not kept) PMOS leaks with the well at vdd or at ibias and NMOS leaks with the gate at vss passed pA of junction or overlap current that grows with the supply, the wrong way. The leak cannot grow at both supply ends (attempt 24), so attempt 27b lowers the servo's input noise instead: servo 2.50 to 1.76 µV and total 6.03 to 5.74 µV at ff, 1.08 V, 70 C (screen deck, code 3). The screen deck is calibrate's run deck (schematic) with its .control block replaced by an op at the latched code (acmode 1), prints of the DC path's currents and `noise v(out) vin dec 20 1 200 1000`, run outside signoff at 15 points (the three corners, their supply ends, codes 0 and 15, and the 0 and 70 C crossings) and not kept.
+
+What limits the row now: the inverting servo input XAN (1.48 µV of flicker at ff, 1.08 V, 70 C) cannot grow much further, since its net gate current is a small difference of a source-side and a drain-side part whose balance flips between corners (2/2 µm: +201, −46 and −27 fA at fast_hot, tt and slow_cold; 4/8 µm: +11, −224 and −117 fA, a one-device sweep), and through R_in that current moves out1. The leak device is capped at about half of the smallest gate current at fast_hot. The input pair's own 1/f (2.31 and 2.27 µV at fast_hot) and its gate term (2.38 µV) are the trade of finding R1.
 
 ## Settling after calibration
 
