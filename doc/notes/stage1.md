@@ -276,7 +276,7 @@ Attempts within the specification's devices (sg13_lv MOS, cap_cmim, rppd), each 
 | 25 | XAN 4/4 µm, XSD 8/160 µm (W/L 0.05), tail 8/64 µm, mirror and XSI 4/80 µm, non-inverting input 24/24 µm, screen deck, schematic | | 5.67 µV at 1.08 V | no: no op at ss, 0 C, code 0 and at ff, 0 C, 1.08 V |
 | 26 | 25's XAN, tail and XSD with the sink XSK at 0.3/200 µm, screen deck, schematic | | 5.66 µV at 1.08 V | no: no op at slow_cold |
 | 27 | XAN 3/3 µm, XSD 8/80 µm (W/L 0.1), tail 8/64 µm, mirror and XSI 4/80 µm, non-inverting input 24/24 µm, extracted, nominal | | 5.82 µV at 1.08 V | no: LU.a on the drawn cell, the 24 µm finger of the non-inverting input is too far from its well tie |
-| 27b | 27 with the non-inverting input back at 16/16 µm (in the netlist), extracted, 8 samples | 4.86 µV | 5.66 µV | yes: 5.82 µV at ff, 1.08 V, 70 C (5.80 to 5.86 µV on 8 samples), 4.39 µV at slow_cold, every op found |
+| 27b | 27 with the non-inverting input back at 16/16 µm (in the netlist), extracted, 8 samples | 4.86 µV | 5.66 µV | yes: 5.82 µV at ff, 1.08 V, 70 C (5.80 to 5.86 µV on 8 samples), 4.39 µV at slow_cold, every op of calibrate, thd, function and stability found; `op_codes` at slow_cold and 1.32 V found 31 of 32 (sample 3, code 15 not) |
 
 Attempt 22 meets the row at every corner with stage 1 extracted, with 1.3% of margin at fast_hot. The 2/160 µm sinks had slowed vbn in the third design, when one 12 nA diode drove it. With the 7-unit diode of attempt 20 (84 nA) vbn settles about as fast as it did with 1/80 µm units on one diode, and calibrate's samples stay inside the fH row (sensor notes). The price is area: ota_fc grows from 47,481 µm² (247d9a4) to 110,630 µm². Without attempt 21 the schematic budget at fast_hot would be about 6.17 µV, so the leak device is needed, and its cut of the sink's gm slows the servo's following of the change of code: out1's mean moves by about 30 mV over the function bench's three periods at fast_hot (`function` then `measure stages`), and stage 2 carries that to out2 (section "Settling after calibration").
 
