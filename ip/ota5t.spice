@@ -16,16 +16,16 @@ XN1 mirror mirror vss vss sg13_lv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68
 XN2 out mirror vss vss sg13_lv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to XN1, 80 um2 as the 2/40 it replaces
 
 * GATE CURRENT RETURN
-* XM2's source overlap and channel tunnel into inn. XK is a thin-oxide gate of the same kind,
-* biased the other way round: source, drain and well on inn, gate on vk, one Vsg of a replica
-* below vref2, so inn loses a current that follows XM2's over the corners. XR sets vk with XM1's
-* current (XNR copies XN1). At slow_cold vk sits at 66 mV, below the 4 UT that saturates XNR.
+* XM2's source overlap and channel tunnel into inn. XK and XKV are thin-oxide gates of the same
+* kind biased the other way round, with source, drain and well on inn, so inn loses a current
+* that follows XM2's over process, supply and temperature. XK's gate sits on vk, one Vsg of the
+* replica XR below vref2 (XNR copies XN1, so XR carries XM1's current). XK's long channel
+* brings its slow-to-fast ratio down to XM2's. XKV's gate on vss adds the part that grows with
+* temperature and supply, as XM2's does.
 XNR vk mirror vss vss sg13_lv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of XN1, XM1's current into XR
-XR vk vk inp inp sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; replica at 1/32 of XM1's density, well at its source; 2 and 4 um left tt short against slow_cold and fast_hot
-XK inn vk inn inn sg13_lv_pmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; 0.15, 0.044 and 0.44 pA per um of width at tt, slow_cold and fast_hot (a copy of stage2_leak, sum held at vref2); width set on calibrate's stage2_drop_mv at the three corners
-* XJ's junctions to the substrate leak out of inn by perimeter, about 30 times more at fast_hot
-* than at tt, where XK alone falls short. Its gate, source and drain sit together on inn.
-XJ inn inn inn vss sg13_lv_nmos w=1u l=1u ng=1 as=13.5p ad=13.5p ps=90.6u pd=90.6u ; 1/1 um gate, each diffusion a 0.3 um wide, 45 um long strip: 180 um of perimeter
+XR vk vk inp inp sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; replica at 1/12 of XM1's density, well at its source; 8 um let XK fall behind XM2 at slow transistors
+XK inn vk inn inn sg13_lv_pmos w=0.74u l=48u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u ; 0.33, 0.10 and 0.94 pA at tt, slow_cold and fast_hot; 1 um long gave 36% too much at fast transistors and 0 C
+XKV inn vss inn inn sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum width, more than this returns too much at fast transistors and 1.32 V
 
 * WIRE LOADS
 XW1 tail vss cparasitic c=2f
