@@ -1,11 +1,12 @@
 stage 2 closed-loop response, loaded by the buffer and the ADC capacitance
 .include $ROOT/ip/stage2.spice
 .options method=gear reltol=1e-4
+.param ib2=20n
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vref2 vref2 0 {0.3*vdd}
-ib2 ibias2 0 20n
+ib2 ibias2 0 {ib2}
 ibuf ibuf 0 100n
 
 * STAGE 1 OUTPUT AT VREF
@@ -34,6 +35,8 @@ echo "vref2_dc = $&vref2_dc"
 echo "buffer_out_dc = $&bout_dc"
 echo "gate_current_pa = $&ig_pa"
 echo "pseudores_pa = $&ipr_pa"
+let drop_mv = 1000*(vref2_dc - out_dc)
+echo "drop_mv = $&drop_mv"
 ac dec 20 0.001 10meg
 wrdata ac.dat v(out)
 meas ac gain_db find vdb(out) at=100
