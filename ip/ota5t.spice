@@ -23,8 +23,8 @@ XN2 out mirror vss vss sg13_lv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * brings its slow-to-fast ratio down to XM2's. XKV's gate on vss adds the part that grows with
 * temperature and supply, as XM2's does.
 XNR vk mirror vss vss sg13_lv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of XN1, XM1's current into XR
-XR vk vk inp inp sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; replica at 1/12 of XM1's density, well at its source; 8 um let XK fall behind XM2 at slow transistors
-XK inn vk inn inn sg13_lv_pmos w=0.74u l=48u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u ; 0.33, 0.10 and 0.94 pA at tt, slow_cold and fast_hot; 1 um long gave 36% too much at fast transistors and 0 C
+XR vk vk inp inp sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; replica at 1/12 of XM1's density, well at its source; 2 um left slow transistors short at 70 C and 1.32 V
+XK inn vk inn inn sg13_lv_pmos w=0.74u l=48u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u ; 0.33, 0.10 and 0.94 pA at tt, slow_cold and fast_hot; 1 um long took 36% too much at fast transistors and 0 C
 XKV inn vss inn inn sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum width, more than this returns too much at fast transistors and 1.32 V
 
 * WIRE LOADS

@@ -109,18 +109,18 @@ At DC the stage is a follower through the pseudo-resistor, so the pair's offset 
 
 ## Thin-oxide pair with a tunnelling return
 
-The specification builds the channel from sg13_lv MOS, cap_cmim and rppd ("alacortexamp specification", second paragraph). The thick-oxide pair of the next section is outside that list, so the pair went back to thin oxide. The lv pair's noise wants area (about 4 µm² a device for 0.8 µV at the channel input), and 4 µm² of thin oxide tunnels about 0.35, 0.11 and 1.25 pA into the summing node at tt, slow_cold and fast_hot (`stage2_leak`, wells on vdd), against a pseudo-resistor of 0.62, 1.55 and 0.09 TΩ. This design takes that current out again with a gate of the same oxide biased the other way round.
+The specification builds the channel from sg13_lv MOS, cap_cmim and rppd ("alacortexamp specification", second paragraph). The thick-oxide pair of the next section is outside that list, so the pair went back to thin oxide. The lv pair's noise wants area (about 4 µm² a device for 0.8 µV at the channel input), and 4 µm² of thin oxide tunnels about 0.35, 0.11 and 1.25 pA into the summing node at tt, slow_cold and fast_hot (`stage2_leak`, wells on vdd), against a pseudo-resistor of 0.62, 1.55 and 0.09 TΩ. This design takes that current out again with gates of the same oxide biased the other way round.
 
 | Device | Size | Reason |
 |---|---|---|
 | Tail | 0.625/2 µm on the 1.25/2 µm diode, 10 nA | stage 2's thermal noise is negligible at the channel input, and a lower Vsg lowers the channel part of the gate current |
 | Input pair XM1, XM2 | lv PMOS 1/4 µm, wells on vdd | 4 µm² for 1/f (29 µV gate-referred at fast_hot, 1 to 200 Hz); the reverse body bias raises Vsg to 0.30 V at fast_hot, so XM2 stays saturated with out 0.2 V above vref2 (wells at the tail gave 1.97% THD at fast_hot, wells at the gates 3.1%) |
 | Mirror XN1, XN2 | lv NMOS 1/80 µm | the 2/40 µm mirror sat at 0.09 V at fast_hot, near triode, and gave about 20 mV of the OTA's own offset |
-| Replica XR, its sink XNR | lv PMOS 8/1 µm, well at its source; copy of XN1 | sets vk one Vsg below vref2 with XM1's current |
-| Return XK | lv PMOS 2.3/1 µm, source, drain and well on the summing node, gate on vk | tunnels out of the summing node 0.15, 0.044 and 0.44 pA per µm of width at tt, slow_cold and fast_hot, a current that follows XM2's over the corners |
-| Junction leak XJ | lv NMOS 1/1 µm, gate, source and drain on the summing node, each diffusion a 0.3 µm by 45 µm strip | its junctions leak to the substrate by perimeter, about 30 times more at fast_hot than at tt, where XK alone falls short |
+| Replica XR, its sink XNR | lv PMOS 3/1 µm, well at its source; copy of XN1 | sets vk one Vsg below vref2 with XM1's current, at 1/12 of XM1's density |
+| Return XK | lv PMOS 0.74/48 µm, source, drain and well on the summing node, gate on vk | tunnels out of the summing node 0.33, 0.10 and 0.94 pA at tt, slow_cold and fast_hot (`stage2_leak`); its long channel carries most of that, which gives it XM2's ratio between slow and fast transistors |
+| Return XKV | lv PMOS 0.15/1 µm, source, drain and well on the summing node, gate on vss | 0.06, 0.01 and 0.46 pA at tt, slow_cold and fast_hot; a fixed bias, so it grows with temperature and supply, which XK does not |
 
-XK's width and XJ's perimeter were set on calibrate's stage2_drop_mv at the three corners. XGL, the thin-oxide gate that the thick-oxide pair needed for its operating point, is gone: the pair's own gates give the summing node its conductance again.
+XK and XKV were sized on stage 2's closed-loop drop (`stage2_ac`) at every crossing of tt, ss and ff with 1.08 and 1.32 V and 0 and 70 C, then checked with calibrate (subsection "Loss of the loop at slow transistors and 70 C"). The OTA's own offset adds 10 to 14 mV to the drop in the channel, so the return is set to take slightly more than XM2's current at zero drop. XGL, the thin-oxide gate that the thick-oxide pair needed for its operating point, is gone: the pair's own gates give the summing node its conductance again.
 
 Attempts, on the schematic (`stage2_leak`, `calibrate --schematic`, `thd`, run on a copy of the tree with stage 1 as it was in 247d9a4):
 
@@ -134,9 +134,9 @@ Attempts, on the schematic (`stage2_leak`, `calibrate --schematic`, `thd`, run o
 | C2 | XR 8/1 µm, XK 2.4/1 µm, a first XJ | drop −2.1 / 4.0 / 28.1 mV; at fast_hot about 22 mV was the OTA's own offset, with the 2/40 µm mirror at 0.09 V |
 | C3 | mirror 1/80 µm | drop −7.8 / −0.1 / 17.3 mV |
 | C4 | XK 2.3 µm, XJ's area raised | drop 0.1 / 7.1 / 18.4 mV: the junction leaks by perimeter, not area |
-| C5 | XJ with 180 µm of perimeter (kept) | below |
+| C5 | XJ with 180 µm of perimeter | below; replaced by F3 of the next subsection |
 
-One-device sweeps ruled out a return at a fixed bias (gate on vss or on the mirror node), which does not track the pair over the corners, and a generated vk at vref2 − Vsg, which cannot reach that level at slow_cold (Vsg 0.41 V against vref2 at 0.32 V). A servo on the drop would have to be slower than the pseudo-resistor's pole, about 0.05 Hz at slow_cold.
+One-device sweeps ruled out a return at a fixed bias alone (gate on vss or on the mirror node), which does not track the pair over the corners, and a generated vk at vref2 − Vsg, which cannot reach that level at slow_cold (Vsg 0.41 V against vref2 at 0.32 V). A servo on the drop would have to be slower than the pseudo-resistor's pole, about 0.05 Hz at slow_cold.
 
 Figures of design C5 on the schematic with that stage 1 (`channel_noise --at code_noise=7` and `3` then `measure budget`; `calibrate --samples 8 -j 3`; `thd function stability --corner tt,slow_cold,fast_hot`):
 
@@ -149,13 +149,82 @@ Figures of design C5 on the schematic with that stage 1 (`channel_noise --at cod
 | Gain of the 20 Hz, 1 mV tone | 46.56 dB | 46.53 dB | 46.42 dB |
 | pm2, codes 0 and 15 | 81.1, 81.7 deg | 83.0 deg, no op at code 15 | 78.8, 79.3 deg |
 
-The op that was not found (stability, slow_cold, code 15) failed in gmin and source stepping on stage 1's DC path nodes; with the stage 1 of 980d0c4 the same run converged (pm2 82.9 and 83.4 deg at codes 0 and 15, schematic). The return matches XM2's gate current to about 9% on the nominal netlist, and at slow_cold, where the pseudo-resistor is 1.55 TΩ, 10 fA of error is 15 mV, so the samples spread to ±15 mV there. calibrate's supply ends move the drop too: −14.5 and +11.7 mV at tt (1.08 and 1.32 V) and 35.9 mV at slow_cold and 1.32 V (schematic, the stage 1 of 980d0c4), since the gate current follows the supply through Vsg and the return follows it less. The rows of our own judge the three corners at their nominal supply, so that supply end is not judged; it is an open item below. The figures of 980d0c4 with stage 1 extracted are in the README and the stage 1 notes.
+The op that was not found (stability, slow_cold, code 15) failed in gmin and source stepping on stage 1's DC path nodes; with the stage 1 of 980d0c4 the same run converged (pm2 82.9 and 83.4 deg at codes 0 and 15, schematic). The return matches XM2's gate current to about 9% on the nominal netlist, and at slow_cold, where the pseudo-resistor is 1.55 TΩ, 10 fA of error is 15 mV, so the samples spread to ±15 mV there. calibrate's supply ends move the drop too: −14.5 and +11.7 mV at tt (1.08 and 1.32 V) and 35.9 mV at slow_cold and 1.32 V (schematic, the stage 1 of 980d0c4), since the gate current follows the supply through Vsg and the return follows it less. The figures of 980d0c4 with stage 1 extracted are in the README and the stage 1 notes.
+
+### Loss of the loop at slow transistors and 70 C
+
+With C5, calibrate at ss, 70 C and wcs passives (`calibrate --corner slow_cold --at temp=70 --samples 0`, stage 1 extracted) latched code 12 with gain_db 39.45 dB and stage2_drop_mv −318 mV at 1.08 V (39.93 dB and −340 mV at 1.32 V). Stage 2's output sat above vref2 where the OTA has no gain left. No earlier run had put slow transistors at 70 C.
+
+The cause is XJ. Its junction leak follows temperature alone, while the tunnelling of XM2 and XK follows the oxide corner. `stage2_leak` with C5 (summing node held at vref2, `--schematic --at temp=T --at vdd=V --at ib2=I`, ib2 from `bias_dc` at the same crossing) gives:
+
+| Crossing | XM2 gate current | XK | XJ | Net at zero drop |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.35 pA | 0.35 pA | 0.007 pA | −0.016 pA |
+| tt, 1.2 V, 0 C | 0.31 pA | 0.34 pA | 0.000 pA | −0.039 pA |
+| tt, 1.2 V, 70 C | 0.41 pA | 0.35 pA | 0.28 pA | −0.21 pA |
+| ss, 1.08 V, 70 C | 0.13 pA | 0.11 pA | 0.24 pA | −0.22 pA |
+| ff, 1.08 V, 0 C | 0.78 pA | 1.06 pA | 0.000 pA | −0.29 pA |
+| ff, 1.32 V, 70 C | 1.25 pA | 1.00 pA | 0.32 pA | −0.032 pA |
+
+So tt at 70 C and ff at 0 C were also off, by −148 and −41 mV in the same bench. XK's current was flat over temperature and supply, whereas XM2's grows by about 35% from 0 to 70 C and by 13 to 16% from 1.08 to 1.32 V. A one-device deck of a 1/1 µm gate biased like XK (run through `signoff sim` at the crossings, not kept) shows why a fixed Vsg does not help either: at a fixed Vsg the tunnelling grows 70% from 0 to 70 C, and ff tunnels 17 times more than ss, while XM2's gate current differs by only 7.3 times between ff and ss at 0 C, because its Vsg rises on slow transistors. The pseudo-resistor passes only ±9 to ±14 fA for ±15 mV at ss, ±26 to ±35 fA at tt and ±120 to ±165 fA at ff (`stage2_leak`, window_up_pa and window_down_pa), so the return must follow XM2 to about 8% at ss and tt.
+
+The mend drops XJ and makes the return of thin-oxide gates only. A long XK carries its current mostly in its channel, whose charge is set by the replica's current density, and this brings its ratio between slow and fast transistors to XM2's. A minimum-width gate on vss (XKV) supplies the growth with temperature and supply that XK lacks. Sizes were chosen by fitting the currents of single-device variants from `stage2_leak` at the eleven crossings, then on stage 2's closed-loop drop (`stage2_ac --schematic --at temp=T --at vdd=V --at ib2=I`, which comes within about 3 mV of calibrate's stage2_drop_mv).
+
+| # | Change on C5 | Result | Command |
+|---|---|---|---|
+| F1 | XJ out; XR 2/1 µm; XK 0.75/32 µm; a 0.16/1 µm gate on the mirror node | gain_db 46.46 dB; stage2_drop_mv 16.9 mV at 1.08 V and 32.9 mV at 1.32 V (ss, 70 C) | `calibrate --corner slow_cold --at temp=70 --samples 0` |
+| F2 | XK 0.59/48 µm, the mirror-node gate 0.30/1 µm | drop −12.6 mV (tt, 0 C) to +20.0 mV (ss, 70 C, 1.32 V) | `stage2_ac` at the eleven crossings |
+| F3 | XR 3/1 µm, XK 0.74/48 µm, XKV 0.15/1 µm on vss (kept) | all crossings within ±20 mV (table below); tt sample 1 at −28.9 mV | `calibrate`, below |
+
+F3 spreads the drop more on the mismatch samples than C5. On stage 2 alone (`stage2_ac --corner tt --schematic --samples 8`, ib2 at its default of 20 nA) the drop has a sigma of 9.6 mV with F3 against 5.3 mV with C5. A 12/4 µm replica left it at 9.9 mV, and so did F3 without XKV, so the spread most likely comes from XK's own threshold, to which its channel current is exponentially sensitive. A larger XK at the same current needs a lower Vsg. A 1.48/96 µm XK on the 3/1 µm replica took about 300 mV too much out of the summing node, and on a 12/1 or 16/1 µm replica its temperature slope went wrong (−112 and −45 mV at ss, 0 C, 1.08 V, `stage2_ac` at the crossings). No further attempt was made.
+
+F3 at the crossings (`calibrate --corner C --at temp=T --samples 0 -j 3`, stage 1 extracted; the calibrate bench runs each corner at 1.08 and 1.32 V too):
+
+| Transistors, passives | Temperature | Supply | Code | gain_db | fh_precal_hz | fh_hz | fl_hz | noise_uvrms | stage2_drop_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, wcs | 0 C | 1.08 V | 11 | 46.55 | 172.0 | 190.8 | 0.32 | 4.48 | 5.5 |
+| ss, wcs | 0 C | 1.32 V | 11 | 46.60 | 172.7 | 191.6 | 0.32 | 4.46 | −3.7 |
+| ss, wcs | 70 C | 1.08 V | 12 | 46.47 | 171.4 | 196.4 | 0.28 | 4.93 | 9.3 |
+| ss, wcs | 70 C | 1.32 V | 12 | 46.52 | 171.9 | 197.0 | 0.27 | 4.92 | 17.4 |
+| ff, bcs | 0 C | 1.08 V | 3 | 46.63 | 250.8 | 204.5 | 1.29 | 5.98 | −17.4 |
+| ff, bcs | 0 C | 1.32 V | 2 | 46.66 | 252.9 | 196.4 | 1.19 | 5.62 | −16.0 |
+| ff, bcs | 70 C | 1.08 V | 3 | 46.49 | 239.6 | 198.0 | 1.38 | 6.20 | 3.3 |
+| ff, bcs | 70 C | 1.32 V | 3 | 46.53 | 242.6 | 201.5 | 1.38 | 5.92 | 1.9 |
+| tt | 0 C | 1.08 V | 7 | 46.59 | 206.3 | 199.1 | 0.61 | 4.93 | −19.0 |
+| tt | 0 C | 1.2 V | 7 | 46.62 | 206.8 | 199.7 | 0.60 | 4.90 | −17.0 |
+| tt | 0 C | 1.32 V | 7 | 46.64 | 207.2 | 200.3 | 0.60 | 4.88 | −14.6 |
+| tt | 70 C | 1.08 V | 7 | 46.49 | 205.1 | 197.6 | 0.54 | 5.35 | 7.0 |
+| tt | 70 C | 1.2 V | 7 | 46.52 | 205.4 | 198.1 | 0.54 | 5.33 | 9.9 |
+| tt | 70 C | 1.32 V | 7 | 46.55 | 205.8 | 198.9 | 0.53 | 5.30 | 9.3 |
+
+noise_uvrms at ff, 70 C and 1.08 V is 6.20 µV, over the 6 µV limit. C5 gives 6.20 µV there as well (`calibrate --corner fast_hot --samples 0`), so it is not caused by the return. It is not a corner of our CI runs.
+
+F3 at the three corners (`calibrate --corner tt,slow_cold,fast_hot --samples 8 -j 3`, `thd --corner tt,slow_cold,fast_hot -j 3`, `stability --corner tt,slow_cold,fast_hot --at code=0,15 -j 3`, `function psrr --corner tt`, stage 1 extracted):
+
+| Figure | tt | slow_cold | fast_hot | C5 (present before) |
+|---|---|---|---|---|
+| gain_db, nominal | 46.59 dB | 46.55 dB | 46.53 dB | 46.59 / 46.55 / 46.54 dB |
+| gain_db, 8 samples each | 46.52 to 46.59 dB over the 24 | | | |
+| fh_hz after calibration, nominal | 199.3 Hz | 190.8 Hz | 201.5 Hz | 199.3 / 190.8 / 201.5 Hz |
+| fh_hz, samples | 189.3 to 209.0 Hz over the 24 | | | inside 176 to 224 Hz |
+| noise_uvrms, nominal | 5.13 µV | 4.48 µV | 5.92 µV | 5.13 / 4.48 / 5.92 µV |
+| noise_uvrms, samples | 5.10 to 5.15 µV | 4.44 to 4.49 µV | 5.84 to 6.00 µV (sample 6: 6.004 µV) | |
+| fl_hz, samples | 0.53 to 0.62 Hz | 0.29 to 0.34 Hz | 1.24 to 1.48 Hz | below 2 Hz |
+| stage2_drop_mv, nominal | −7.1 mV | 5.5 mV | 1.9 mV | within ±20 mV |
+| stage2_drop_mv, samples | −28.9 to 5.3 mV (sample 1 −28.9, sample 2 −19.0) | −8.4 to 28.9 mV (sample 3) | −10.8 to 11.4 mV | −6.4 to 17.2 mV, slow_cold sample 3 36.9 mV |
+| thd_pct | 0.076% | 0.162% | 1.255% | 0.08 / 0.18 / 1.40% |
+| pm2_deg, codes 0 and 15 | 81.1, 81.8 deg | 82.6, 83.3 deg | 79.0, 79.5 deg | at least 60 deg |
+| power_uw (function) | 3.90 µW | | | under 12 µW |
+| psrr_db | 77.2 dB | | | 76 to 79 dB |
+
+No run fell back to a transient operating point.
 
 Open items of this design:
 
-- The return rests on the kit's models of gate tunnelling and of junction leakage by perimeter tracking each other over temperature and supply. Both are modelled, neither is measured here, and the datasheet says so.
-- slow_cold at 1.32 V: 36 mV of drop. A pseudo-resistor whose R rises less from fast_hot to slow_cold would relax the return's accuracy everywhere.
-- THD at fast_hot is 0.90%, close to the 1% of our own row.
+- tt sample 1 gives stage2_drop_mv −28.9 mV, outside ±20 mV, where C5 held. XK's long channel makes its current follow its own threshold, and the drop spreads with 9.6 mV sigma at tt on stage 2 alone against 5.3 mV for C5. slow_cold sample 3 fell from 36.9 to 28.9 mV but is still outside.
+- The drop at the crossings comes within 1 to 3 mV of the limit at tt, 0 C, 1.08 V (−19.0 mV) and at ss, 70 C, 1.32 V (17.4 mV).
+- The return rests on the kit's models of gate tunnelling tracking between gates at different bias over process, supply and temperature. They are modelled, not measured here.
+- thd_pct at fast_hot is 1.26%, over the 1% of our own row.
 
 ## Thick-oxide pair (not kept)
 
