@@ -175,8 +175,41 @@ The mend drops XJ and makes the return of thin-oxide gates only. A long XK carri
 | F1 | XJ out; XR 2/1 µm; XK 0.75/32 µm; a 0.16/1 µm gate on the mirror node | gain_db 46.46 dB; stage2_drop_mv 16.9 mV at 1.08 V and 32.9 mV at 1.32 V (ss, 70 C) | `calibrate --corner slow_cold --at temp=70 --samples 0` |
 | F2 | XK 0.59/48 µm, the mirror-node gate 0.30/1 µm | drop −12.6 mV (tt, 0 C) to +20.0 mV (ss, 70 C, 1.32 V) | `stage2_ac` at the eleven crossings |
 | F3 | XR 3/1 µm, XK 0.74/48 µm, XKV 0.15/1 µm on vss (kept) | all crossings within ±20 mV (table below); tt sample 1 at −28.9 mV | `calibrate`, below |
+| F4a | F3 with XK 0.70/48 µm | crossings −12.7 to +23.7 mV (ss, 70 C, 1.32 V); tt samples −8.9 to 15.4 mV, 9.0 mV sigma | `stage2_ac` at the crossings and `--corner tt --samples 8` |
+| F4b | F4a and XJ again, 1/1 µm with 5.4 µm of junction perimeter | crossings −12.7 to 11.3 mV; tt samples −8.1 to 15.1 mV; the drop at ss, 0 C, 1.2 V 9.4 mV above F3's | as F4a |
+| F4c | F4b with XK 0.69/48 µm | at ss, 0 C, 1.32 V the op of stage2_ac needed the transient fallback and latched at −298 mV | as F4a |
+| F4d | F4a, XKV 0.15/0.8 µm, XJ 1/1 µm | crossings −11.8 to 11.8 mV; stage2_drop_mv at tt 3.6 mV nominal and −12.5 to 15.4 mV on the samples, at slow_cold 13.9 mV nominal and 3.0 to 34.8 mV on the samples (four beyond 20 mV), at fast_hot 8.1 mV nominal and −2.8 to 17.3 mV on the samples (F3 −10.8 to 11.4 mV); gain_db 46.52 to 46.61 dB | `stage2_ac` as F4a; `calibrate --corner tt,slow_cold,fast_hot --samples 8 -j 3`, stage 1 extracted |
 
-F3 spreads the drop more on the mismatch samples than C5. On stage 2 alone (`stage2_ac --corner tt --schematic --samples 8`, ib2 at its default of 20 nA) the drop has a sigma of 9.6 mV with F3 against 5.3 mV with C5. A 12/4 µm replica left it at 9.9 mV, and so did F3 without XKV, so the spread most likely comes from XK's own threshold, to which its channel current is exponentially sensitive. A larger XK at the same current needs a lower Vsg. A 1.48/96 µm XK on the 3/1 µm replica took about 300 mV too much out of the summing node, and on a 12/1 or 16/1 µm replica its temperature slope went wrong (−112 and −45 mV at ss, 0 C, 1.08 V, `stage2_ac` at the crossings). No further attempt was made.
+F3 spreads the drop more on the mismatch samples than C5. On stage 2 alone (`stage2_ac --corner tt --schematic --samples 8 --at ib2=20.5n`) the drop has a sigma of 9.6 mV with F3 against 5.3 mV with C5. A scratch copy of the deck that also prints the gate currents of XK and XKV shows that each sample's drop is the summing node's net current times about 0.9 TΩ (sample 2: 0.365 − 0.324 − 0.061 pA = −0.020 pA and −19.7 mV; sample 5: +0.009 pA and +7.2 mV). XK's current spreads more (0.270 to 0.324 pA) than XM2's gate current (0.331 to 0.369 pA), and it rises with XK's Vsg, the summing node less vk, at about 2.2% per mV over the 8 mV that the samples cover. That Vsg holds the OTA's input offset (summing node sigma 1.8 mV) and the replica's Vsg (vk sigma 1.9 mV), so at tt each mV of offset moves the drop by several mV.
+
+The same samples with the mismatch switched off on one group of devices at a time give the sigma below (`mm_ok=0` in a scratch copy, with an unconnected dummy of the same kind after each such device, because ngspice draws no number for a zero sigma and the other devices would otherwise get new draws):
+
+| Mismatch off on | Sigma of the drop |
+|---|---|
+| none (F3) | 9.6 mV |
+| XM1 and XM2 | 6.7 mV |
+| XKV | 8.6 mV |
+| XNR | 8.7 mV |
+| XN1 and XN2 | 9.2 mV |
+| XE1 and XE2; the pseudo-resistor's bias devices | 9.3 mV; 9.3 mV |
+| XPD and XPT | 9.5 mV |
+| XK | 9.7 mV |
+| XR | 12.1 mV |
+
+The pair dominates, and it acts through XK rather than through its own gate current. XK's channel charge is set by a voltage referred to vref2, while its channel sits on the summing node, which carries the pair's offset. XK's own threshold (35 µm² of gate) does not matter. XR's draws partly cancelled the pair's on these samples, which is why a 12/4 µm replica left the sigma at 9.8 mV. A larger XK at the same current needs a lower Vsg. A 1.48/96 µm XK on the 3/1 µm replica took about 300 mV too much out of the summing node, and on a 12/1 or 16/1 µm replica its temperature slope went wrong (−112 and −45 mV at ss, 0 C, 1.08 V, `stage2_ac` at the crossings).
+
+Attempt F4 left the spread alone and moved the nominal drop at tt up by about 12 mV, so that the 34 mV over which calibrate spreads the 8 tt samples would sit inside ±20 mV. On stage 2 alone (`stage2_ac` at the fourteen crossings, with ib2 from `bias_dc` at each, plus tt at 27 C and ss at 0 C, 1.2 V) the sizes move the drop as follows:
+
+| Change on F3 | tt, 27 C | ss, 0 C, 1.2 V | ss, 70 C, 1.32 V | tt, 70 C, 1.32 V | ff, 70 C, 1.32 V | Sigma at tt |
+|---|---|---|---|---|---|---|
+| XK 0.74 to 0.70 µm wide | +9.1 mV | +9.6 mV | +7.6 mV | +7.6 mV | +4.2 mV | 9.0 mV |
+| XKV 1 to 1.3 µm long | −3.6 mV | −1.0 mV | −4.5 mV | −9.0 mV | −6.7 mV | 10.3 mV |
+| XKV 1 to 0.7 µm long | +3.3 mV | 0.0 mV | +4.7 mV | +8.7 mV | +6.4 mV | 9.1 mV |
+| XR 3/1 to 12/4 µm | +15.3 mV | +21.1 mV | +13.5 mV | +11.1 mV | +4.6 mV | 9.8 mV |
+| a second XK of 0.3/1 µm on vk | −28.5 mV | −24.6 mV | −17.2 mV | −21.1 mV | −13.8 mV | 10.4 mV |
+| XJ 1/1 µm added (on F4a) | −0.4 mV | −0.2 mV | −22.3 mV | −9.3 mV | −2.1 mV | 8.8 mV |
+
+XM1 of 2/8 or 4/16 µm (less offset from XM1) shifted the drop by −13 and −27 mV at tt, 27 C, and left the sigma at 9.3 and 11.4 mV. Every size moves tt at 27 C and ss at 0 C together, except XKV, which moves 70 C and 1.32 V two to three times more than 27 C. A linear fit of these steps, added to calibrate's F3 figures, finds no set that keeps every crossing within ±20 mV, the tt samples inside ±20 mV, the slow_cold samples within F3's 28.9 mV and the fast_hot samples within 14 mV. The best set misses by 1.6 mV, with steps beyond the ones simulated. F4d, the nearest set that was simulated, brings all tt samples inside but lifts slow_cold by 8.4 mV, so F3 is kept. Bringing the spread down needs a return whose current does not follow the summing node's offset, or a pseudo-resistor with less R at tt and slow_cold and no less at fast_hot.
 
 F3 at the crossings (`calibrate --corner C --at temp=T --samples 0 -j 3`, stage 1 extracted; the calibrate bench runs each corner at 1.08 and 1.32 V too):
 
@@ -221,7 +254,7 @@ No run fell back to a transient operating point.
 
 Open items of this design:
 
-- tt sample 1 gives stage2_drop_mv −28.9 mV, outside ±20 mV, where C5 held. XK's long channel makes its current follow its own threshold, and the drop spreads with 9.6 mV sigma at tt on stage 2 alone against 5.3 mV for C5. slow_cold sample 3 fell from 36.9 to 28.9 mV but is still outside.
+- tt sample 1 gives stage2_drop_mv −28.9 mV, outside ±20 mV, where C5 held. The pair's offset reaches XK's Vsg, to which XK's channel current is exponentially sensitive, and the drop spreads with 9.6 mV sigma at tt on stage 2 alone against 5.3 mV for C5. slow_cold sample 3 fell from 36.9 to 28.9 mV but is still outside.
 - The drop at the crossings comes within 1 to 3 mV of the limit at tt, 0 C, 1.08 V (−19.0 mV) and at ss, 70 C, 1.32 V (17.4 mV).
 - The return rests on the kit's models of gate tunnelling tracking between gates at different bias over process, supply and temperature. They are modelled, not measured here.
 - thd_pct at fast_hot is 1.26%, over the 1% of our own row.
