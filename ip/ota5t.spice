@@ -26,7 +26,7 @@ XN2 out mirror vss vss sg13_lv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XNR vk mirror vss vss sg13_lv_nmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of XN1, XM1's current into XR
 XR vk vk inp inp sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; replica at 1/12 of XM1's density, well at its source; 2 um left slow transistors short at 70 C and 1.32 V
 XK inn vk inn inn sg13_lv_pmos w=0.70u l=48u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; 1 um long took 36% too much at fast transistors and 0 C; 0.70 against 0.74 um centres the tt mismatch samples
-XKV inn vss inn inn sg13_lv_pmos w=0.15u l=0.8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum width, more returns too much at fast transistors and 1.32 V; 0.8 um long for the slope with temperature and supply
+XKV inn vss inn inn sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum width, more returns too much at fast transistors and 1.32 V
 XJ inn inn inn vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; plain 1/1 um diffusions, 5.4 um of perimeter, brings ss at 70 C and 1.32 V back from +24 mV
 
 * WIRE LOADS
