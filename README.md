@@ -19,47 +19,50 @@ The high cut-off of stage 1 is Gm·C2/(C1·CL). At power-up a replica of the sta
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alacortexamp.toml` of this commit (with the bench that printed it), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Stage 1 is simulated extracted from its layout (both of its cells, ota_fc and stage1_feedback, also in the sensor's replica). The other blocks are simulated from their schematics with estimated wire loads, which signoff's table calls "on the schematic". Rows marked open stand in `signoff/pending`.
+Every figure below comes from `signoff run signoff/alacortexamp.toml` of 491ec0c in the working tree (with the bench that printed it), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Stage 1 is simulated extracted from its layout (both of its cells, ota_fc and stage1_feedback, also in the sensor's replica). The other blocks are simulated from their schematics with estimated wire loads, which signoff's table calls "on the schematic". Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Midband gain at 20 Hz | 45 to 47 dB | 46.59 | 46.55 | 46.54 | calibrate | met |
-| Midband gain, 8 samples | 45 to 47 dB | 46.58 to 46.59 | 46.54 to 46.56 | 46.52 to 46.55 | calibrate | met |
-| fH after calibration | 176 to 224 Hz | 199.3 | 190.8 | 201.5 | calibrate | met |
-| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 198.8, 200.0 | | | calibrate | met |
-| fH after calibration, 8 samples | 176 to 224 Hz | 190.1 to 207.0 | 189.3 to 204.0 | 193.0 to 209.0 | calibrate | met |
+| Midband gain at 20 Hz | 45 to 47 dB | 46.59 | 46.54 | 46.54 | calibrate | met |
+| Midband gain, 8 samples | 45 to 47 dB | 46.58 to 46.59 | 46.54 to 46.55 | 46.53 to 46.56 | calibrate | met |
+| Midband gain, ss at 70 C, 1.08 and 1.32 V (own row) | 45 to 47 dB | | 46.47, 46.52 | | calibrate | met |
+| fH after calibration | 176 to 224 Hz | 199.2 | 190.7 | 201.3 | calibrate | met |
+| fH after calibration at 1.08 and 1.32 V | 176 to 224 Hz | 198.7, 199.9 | | | calibrate | met |
+| fH after calibration, 8 samples | 176 to 224 Hz | 192.1 to 205.0 | 185.4 to 201.7 | 192.5 to 208.9 | calibrate | met |
 | Code found | 0 to 15 | 7 | 11 | 3 | calibrate | |
-| fH before calibration (code 8) | | 206.5 | 172.0 | 242.6 | calibrate | |
+| fH before calibration (code 8) | | 206.4 | 171.9 | 242.3 | calibrate | |
 | Calibration cycles | at most 40 | 20 | 20 | 20 | calibrate | met |
-| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 5.13 | 4.48 | 5.92 | calibrate | met |
-| Low cut-off | at most 2 Hz | 0.60 | 0.31 | 1.38 | calibrate | met |
-| Low cut-off, 8 samples | at most 2 Hz | 0.53 to 0.62 | 0.29 to 0.34 | 1.22 to 1.48 | calibrate | met |
-| Stage 2 output against vref2 (own row) | within 20 mV | −1.5 | 7.0 | 5.1 | calibrate | met |
-| Stage 2 output against vref2, 8 samples (own row) | within 20 mV | −6.4 to 17.2 | 4.0 to 36.9 | 1.2 to 14.9 | calibrate | open (slow_cold sample 3) |
+| Input-referred noise, 1 to 200 Hz | at most 6 uV rms | 4.87 | 4.39 | 5.66 | calibrate | met |
+| Input-referred noise, ff at 70 C and 1.08 V (own row) | at most 6 uV rms | | | 5.81 | calibrate | met |
+| Low cut-off | at most 2 Hz | 0.59 | 0.31 | 1.39 | calibrate | met |
+| Low cut-off, 8 samples | at most 2 Hz | 0.56 to 0.61 | 0.29 to 0.33 | 1.29 to 1.52 | calibrate | met |
+| Stage 2 output against vref2 (own row) | within 20 mV | 1.6 | 14.2 | 4.0 | calibrate | met |
+| Stage 2 output against vref2, ss at 70 C, 1.08 and 1.32 V (own row) | within 20 mV | | −2.3, 2.8 | | calibrate | met |
+| Stage 2 output against vref2, 8 samples (own row) | within 20 mV | −15.4 to 13.8 | 2.8 to 34.7 | −7.5 to 13.5 | calibrate | open (slow_cold samples 3, 4, 7, 8) |
 | Power after calibration | at most 12 uW | 3.90 | | | function | met |
-| THD at 100 Hz, 1 mV peak | at most 1 % | 0.08 | 0.18 (own row) | 1.40 (own row) | thd | met at tt; open at fast_hot |
-| Gain of a 20 Hz, 1 mV tone | 45 to 47 dB | 46.57 | 46.54 | 46.31 | function | met |
-| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.8 | 91.6, 91.9 | 91.6, 91.6 | stability | met |
-| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 80.7, 81.4 | 82.6, 83.2 | 78.4, 78.9 | stability | met |
+| THD at 100 Hz, 1 mV peak, from the operating point | at most 1 % | 0.07 | 0.25 (own row) | 0.09 (own row) | thd | met |
+| Gain of a 20 Hz, 1 mV tone, from the operating point | 45 to 47 dB | 46.57 | 46.53 | 46.52 | function | met |
+| Phase margin of stage 1, codes 0 and 15 | at least 60 deg | 91.5, 91.8 | 91.6, 92.0 | 91.7, 91.7 | stability | met |
+| Phase margin of stage 2, codes 0 and 15 | at least 60 deg | 81.0, 81.7 | 82.5, 83.3 | 78.9, 79.3 | stability | met |
 | Bias start-up, 10 us ramp | at most 100 us | 51.2 | 54.3 | 47.9 | startup | met |
 | Bias start-up after a 20 us dip to 0 V, 10 us ramp | at most 100 us | 49.3 | 53.4 | 42.9 | startup | met |
-| PSRR at 100 Hz (stretch) | at least 50 dB | 77.1 | 75.8 | 79.5 | psrr | met |
-| Low cut-off of 0.5 Hz or less (stretch) | at most 0.5 Hz | 0.60 | 0.31 | 1.38 | calibrate | missed at tt and fast_hot |
-| fH of the Verilog-A model against the transistors, worst of 16 codes | at most 8 % | 5.04 | 4.68 | 5.46 | model | met |
+| PSRR at 100 Hz, VREF held fixed (stretch) | at least 50 dB | 77.2 | 75.8 | 79.7 | psrr | met |
+| Low cut-off of 0.5 Hz or less (stretch) | at most 0.5 Hz | 0.59 | 0.31 | 1.39 | calibrate | missed at tt and fast_hot |
+| fH of the Verilog-A model against the transistors, worst of 16 codes | at most 8 % | 5.00 | 4.65 | 5.40 | model | met |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | logic | met |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 | Logic flow: KLayout DRC markers on the filled layout (stretch) | 0 | 13 | | | flow | missed: density rules of a whole chip, met by the chip's fill |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The whole table comes from the `.ci/run` of 313c40f (the circuits of 980d0c4) on a clean clone with an empty HOME (735 s on 8 cores), whose figures equal those of a `signoff run` of the same sources in the working tree. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. THD at slow_cold and fast_hot and stage 2's output against vref2 are rows of our own, and two of them are open in `signoff/pending`: stage 2's output on slow_cold sample 3 (36.9 mV) and THD at fast_hot (1.40%).
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The run took 1016 s for its spec check on 8 cores shared with other runs, and its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. The rows marked "own row" belong to the project's configuration: THD at slow_cold and fast_hot, stage 2's output against vref2, and two crossings of the supply and temperature ranges that no locked corner holds (slow transistors at 70 C and both supply ends, fast transistors at 70 C and 1.08 V). One of them is open in `signoff/pending`: stage 2's output on four slow_cold samples (worst 34.7 mV). The crossings of every process corner with both supply ends and both temperature ends are in the datasheet.
 
-The channel is built from sg13_lv MOS, cap_cmim and rppd only, as the specification asks. A thick-oxide stage 2 pair that stood in 247d9a4 to 51bdfd6 was taken out for that reason; stage 2 now has a 1/4 um thin-oxide pair whose gate current a tunnelling return and a junction leak take out of its summing node (doc/notes/stage2.md). Its figures rest on the kit's models of gate tunnelling and junction leakage tracking each other, which nothing here has measured. After calibration the output takes 26.1 s at tt and 2.4 s at fast_hot to settle within 1 mV (schematic, doc/notes/stage1.md, "Settling after calibration"), and that drift over the first 150 ms is what lifts THD at fast_hot. The model's agreement moved from under 1% to about 5% with OTA1's new bias units and sink diode, and the cause is not found (doc/notes/model.md).
+The channel is built from sg13_lv MOS, cap_cmim and rppd only, as the specification asks. Stage 2 has a 1/4 um thin-oxide pair whose gate current a return of lv gates biased the other way round takes out of its summing node (doc/notes/stage2.md). Its output level rests on the kit's models of gate tunnelling at different biases tracking each other over process, supply and temperature, which nothing here has measured. The rows hold once the output has settled after power-up. After calibration the output takes 9.0 s at tt and 1.4 s at fast_hot to settle within 2 mV (schematic, doc/notes/stage1.md, "Settling after calibration"), and while it settles a tone at the input clips and fails its THD and gain rows. The thd and function benches start from the operating point at the reset code. Stage 1 amplifies VREF's ripple as it amplifies the input, so VREF must be held free of VDD's ripple (the datasheet's conditions of use). The model reads fH about 5% low at every code, and the cause is not found (doc/notes/model.md).
 
-The drawn cells, from `signoff run signoff/ota_fc.toml` and `signoff run signoff/stage1_feedback.toml` (DRC, LVS and extraction by signoff, with one row of our own on each cell):
+The drawn cells, from `signoff run signoff/ota_fc.toml` (the `.ci/run` of 313c40f; the cell has not changed since) and `signoff run signoff/stage1_feedback.toml` of 491ec0c in the working tree (DRC, LVS and extraction by signoff, with one row of our own on each cell):
 
 | Cell | Area | Extracted wiring | DRC | LVS | Own row, tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|
 | ota_fc | 110,627 um2 | 3393 fF | clean | match | open-loop DC gain 74.51 / 74.37 / 73.19 dB (at least 72) |
-| stage1_feedback | 575,242 um2 | 8255 fF | MIM.gR only (open) | match | C1/C2 99.89 / 99.92 / 99.88 (99 to 101) |
+| stage1_feedback | 575,242 um2 | 8480 fF | MIM.gR only (open) | match | C1/C2 99.88 / 99.88 / 99.88 (99 to 101) |
 
 MIM.gR is the kit's recommended total MIM area for a whole chip (174,800 um2), which the feedback cell alone exceeds twice over (353,147 um2 of MIM), since C1 = 400 pF is sized from the noise row. A chip of several channels needs a smaller C1 or the foundry's consent. `make layout-plot` draws `doc/plots/stage1_layout.png`.
 

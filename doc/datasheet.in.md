@@ -52,7 +52,7 @@ Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and
 
 A start-up time of 0 means that the bias had settled before the supply reached 90 %.
 
-Every row of the specification is met. Two rows of the project's own are open in `signoff/pending`: THD at fast_hot (1.40 % against 1 %, from the output's drift in the first 150 ms after calibration) and stage 2's output against VREF2 on one slow_cold mismatch sample (36.9 mV against 20 mV). The chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1, also in `signoff/pending`. Stage 2's input pair is thin oxide, and a tunnelling return and a junction leak carry its gate current; its DC level rests on the kit's models of those two currents tracking each other over temperature and supply, which nothing here has measured.
+Every row of the specification is met at the three corners and at the crossings below. One row of the project's own is open in `signoff/pending`: stage 2's output against VREF2 on four slow_cold mismatch samples (up to 34.7 mV against 20 mV). The chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1, also in `signoff/pending`. Stage 2's input pair is thin oxide, and a return of thin-oxide gates biased the other way round carries its gate current; its DC level rests on the kit's models of gate tunnelling at different biases tracking each other over process, supply and temperature, which nothing here has measured.
 
 ## High cut-off before and after calibration
 
@@ -102,22 +102,22 @@ After reset release the logic waits 8 cycles for the bias, then tries bits 3 to 
 
 The output reaches its operating point slowly after the search. The search moves stage 1's bias, and with it the input pair's gate current, and the DC servo and stage 2's pseudo-resistor follow at their own slow poles. Time from reset release until each output stays within 1 mV of its final level (`signoff sim bench/dev/dev.toml settling --corner C --schematic`, a 30 s transient after the calibration, schematic):
 
-| Corner | out | out1 (stage 1) | out2 (stage 2) |
-|---|---|---|---|
-| tt | 26.1 s | 26.3 s | 26.1 s |
-| fast_hot | 2.39 s | 1.78 s | 2.39 s |
+| Corner | out | out1 (stage 1) | out2 (stage 2) | out within 2 mV |
+|---|---|---|---|---|
+| tt | 8.99 s | 6.11 s | 8.99 s | 8.2 s |
+| fast_hot | 25.1 s | 0.98 s | 25.1 s | 1.4 s |
 
-Run on the sources of 980d0c4. Over the first 150 ms after calibration at fast_hot stage 2's output sits 84 to 125 mV below VREF2, which is why THD at fast_hot is above 1 %.
+Run on the sources of 491ec0c. At fast_hot the output is within 2 mV from 1.4 s on and then wanders by about 1 mV. On the way it swings far from its operating point: 112 mV at 0.5 s at tt and −144 mV at 0.15 s at fast_hot.
 
 The specification's rows hold once the output has settled. While it settles after a power-up, the output swings far from its operating point and a tone at the input clips, so it fails its THD and gain rows. The thd and function benches start from the operating point at the reset code and do not show this. The mend, a hold of the slow loops across the change of code, is not built (stage 1 notes, "Settling after calibration").
 
 ## Model
 
-The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` of 980d0c4's sources (stage 1 extracted):
+The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` of 491ec0c (stage 1 extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Worst fH error of the model over the 16 codes (limit 8 %) | 5.04 % | 4.68 % | 5.46 % |
+| Worst fH error of the model over the 16 codes (limit 8 %) | 5.00 % | 4.65 % | 5.40 % |
 | Code from the model's trip rule | 8 | 13 | 4 |
 | Code found by the logic on transistors | 7 | 11 | 3 |
 

@@ -13,15 +13,21 @@ The channel top (`ip/channel.spice`) wires the five blocks, and `bench/hookup.in
 
 ## Crossings
 
-Run outside CI: `signoff sim bench/dev/crossings.toml calibrate --corner slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives --samples 0`. The configuration takes cells, benches and options from the sign-off one and adds these four corners. The figures below are from this commit, with stage 1 extracted.
+Run outside CI by `make datasheet`: `signoff sim bench/dev/crossings.toml calibrate --corner CROSSINGS --samples 0`, where the list of crossings is `CROSSINGS` in alacortexamp/datasheet.py. The configuration takes cells, benches and options from the sign-off one and adds the corners. The figures below are from that run on the sources of 491ec0c, with stage 1 extracted. The datasheet prints the same run.
 
 | Crossing | Code | fH before (code 8) | fH after | Gain at 20 Hz | fL | Noise | Stage 2 drop |
 |---|---|---|---|---|---|---|---|
-| ss, 1.32 V, 0 C, passives wcs | 12 | 174.5 Hz | 200.3 Hz | 46.44 dB | 0.33 Hz | 5.68 uV | 9.6 mV |
-| ff, 1.08 V, 70 C, passives bcs | 3 | 241.3 Hz | 199.0 Hz | 46.28 dB | 1.37 Hz | 8.02 uV | 15.6 mV |
-| ss, 1.08 V, 0 C, passives bcs | 1 | 254.0 Hz | 186.7 Hz | 46.37 dB | 0.31 Hz | 5.87 uV | 8.0 mV |
-| ff, 1.32 V, 70 C, passives wcs | 12 | 166.3 Hz | 191.6 Hz | 46.34 dB | 1.21 Hz | 7.48 uV | 17.8 mV |
+| ss, 1.32 V, 0 C, passives wcs | 11 | 172.6 Hz | 191.6 Hz | 46.60 dB | 0.31 Hz | 4.37 uV | 6.1 mV |
+| ss, 1.08 V, 70 C, passives wcs | 12 | 171.4 Hz | 196.3 Hz | 46.47 dB | 0.27 Hz | 4.87 uV | −2.3 mV |
+| ss, 1.32 V, 70 C, passives wcs | 12 | 171.9 Hz | 196.9 Hz | 46.52 dB | 0.27 Hz | 4.86 uV | 2.8 mV |
+| ff, 1.08 V, 70 C, passives bcs | 3 | 239.3 Hz | 197.7 Hz | 46.49 dB | 1.38 Hz | 5.81 uV | 5.7 mV |
+| ff, 1.08 V, 0 C, passives bcs | 3 | 250.6 Hz | 204.2 Hz | 46.64 dB | 1.31 Hz | 5.38 uV | −12.1 mV |
+| ff, 1.32 V, 0 C, passives bcs | 2 | 252.7 Hz | 196.2 Hz | 46.67 dB | 1.21 Hz | 5.19 uV | −10.8 mV |
+| tt, 1.2 V, 0 C | 7 | 206.7 Hz | 199.6 Hz | 46.61 dB | 0.60 Hz | 4.64 uV | −8.0 mV |
+| tt, 1.2 V, 70 C | 7 | 205.3 Hz | 198.0 Hz | 46.52 dB | 0.53 Hz | 5.14 uV | 8.8 mV |
+| ss, 1.08 V, 0 C, passives bcs | 3 | 251.4 Hz | 204.4 Hz | 46.55 dB | 0.34 Hz | 4.53 uV | 17.9 mV |
+| ff, 1.32 V, 70 C, passives wcs | 12 | 165.5 Hz | 190.3 Hz | 46.55 dB | 1.21 Hz | 5.44 uV | 4.7 mV |
 
-Every crossing calibrates inside 176 to 224 Hz, converges at its operating point and keeps fL and the stage 2 drop within their limits. The two supply-and-process crossings now land on the same codes as their corners (12 and 3), since the sensor's trip point no longer follows the supply (sensor notes). Noise misses 6 uV at the two fast crossings, as it does at fast_hot. Only calibrate was run at the crossings this time. The start-up with a supply dip was run at the two supply crossings by its own bench (bias notes).
+Every crossing calibrates inside 176 to 224 Hz, converges at its operating point and keeps gain, fL, noise and the stage 2 drop within their limits. The worst noise is at ff, 1.08 V, 70 C (5.81 uV), where the input device's gate current rises at the low supply and the DC path's sink with it (stage 1 notes, "Noise budget"). The two crossings that once failed, slow transistors at 70 C (stage 2 lost its loop) and fast transistors at 70 C and 1.08 V (noise 6.20 uV), are judged in CI by rows of our own at the slow_cold and fast_hot corners with temperature or supply moved. The start-up with a supply dip was run at the two supply crossings by its own bench (bias notes).
 
 The first cut's crossings, for comparison: codes 15, 1, 3 and 14, with fH after calibration of 211.6, 178.1, 199.4 and 201.7 Hz and fL of up to 4.68 Hz at ff, 1.08 V.

@@ -202,15 +202,16 @@ So both 10 and 1.1 fail about one op in 150 on mismatch draws at slow_cold, at d
 
 The larger effective load (C2 grew fourfold) lowered fH after calibration to 175.5 Hz at tt with VTH/dV = 6.5. With the full ladder step the ratio was first set to 6.75 (VTH = 108 units) and the OTA tail grew from 10 to 12 units, so the codes stay inside the range. The sensor now takes a quarter of the step (see the sensor notes), and VTH is 44 units of the ladder.
 
-Calibrate with stage 1 extracted (`signoff run signoff/alacortexamp.toml` of 980d0c4's sources), with the larger comparator and VTH = 43 units (sensor notes):
+Calibrate with stage 1 extracted (`signoff run signoff/alacortexamp.toml` of 491ec0c in the working tree), with the larger comparator and VTH = 43 units (sensor notes):
 
 | Corner | Code | fH after calibration | fH at code 8 | fL | Gain at 20 Hz | Noise, 1 to 200 Hz | out1 − vref |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 199.3 Hz | 206.5 Hz | 0.60 Hz | 46.59 dB | 5.13 µV | −28.9 mV |
-| slow_cold | 11 | 190.8 Hz | 172.0 Hz | 0.31 Hz | 46.55 dB | 4.48 µV | −23.4 mV |
-| fast_hot | 3 | 201.5 Hz | 242.6 Hz | 1.38 Hz | 46.54 dB | 5.92 µV | −24.9 mV |
+| tt | 7 | 199.2 Hz | 206.4 Hz | 0.59 Hz | 46.59 dB | 4.87 µV | −34.6 mV |
+| slow_cold | 11 | 190.7 Hz | 171.9 Hz | 0.31 Hz | 46.54 dB | 4.39 µV | −30.8 mV |
+| fast_hot | 3 | 201.3 Hz | 242.3 Hz | 1.39 Hz | 46.54 dB | 5.66 µV | −25.6 mV |
+| fast_hot at 1.08 V | 3 | 197.7 Hz | 239.3 Hz | 1.38 Hz | 46.49 dB | 5.81 µV | −36.8 mV |
 
-Mismatch samples in the same run, 8 at each corner: codes 6 to 8, 11 to 13 and 2 to 4, fH 190.1 to 207.0 Hz at tt, 189.3 to 204.0 Hz at slow_cold and 193.0 to 209.0 Hz at fast_hot, gain 46.52 to 46.59 dB, fL 0.29 to 1.48 Hz, out1 − vref −37.2 to −14.2 mV, and every operating point found. Sample 3, which latched code 14 in the run of 247d9a4 from a starved fold node in the sensor's replica, calibrates with the others (sensor notes, "Fold margin"). stage2_drop_mv spreads over −6.4 to 36.9 mV on the samples, open at slow_cold sample 3 (stage 2 notes).
+Mismatch samples in the same run, 8 at each corner: codes 6 to 8, 10 to 13 and 2 to 4, fH 192.1 to 205.0 Hz at tt, 185.4 to 201.7 Hz at slow_cold and 192.5 to 208.9 Hz at fast_hot, gain 46.53 to 46.59 dB, fL 0.29 to 1.52 Hz, noise 4.84 to 4.89, 4.34 to 4.40 and 5.62 to 5.71 µV, out1 − vref −41.8 to −23.3 mV, and every operating point found. On 980d0c4, before attempt 27b, the same run gave 5.13, 4.48 and 5.92 µV. stage2_drop_mv spreads over −15.4 to 34.7 mV on the samples, open at four slow_cold samples (stage 2 notes).
 
 On the schematic at tt (`--schematic --at probe_devices=1`) the DC path carries 18.5 pA and the pseudo-resistor 0.134 pA, with out1 38.1 mV below vref. The extracted stage 1 calibrates 2% lower than the schematic at the same code (193.2 against 197.4 Hz at code 6).
 
@@ -286,14 +287,16 @@ What limits the row now: the inverting servo input XAN (1.48 µV of flicker at f
 
 ## Settling after calibration
 
-`bench/dev/settling.sp` runs the calibration from the operating point, then 30 s with 5 ms steps, and takes each output's final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. Schematic (`signoff sim bench/dev/dev.toml settling --corner C --schematic`), on the sources of 980d0c4 and of 247d9a4:
+`bench/dev/settling.sp` runs the calibration from the operating point, then 30 s with 5 ms steps, and takes each output's final level from the operating point at the latched code. `python3 -m alacortexamp.measure settle` reports the time from reset release until out, out1 and out2 stay within 1 mV of their final levels. Schematic (`signoff sim bench/dev/dev.toml settling --corner C --schematic`), on the sources of 491ec0c (the DC path of attempt 27b and stage 2's return F4b), with the earlier runs beside them:
 
-| Corner | Code | out | out1 | out2 | 247d9a4: out, out1, out2 |
-|---|---|---|---|---|---|
-| tt | 6 | 26.1 s | 26.3 s | 26.1 s | 9.3, 8.5, 9.3 s |
-| fast_hot | 3 | 2.39 s | 1.78 s | 2.39 s | 29.8, 0.84, 29.8 s |
+| Corner | Code | out | out1 | out2 | 980d0c4: out, out1, out2 | 247d9a4: out, out1, out2 |
+|---|---|---|---|---|---|---|
+| tt | 6 | 8.99 s | 6.11 s | 8.99 s | 26.1, 26.3, 26.1 s | 9.3, 8.5, 9.3 s |
+| fast_hot | 3 | 25.1 s | 0.98 s | 25.1 s | 2.39, 1.78, 2.39 s | 29.8, 0.84, 29.8 s |
 
-On 247d9a4 at fast_hot out and out2 stayed within 2 mV after 1.4 s but wandered by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion read 29.8 s there; the lv pair of stage 2 before it gave 9.7 and 28.6 s for out. On 980d0c4 the servo's leak device (attempt 21) lowers the sink's share of the gate current and with it the servo's gm, and out1 takes 26 s at tt. Over the function bench's three periods at fast_hot out1's mean moves from +7 to +37 mV and out2's from −84 to −125 mV against their references (`function --corner fast_hot`, then `measure stages`, extracted), which is what lifts THD at fast_hot to 1.40% (stage 2 notes).
+On 491ec0c the output at fast_hot is within 2 mV of its final level from 1.41 s on and then wanders by about 1 mV, which the 1 mV criterion reads as 25.1 s. At tt it is within 2 mV from 8.2 s. On the way the output swings far from its final level: 112 mV at 0.5 s at tt and −144 mV at 0.15 s at fast_hot (settle.dat of the same runs). The rows of the specification are met from the operating point, and a tone in this interval clips, so the datasheet asks for the output to settle before a recording.
+
+On 247d9a4 at fast_hot out and out2 stayed within 2 mV after 1.4 s but wandered by up to 1.5 mV until the end of the 30 s run, so the 1 mV criterion read 29.8 s there; the lv pair of stage 2 before it gave 9.7 and 28.6 s for out. On 980d0c4 the servo's leak device (attempt 21) lowered the sink's share of the gate current and with it the servo's gm, and out1 took 26 s at tt. Over the function bench's three periods at fast_hot out1's mean moved from +7 to +37 mV and out2's from −84 to −125 mV against their references (`function --corner fast_hot`, then `measure stages`, extracted), which lifted THD at fast_hot to 1.40% (stage 2 notes). With the DC path of attempt 27b out1 settles faster (6.1 s at tt, 0.98 s at fast_hot), and the thd bench gives 0.10% at fast_hot (below).
 
 This is far above 1 s, and it is not mended. Stage 1's share is the step of the input pair's gate current when the search moves the tail from code 8 to the latched code. At that moment the servo's sink still carries the old current, and the difference flows through the pseudo-resistor across C2 until the servo takes it back. The servo's loop has a fast pole near k·gm/C2 + 1/(R·C2), which sets fL, and a slow one near gm/(R_in·C_int) divided by the first, so its last millivolts take seconds. On 247d9a4 stage 1 settled within 0.84 s at fast_hot, and the rest was stage 2's output wandering within 1.5 mV.
 
@@ -444,27 +447,30 @@ What the next attempt needs, in order: a hold of the servo during and after the 
 
 ## Other benches
 
-Stage 1 extracted, `signoff run signoff/alacortexamp.toml` of 980d0c4's sources:
+Stage 1 extracted, `signoff run signoff/alacortexamp.toml` of 491ec0c in the working tree:
 
 | Bench | Corner | Figure |
 |---|---|---|
-| stability | tt, codes 0 and 15 | pm1 91.5 and 91.8 deg, pm2 80.7 and 81.4 deg |
-| stability | slow_cold, codes 0 and 15 | pm1 91.6 and 91.9 deg, pm2 82.6 and 83.2 deg |
-| stability | fast_hot, codes 0 and 15 | pm1 91.6 and 91.6 deg, pm2 78.4 and 78.9 deg |
-| psrr | tt, slow_cold, fast_hot | 77.1, 75.8 and 79.5 dB |
-| thd | tt | 0.08% (0.18% at slow_cold and 1.40% at fast_hot, the row thd_pct_corners, open) |
-| function | tt, slow_cold, fast_hot | 46.57, 46.54 and 46.31 dB; 3.90 µW and code 7 at tt |
+| stability | tt, codes 0 and 15 | pm1 91.5 and 91.8 deg, pm2 81.0 and 81.7 deg |
+| stability | slow_cold, codes 0 and 15 | pm1 91.6 and 92.0 deg, pm2 82.5 and 83.3 deg |
+| stability | fast_hot, codes 0 and 15 | pm1 91.7 and 91.7 deg, pm2 78.9 and 79.3 deg |
+| psrr | tt, slow_cold, fast_hot | 77.2, 75.8 and 79.7 dB |
+| thd | tt | 0.07% (0.25% at slow_cold and 0.09% at fast_hot, the row thd_pct_corners) |
+| function | tt, slow_cold, fast_hot | 46.57, 46.53 and 46.52 dB; 3.90 µW and code 7 at tt |
+
+THD at fast_hot was 1.40% on 980d0c4, where out1 still moved by about 30 mV over the tone after calibration. With the DC path of attempt 27b out1 settles in 0.98 s at fast_hot (section "Settling after calibration"), and the thd bench gives 0.09%.
 
 None of these runs shows a transient operating point.
 
 ## Open issues
 
-- noise_uvrms is met at every corner with stage 1 extracted (5.13, 4.48 and 5.92 µV, `signoff run` of 980d0c4), with 1.3% of margin at fast_hot. The row rests on the servo's leak device, which slows the servo (below).
+- noise_uvrms is met at every corner with stage 1 extracted (4.87, 4.39 and 5.66 µV, and 5.81 µV at ff, 70 C and 1.08 V, `signoff run` of 491ec0c), with 3% of margin at that crossing. The row rests on the servo's leak device and on attempt 27b's larger servo input.
 - The latched state of the DC path (section DC path): a 6 nA pulse did not latch the netlist of 247d9a4, a stronger one was not run, and neither was rerun with the leak device XSL. Recovery from that pulse took seconds.
-- Settling after calibration: 26.1 s at tt and 2.39 s at fast_hot on 980d0c4 (section "Settling after calibration"), and out1's drift over the first 150 ms lifts THD at fast_hot to 1.40%, above our own row. The mend, a hold of the loops during and after the search, is not built.
+- Settling after calibration: the output takes 9.0 s at tt and 25.1 s at fast_hot to stay within 1 mV (within 2 mV from 8.2 and 1.4 s) on 491ec0c (section "Settling after calibration"). The rows hold from the operating point, and a tone clips while the output settles. The mend, a hold of the loops during and after the search, is not built.
 - Large-signal drift with stage 2's 0.15/1 µm lv pair of 41892bb, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of 41892bb. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. The stage 2 notes trace it to the pair's headroom while out2's mean follows out1's settling ("Open issue: compression at the 1 mV tone" and "Attempt: a pair of thick oxide"). The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
 - Operating point margin. Every op still rests on one gmin path whose servo returns from its rail near a shunt of 1e-12 S. itl2 = 1000 got every point through (96 op-only points and 33 calibrate runs), and itl2 = 500 missed one of 96. An R_in that carries the shunt's pA without saturating would remove the return, but every such element tried so far failed in other ways (section Attempts). With the step factor at 1.1 (section Step factor) two of 192 ops at slow_cold and fast_hot mismatch points find no op (slow_cold, 1.32 V, sample 5, codes 0 and 6), and with ngspice's factor of 10 one other does; no CI run meets them. With stage 2's thick-oxide pair and XGL, whose devices moved the later instances' draws, `signoff sim bench/dev/dev.toml op_codes --corner slow_cold --samples 8 --at vdd=1.32` found 31 of 32 ops: sample 5 converges at every code, and sample 3 at code 8 does not. The third design's netlists lost small-signal ops on 1 to 3 of 8 slow_cold samples in every state we ran.
-- fh_cal_hz_mismatch is met on the 24 samples of 980d0c4 (189.3 to 209.0 Hz) after the fold margin of ota_fc (sensor notes).
+- fh_cal_hz_mismatch is met on the 24 samples of 491ec0c (185.4 to 208.9 Hz) after the fold margin of ota_fc (sensor notes).
+- `op_codes` at slow_cold and 1.32 V with the DC path of attempt 27b (on stage 2's return C5) found 31 of 32 ops: sample 3 at code 15 did not. The signoff run of 491ec0c found every op.
 - The calibrate figures dcpath_pa and pseudores_pa read device currents by their schematic instance names, so calibrate prints them only with `--schematic --at probe_devices=1`. out1_offset_mv is printed in every run.
 
 ## First cut

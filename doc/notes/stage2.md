@@ -117,10 +117,11 @@ The specification builds the channel from sg13_lv MOS, cap_cmim and rppd ("alaco
 | Input pair XM1, XM2 | lv PMOS 1/4 µm, wells on vdd | 4 µm² for 1/f (29 µV gate-referred at fast_hot, 1 to 200 Hz); the reverse body bias raises Vsg to 0.30 V at fast_hot, so XM2 stays saturated with out 0.2 V above vref2 (wells at the tail gave 1.97% THD at fast_hot, wells at the gates 3.1%) |
 | Mirror XN1, XN2 | lv NMOS 1/80 µm | the 2/40 µm mirror sat at 0.09 V at fast_hot, near triode, and gave about 20 mV of the OTA's own offset |
 | Replica XR, its sink XNR | lv PMOS 3/1 µm, well at its source; copy of XN1 | sets vk one Vsg below vref2 with XM1's current, at 1/12 of XM1's density |
-| Return XK | lv PMOS 0.74/48 µm, source, drain and well on the summing node, gate on vk | tunnels out of the summing node 0.33, 0.10 and 0.94 pA at tt, slow_cold and fast_hot (`stage2_leak`); its long channel carries most of that, which gives it XM2's ratio between slow and fast transistors |
+| Return XK | lv PMOS 0.70/48 µm, source, drain and well on the summing node, gate on vk | its long channel carries most of its current (0.33, 0.10 and 0.94 pA at tt, slow_cold and fast_hot for the 0.74 µm of F3, `stage2_leak`), which gives it XM2's ratio between slow and fast transistors; 0.70 µm centres the tt mismatch samples |
 | Return XKV | lv PMOS 0.15/1 µm, source, drain and well on the summing node, gate on vss | 0.06, 0.01 and 0.46 pA at tt, slow_cold and fast_hot; a fixed bias, so it grows with temperature and supply, which XK does not |
+| Trim XJ | lv NMOS 1/1 µm, gate, source and drain on the summing node, plain diffusions (5.4 µm of perimeter) | a junction leak that grows with temperature alone; at this size it takes the 0.70 µm XK's excess at ss, 70 C and 1.32 V (+23.7 to 11.3 mV, attempt F4b) |
 
-XK and XKV were sized on stage 2's closed-loop drop (`stage2_ac`) at every crossing of tt, ss and ff with 1.08 and 1.32 V and 0 and 70 C, then checked with calibrate (subsection "Loss of the loop at slow transistors and 70 C"). The OTA's own offset adds 10 to 14 mV to the drop in the channel, so the return is set to take slightly more than XM2's current at zero drop. XGL, the thin-oxide gate that the thick-oxide pair needed for its operating point, is gone: the pair's own gates give the summing node its conductance again.
+XK, XKV and XJ were sized on stage 2's closed-loop drop (`stage2_ac`) at every crossing of tt, ss and ff with 1.08 and 1.32 V and 0 and 70 C, then checked with calibrate (subsection "Loss of the loop at slow transistors and 70 C"). The OTA's own offset adds 10 to 14 mV to the drop in the channel, so the return is set to take slightly more than XM2's current at zero drop. XGL, the thin-oxide gate that the thick-oxide pair needed for its operating point, is gone: the pair's own gates give the summing node its conductance again.
 
 Attempts, on the schematic (`stage2_leak`, `calibrate --schematic`, `thd`, run on a copy of the tree with stage 1 as it was in 247d9a4):
 
@@ -134,7 +135,7 @@ Attempts, on the schematic (`stage2_leak`, `calibrate --schematic`, `thd`, run o
 | C2 | XR 8/1 µm, XK 2.4/1 µm, a first XJ | drop −2.1 / 4.0 / 28.1 mV; at fast_hot about 22 mV was the OTA's own offset, with the 2/40 µm mirror at 0.09 V |
 | C3 | mirror 1/80 µm | drop −7.8 / −0.1 / 17.3 mV |
 | C4 | XK 2.3 µm, XJ's area raised | drop 0.1 / 7.1 / 18.4 mV: the junction leaks by perimeter, not area |
-| C5 | XJ with 180 µm of perimeter | below; replaced by F3 of the next subsection |
+| C5 | XJ with 180 µm of perimeter | below; replaced by F4b of the next subsection |
 
 One-device sweeps ruled out a return at a fixed bias alone (gate on vss or on the mirror node), which does not track the pair over the corners, and a generated vk at vref2 − Vsg, which cannot reach that level at slow_cold (Vsg 0.41 V against vref2 at 0.32 V). A servo on the drop would have to be slower than the pseudo-resistor's pole, about 0.05 Hz at slow_cold.
 
@@ -155,7 +156,7 @@ The op that was not found (stability, slow_cold, code 15) failed in gmin and sou
 
 With C5, calibrate at ss, 70 C and wcs passives (`calibrate --corner slow_cold --at temp=70 --samples 0`, stage 1 extracted) latched code 12 with gain_db 39.45 dB and stage2_drop_mv −318 mV at 1.08 V (39.93 dB and −340 mV at 1.32 V). Stage 2's output sat above vref2 where the OTA has no gain left. No earlier run had put slow transistors at 70 C.
 
-The cause is XJ. Its junction leak follows temperature alone, while the tunnelling of XM2 and XK follows the oxide corner. `stage2_leak` with C5 (summing node held at vref2, `--schematic --at temp=T --at vdd=V --at ib2=I`, ib2 from `bias_dc` at the same crossing) gives:
+The cause was C5's XJ of 180 µm of perimeter. Its junction leak follows temperature alone, while the tunnelling of XM2 and XK follows the oxide corner. `stage2_leak` with C5 (summing node held at vref2, `--schematic --at temp=T --at vdd=V --at ib2=I`, ib2 from `bias_dc` at the same crossing) gives:
 
 | Crossing | XM2 gate current | XK | XJ | Net at zero drop |
 |---|---|---|---|---|
@@ -168,17 +169,17 @@ The cause is XJ. Its junction leak follows temperature alone, while the tunnelli
 
 So tt at 70 C and ff at 0 C were also off, by −148 and −41 mV in the same bench. XK's current was flat over temperature and supply, whereas XM2's grows by about 35% from 0 to 70 C and by 13 to 16% from 1.08 to 1.32 V. A one-device deck of a 1/1 µm gate biased like XK (run through `signoff sim` at the crossings, not kept) shows why a fixed Vsg does not help either: at a fixed Vsg the tunnelling grows 70% from 0 to 70 C, and ff tunnels 17 times more than ss, while XM2's gate current differs by only 7.3 times between ff and ss at 0 C, because its Vsg rises on slow transistors. The pseudo-resistor passes only ±9 to ±14 fA for ±15 mV at ss, ±26 to ±35 fA at tt and ±120 to ±165 fA at ff (`stage2_leak`, window_up_pa and window_down_pa), so the return must follow XM2 to about 8% at ss and tt.
 
-The mend drops XJ and makes the return of thin-oxide gates only. A long XK carries its current mostly in its channel, whose charge is set by the replica's current density, and this brings its ratio between slow and fast transistors to XM2's. A minimum-width gate on vss (XKV) supplies the growth with temperature and supply that XK lacks. Sizes were chosen by fitting the currents of single-device variants from `stage2_leak` at the eleven crossings, then on stage 2's closed-loop drop (`stage2_ac --schematic --at temp=T --at vdd=V --at ib2=I`, which comes within about 3 mV of calibrate's stage2_drop_mv).
+The mend makes the return of thin-oxide gates, with XJ cut to a trim of 5.4 µm of perimeter (F4b). A long XK carries its current mostly in its channel, whose charge is set by the replica's current density, and this brings its ratio between slow and fast transistors to XM2's. A minimum-width gate on vss (XKV) supplies the growth with temperature and supply that XK lacks. Sizes were chosen by fitting the currents of single-device variants from `stage2_leak` at the eleven crossings, then on stage 2's closed-loop drop (`stage2_ac --schematic --at temp=T --at vdd=V --at ib2=I`, which comes within about 3 mV of calibrate's stage2_drop_mv).
 
 | # | Change on C5 | Result | Command |
 |---|---|---|---|
 | F1 | XJ out; XR 2/1 µm; XK 0.75/32 µm; a 0.16/1 µm gate on the mirror node | gain_db 46.46 dB; stage2_drop_mv 16.9 mV at 1.08 V and 32.9 mV at 1.32 V (ss, 70 C) | `calibrate --corner slow_cold --at temp=70 --samples 0` |
 | F2 | XK 0.59/48 µm, the mirror-node gate 0.30/1 µm | drop −12.6 mV (tt, 0 C) to +20.0 mV (ss, 70 C, 1.32 V) | `stage2_ac` at the eleven crossings |
-| F3 | XR 3/1 µm, XK 0.74/48 µm, XKV 0.15/1 µm on vss (kept) | all crossings within ±20 mV (table below); tt sample 1 at −28.9 mV | `calibrate`, below |
+| F3 | XR 3/1 µm, XK 0.74/48 µm, XKV 0.15/1 µm on vss, no XJ | all crossings within ±20 mV; tt sample 1 at −28.9 mV, where C5 held | `calibrate` at the crossings and the three corners, `--samples 8`, stage 1 extracted, with the DC path of 247d9a4; again with the DC path of attempt 27b (stage 1 notes), tt sample 1 −28.9 mV, slow_cold samples −7.9 to 28.3 mV |
 | F4a | F3 with XK 0.70/48 µm | crossings −12.7 to +23.7 mV (ss, 70 C, 1.32 V); tt samples −8.9 to 15.4 mV, 9.0 mV sigma | `stage2_ac` at the crossings and `--corner tt --samples 8` |
-| F4b | F4a and XJ again, 1/1 µm with 5.4 µm of junction perimeter | crossings −12.7 to 11.3 mV; tt samples −8.1 to 15.1 mV; the drop at ss, 0 C, 1.2 V 9.4 mV above F3's | as F4a |
+| F4b | F4a and XJ again, 1/1 µm with 5.4 µm of junction perimeter (kept) | crossings −12.7 to 11.3 mV; tt samples −8.1 to 15.1 mV; the drop at ss, 0 C, 1.2 V 9.4 mV above F3's; in the channel with the DC path of attempt 27b, tt samples −15.4 to 13.8 mV and slow_cold samples 2.8 to 34.7 mV, every op found | as F4a; `calibrate --corner slow_cold,tt --samples 8`, stage 1 extracted |
 | F4c | F4b with XK 0.69/48 µm | at ss, 0 C, 1.32 V the op of stage2_ac needed the transient fallback and latched at −298 mV | as F4a |
-| F4d | F4a, XKV 0.15/0.8 µm, XJ 1/1 µm | crossings −11.8 to 11.8 mV; stage2_drop_mv at tt 3.6 mV nominal and −12.5 to 15.4 mV on the samples, at slow_cold 13.9 mV nominal and 3.0 to 34.8 mV on the samples (four beyond 20 mV), at fast_hot 8.1 mV nominal and −2.8 to 17.3 mV on the samples (F3 −10.8 to 11.4 mV); gain_db 46.52 to 46.61 dB | `stage2_ac` as F4a; `calibrate --corner tt,slow_cold,fast_hot --samples 8 -j 3`, stage 1 extracted |
+| F4d | F4a, XKV 0.15/0.8 µm, XJ 1/1 µm | crossings −11.8 to 11.8 mV; stage2_drop_mv at tt 3.6 mV nominal and −12.5 to 15.4 mV on the samples, at slow_cold 13.9 mV nominal and 3.0 to 34.8 mV on the samples (four beyond 20 mV), at fast_hot 8.1 mV nominal and −2.8 to 17.3 mV on the samples (F3 −10.8 to 11.4 mV); gain_db 46.52 to 46.61 dB; with the DC path of attempt 27b, slow_cold sample 3 found no op at its latched code 13 (`signoff run signoff/alacortexamp.toml` of d3fbd1b) | `stage2_ac` as F4a; `calibrate --corner tt,slow_cold,fast_hot --samples 8 -j 3`, stage 1 extracted |
 
 F3 spreads the drop more on the mismatch samples than C5. On stage 2 alone (`stage2_ac --corner tt --schematic --samples 8 --at ib2=20.5n`) the drop has a sigma of 9.6 mV with F3 against 5.3 mV with C5. A scratch copy of the deck that also prints the gate currents of XK and XKV shows that each sample's drop is the summing node's net current times about 0.9 TΩ (sample 2: 0.365 − 0.324 − 0.061 pA = −0.020 pA and −19.7 mV; sample 5: +0.009 pA and +7.2 mV). XK's current spreads more (0.270 to 0.324 pA) than XM2's gate current (0.331 to 0.369 pA), and it rises with XK's Vsg, the summing node less vk, at about 2.2% per mV over the 8 mV that the samples cover. That Vsg holds the OTA's input offset (summing node sigma 1.8 mV) and the replica's Vsg (vk sigma 1.9 mV), so at tt each mV of offset moves the drop by several mV.
 
@@ -209,55 +210,52 @@ Attempt F4 left the spread alone and moved the nominal drop at tt up by about 12
 | a second XK of 0.3/1 µm on vk | −28.5 mV | −24.6 mV | −17.2 mV | −21.1 mV | −13.8 mV | 10.4 mV |
 | XJ 1/1 µm added (on F4a) | −0.4 mV | −0.2 mV | −22.3 mV | −9.3 mV | −2.1 mV | 8.8 mV |
 
-XM1 of 2/8 or 4/16 µm (less offset from XM1) shifted the drop by −13 and −27 mV at tt, 27 C, and left the sigma at 9.3 and 11.4 mV. Every size moves tt at 27 C and ss at 0 C together, except XKV, which moves 70 C and 1.32 V two to three times more than 27 C. A linear fit of these steps, added to calibrate's F3 figures, finds no set that keeps every crossing within ±20 mV, the tt samples inside ±20 mV, the slow_cold samples within F3's 28.9 mV and the fast_hot samples within 14 mV. The best set misses by 1.6 mV, with steps beyond the ones simulated. F4d, the nearest set that was simulated, brings all tt samples inside but lifts slow_cold by 8.4 mV, so F3 is kept. Bringing the spread down needs a return whose current does not follow the summing node's offset, or a pseudo-resistor with less R at tt and slow_cold and no less at fast_hot.
+XM1 of 2/8 or 4/16 µm (less offset from XM1) shifted the drop by −13 and −27 mV at tt, 27 C, and left the sigma at 9.3 and 11.4 mV. Every size moves tt at 27 C and ss at 0 C together, except XKV, which moves 70 C and 1.32 V two to three times more than 27 C. A linear fit of these steps, added to calibrate's F3 figures, finds no set that keeps every crossing within ±20 mV, the tt samples inside ±20 mV, the slow_cold samples within F3's 28.9 mV and the fast_hot samples within 14 mV. The best set misses by 1.6 mV, with steps beyond the ones simulated. F4d, the nearest set that was simulated, brings all tt samples inside and lifts slow_cold by 8.4 mV. With the DC path of attempt 27b (stage 1 notes) in the channel, F4d lost the operating point of slow_cold sample 3 at its latched code, while F4b, which differs from it in XKV's length, found every op. F4b is kept: it holds stage2_drop_mv on the samples at tt and fast_hot, where C5 held it, and slow_cold's worst sample (34.7 mV) stays below C5's 36.9 mV. Bringing the spread down needs a return whose current does not follow the summing node's offset, or a pseudo-resistor with less R at tt and slow_cold and no less at fast_hot.
 
-F3 at the crossings (`calibrate --corner C --at temp=T --samples 0 -j 3`, stage 1 extracted; the calibrate bench runs each corner at 1.08 and 1.32 V too):
+F4b at the crossings, with the DC path of attempt 27b (stage 1 notes). The rows at ss, 0 C, 1.08 V and ff, 70 C, 1.32 V are slow_cold and fast_hot of `signoff run signoff/alacortexamp.toml` of 491ec0c, and the others come from `make datasheet` on the same sources (`signoff sim bench/dev/crossings.toml calibrate --corner ... --samples 0`, stage 1 extracted, where calibrate's own supply ends give tt at 1.08 and 1.32 V):
 
 | Transistors, passives | Temperature | Supply | Code | gain_db | fh_precal_hz | fh_hz | fl_hz | noise_uvrms | stage2_drop_mv |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, wcs | 0 C | 1.08 V | 11 | 46.55 | 172.0 | 190.8 | 0.32 | 4.48 | 5.5 |
-| ss, wcs | 0 C | 1.32 V | 11 | 46.60 | 172.7 | 191.6 | 0.32 | 4.46 | −3.7 |
-| ss, wcs | 70 C | 1.08 V | 12 | 46.47 | 171.4 | 196.4 | 0.28 | 4.93 | 9.3 |
-| ss, wcs | 70 C | 1.32 V | 12 | 46.52 | 171.9 | 197.0 | 0.27 | 4.92 | 17.4 |
-| ff, bcs | 0 C | 1.08 V | 3 | 46.63 | 250.8 | 204.5 | 1.29 | 5.98 | −17.4 |
-| ff, bcs | 0 C | 1.32 V | 2 | 46.66 | 252.9 | 196.4 | 1.19 | 5.62 | −16.0 |
-| ff, bcs | 70 C | 1.08 V | 3 | 46.49 | 239.6 | 198.0 | 1.38 | 6.20 | 3.3 |
-| ff, bcs | 70 C | 1.32 V | 3 | 46.53 | 242.6 | 201.5 | 1.38 | 5.92 | 1.9 |
-| tt | 0 C | 1.08 V | 7 | 46.59 | 206.3 | 199.1 | 0.61 | 4.93 | −19.0 |
-| tt | 0 C | 1.2 V | 7 | 46.62 | 206.8 | 199.7 | 0.60 | 4.90 | −17.0 |
-| tt | 0 C | 1.32 V | 7 | 46.64 | 207.2 | 200.3 | 0.60 | 4.88 | −14.6 |
-| tt | 70 C | 1.08 V | 7 | 46.49 | 205.1 | 197.6 | 0.54 | 5.35 | 7.0 |
-| tt | 70 C | 1.2 V | 7 | 46.52 | 205.4 | 198.1 | 0.54 | 5.33 | 9.9 |
-| tt | 70 C | 1.32 V | 7 | 46.55 | 205.8 | 198.9 | 0.53 | 5.30 | 9.3 |
+| ss, wcs | 0 C | 1.08 V | 11 | 46.54 | 171.9 | 190.7 | 0.31 | 4.39 | 14.2 |
+| ss, wcs | 0 C | 1.32 V | 11 | 46.60 | 172.6 | 191.6 | 0.31 | 4.37 | 6.1 |
+| ss, wcs | 70 C | 1.08 V | 12 | 46.47 | 171.4 | 196.3 | 0.27 | 4.87 | −2.3 |
+| ss, wcs | 70 C | 1.32 V | 12 | 46.52 | 171.9 | 196.9 | 0.27 | 4.86 | 2.8 |
+| ff, bcs | 0 C | 1.08 V | 3 | 46.64 | 250.6 | 204.2 | 1.31 | 5.38 | −12.1 |
+| ff, bcs | 0 C | 1.32 V | 2 | 46.67 | 252.7 | 196.2 | 1.21 | 5.19 | −10.8 |
+| ff, bcs | 70 C | 1.08 V | 3 | 46.49 | 239.3 | 197.7 | 1.38 | 5.81 | 5.7 |
+| ff, bcs | 70 C | 1.32 V | 3 | 46.54 | 242.3 | 201.3 | 1.39 | 5.66 | 4.0 |
+| tt | 0 C | 1.08 V | 7 | 46.59 | 206.3 | 199.0 | 0.61 | 4.65 | −9.8 |
+| tt | 0 C | 1.2 V | 7 | 46.61 | 206.7 | 199.6 | 0.60 | 4.64 | −8.0 |
+| tt | 0 C | 1.32 V | 7 | 46.64 | 207.2 | 200.2 | 0.60 | 4.63 | −5.6 |
+| tt | 70 C | 1.08 V | 7 | 46.49 | 205.0 | 197.5 | 0.54 | 5.15 | 6.7 |
+| tt | 70 C | 1.2 V | 7 | 46.52 | 205.3 | 198.0 | 0.53 | 5.14 | 8.8 |
+| tt | 70 C | 1.32 V | 7 | 46.55 | 205.8 | 198.8 | 0.53 | 5.12 | 7.6 |
+| ss, bcs | 0 C | 1.08 V | 3 | 46.55 | 251.4 | 204.4 | 0.34 | 4.53 | 17.9 |
+| ff, wcs | 70 C | 1.32 V | 12 | 46.55 | 165.5 | 190.3 | 1.21 | 5.44 | 4.7 |
 
-noise_uvrms at ff, 70 C and 1.08 V is 6.20 µV, over the 6 µV limit. C5 gives 6.20 µV there as well (`calibrate --corner fast_hot --samples 0`), so it is not caused by the return. It is not a corner of our CI runs.
+Every crossing keeps stage 2 in its loop, and every operating point was found. The two rows of our own at ss and 70 C (gain_db_slow_hot and stage2_drop_mv_slow_hot) judge that crossing in CI.
 
-F3 at the three corners (`calibrate --corner tt,slow_cold,fast_hot --samples 8 -j 3`, `thd --corner tt,slow_cold,fast_hot -j 3`, `stability --corner tt,slow_cold,fast_hot --at code=0,15 -j 3`, `function psrr --corner tt`, stage 1 extracted):
+F4b at the three corners (`signoff run signoff/alacortexamp.toml` of 491ec0c, stage 1 extracted, 8 samples a corner):
 
-| Figure | tt | slow_cold | fast_hot | C5 (present before) |
+| Figure | tt | slow_cold | fast_hot | C5 (980d0c4) |
 |---|---|---|---|---|
-| gain_db, nominal | 46.59 dB | 46.55 dB | 46.53 dB | 46.59 / 46.55 / 46.54 dB |
-| gain_db, 8 samples each | 46.52 to 46.59 dB over the 24 | | | |
-| fh_hz after calibration, nominal | 199.3 Hz | 190.8 Hz | 201.5 Hz | 199.3 / 190.8 / 201.5 Hz |
-| fh_hz, samples | 189.3 to 209.0 Hz over the 24 | | | inside 176 to 224 Hz |
-| noise_uvrms, nominal | 5.13 µV | 4.48 µV | 5.92 µV | 5.13 / 4.48 / 5.92 µV |
-| noise_uvrms, samples | 5.10 to 5.15 µV | 4.44 to 4.49 µV | 5.84 to 6.00 µV (sample 6: 6.004 µV) | |
-| fl_hz, samples | 0.53 to 0.62 Hz | 0.29 to 0.34 Hz | 1.24 to 1.48 Hz | below 2 Hz |
-| stage2_drop_mv, nominal | −7.1 mV | 5.5 mV | 1.9 mV | within ±20 mV |
-| stage2_drop_mv, samples | −28.9 to 5.3 mV (sample 1 −28.9, sample 2 −19.0) | −8.4 to 28.9 mV (sample 3) | −10.8 to 11.4 mV | −6.4 to 17.2 mV, slow_cold sample 3 36.9 mV |
-| thd_pct | 0.076% | 0.162% | 1.255% | 0.08 / 0.18 / 1.40% |
-| pm2_deg, codes 0 and 15 | 81.1, 81.8 deg | 82.6, 83.3 deg | 79.0, 79.5 deg | at least 60 deg |
-| power_uw (function) | 3.90 µW | | | under 12 µW |
-| psrr_db | 77.2 dB | | | 76 to 79 dB |
+| gain_db, nominal | 46.59 dB | 46.54 dB | 46.54 dB | 46.59 / 46.55 / 46.54 dB |
+| gain_db, samples | 46.58 to 46.59 dB | 46.54 to 46.55 dB | 46.53 to 46.56 dB | 46.52 to 46.59 dB |
+| fh_hz, samples | 192.1 to 205.0 Hz | 185.4 to 201.7 Hz | 192.5 to 208.9 Hz | 189.3 to 209.0 Hz |
+| stage2_drop_mv, nominal | 1.6 mV | 14.2 mV | 4.0 mV | −1.5 / 7.0 / 5.1 mV |
+| stage2_drop_mv, samples | −15.4 to 13.8 mV | 2.8 to 34.7 mV (samples 3, 4, 7 and 8 at 34.7, 26.4, 28.1 and 27.0) | −7.5 to 13.5 mV | −6.4 to 17.2 mV, slow_cold sample 3 36.9 mV |
+| thd_pct | 0.07% | 0.25% | 0.09% | 0.08 / 0.18 / 1.40% |
+| pm2_deg, codes 0 and 15 | 81.0, 81.7 deg | 82.5, 83.3 deg | 78.9, 79.3 deg | 78.4 to 83.2 deg |
+| power_uw (function) | 3.90 µW | | | 3.90 µW |
+| psrr_db | 77.2 dB | 75.8 dB | 79.7 dB | 75.8 to 79.5 dB |
 
-No run fell back to a transient operating point.
+THD at fast_hot fell with the DC path of attempt 27b, whose out1 settles faster after calibration (stage 1 notes), not with the return. No run fell back to a transient operating point.
 
 Open items of this design:
 
-- tt sample 1 gives stage2_drop_mv −28.9 mV, outside ±20 mV, where C5 held. The pair's offset reaches XK's Vsg, to which XK's channel current is exponentially sensitive, and the drop spreads with 9.6 mV sigma at tt on stage 2 alone against 5.3 mV for C5. slow_cold sample 3 fell from 36.9 to 28.9 mV but is still outside.
-- The drop at the crossings comes within 1 to 3 mV of the limit at tt, 0 C, 1.08 V (−19.0 mV) and at ss, 70 C, 1.32 V (17.4 mV).
-- The return rests on the kit's models of gate tunnelling tracking between gates at different bias over process, supply and temperature. They are modelled, not measured here.
-- thd_pct at fast_hot is 1.26%, over the 1% of our own row.
+- stage2_drop_mv on the slow_cold samples: 4 of 8 beyond 20 mV, worst 34.7 mV (sample 3). The pair's offset reaches XK's Vsg, to which XK's channel current is exponentially sensitive, and at slow_cold the pseudo-resistor is about 1.5 TΩ. A return that does not follow the summing node's offset, or a pseudo-resistor with less R at tt and slow_cold and no less at fast_hot, is the way left.
+- The drop at ss, 0 C, 1.08 V with bcs passives comes within 2.1 mV of the limit (17.9 mV).
+- The return rests on the kit's models of gate tunnelling tracking between gates at different bias over process, supply and temperature, and on a small junction leak. They are modelled, not measured here.
 
 ## Thick-oxide pair (not kept)
 
