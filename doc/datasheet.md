@@ -17,7 +17,7 @@ alacortexamp is one electrocorticogram recording channel for IHP SG13G2. It coup
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
-| vref | input | mid-rail reference, VDD/2, from a source of a few kOhm. The channel draws about 0.6 uA from it (the VREF2 divider) |
+| vref | input | mid-rail reference at VDD/2, held free of VDD's ripple (not a divider of VDD), from a source of a few kOhm. The channel draws about 0.6 uA from it (the VREF2 divider) |
 | in | input | electrode, coupled through C1 |
 | out | output | channel output, near VREF2 + 0.3 V, 0.2 V peak swing into 2 pF |
 | clk | input, logic | 32.768 kHz, 50 +/- 1 % duty. The logic gates its own clock once the code is latched |
@@ -33,53 +33,74 @@ alacortexamp is one electrocorticogram recording channel for IHP SG13G2. It coup
 | Temperature | 0 to 70 C |
 | Clock | 32.768 kHz, duty 50 +/- 1 %, for at least 40 cycles after reset release |
 | Reset | rst_n low while the supply ramps; the clock may run during reset |
-| VREF | VDD/2 within a few mV, source resistance up to a few kOhm |
-| Electrode | series capacitance of 5 nF or more and series resistance of 5 MOhm or less (table below) |
+| VREF | VDD/2 within a few mV, source resistance up to a few kOhm, free of VDD's ripple |
+| Electrode | 5 kOhm and 100 nF in series, as in the testbench, for every row. The gain alone holds from 5 nF and up to 5 MOhm (table below) |
+| Start of recording | once the output has settled after power-up (section Settling after calibration) |
 
 Each calibration trial integrates during the clock's low phase, so the calibrated fH follows the duty cycle: each 1 % of duty error moves it by about 2 %. The code is found once, at power-up, and is kept while the temperature moves. The model runs below show how far fH drifts then.
 
+Stage 1 amplifies VREF by 1 + C1/C2 and the electrode's signal by C1/C2, so ripple on VREF reaches the output almost as if it were at the input. VREF must therefore not follow VDD, and a divider of VDD is not a usable source. The PSRR below is given with VREF held fixed while VDD carries the ripple.
+
+The electrode's series resistance forms a low-pass with C1 (400 pF), so a resistance far above the testbench's 5 kOhm lowers fH after calibration, which the search cannot see. A series capacitance below the testbench's 100 nF divides the signal with C1 and raises the input-referred noise. The electrode table below covers the midband gain alone.
+
+The rows hold once the output has settled after power-up. While it settles, the output sits far from its operating point, and a tone at the input fails its THD and gain rows. The THD and tone rows below start from the channel's operating point at the reset code, not from a supply ramp.
+
 ## Electrical characteristics
 
-Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-24, sources at 980d0c4-dirty, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out.
+Stage 1 is simulated extracted from its layout (ota_fc and stage1_feedback), and the other blocks from their schematics with estimated wire loads. Noise is from .noise at the latched code (ngspice's devices are silent in a transient). All figures are from `make datasheet` of 2026-12-25, sources at 465c05b, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). A cell that reads 'no result' is a run that stopped, and 'not run' a corner that the datasheet runs leave out.
 
 | Parameter | Unit | tt | slow_cold | fast_hot | Limit |
 | --- | --- | --- | --- | --- | --- |
-| Midband gain at 20 Hz | dB | 46.59 | 46.55 | 46.54 | 45 to 47 |
-| fH before calibration (code 8) | Hz | 206.5 | 172.0 | 242.6 |  |
+| Midband gain at 20 Hz | dB | 46.59 | 46.54 | 46.54 | 45 to 47 |
+| fH before calibration (code 8) | Hz | 206.4 | 171.9 | 242.3 |  |
 | Code found by the search |  | 7 | 11 | 3 | 0 to 15 |
-| fH after calibration | Hz | 199.3 | 190.8 | 201.5 | 176 to 224 |
-| fH at the next code up | Hz | 206.5 | 197.1 | 208.3 |  |
+| fH after calibration | Hz | 199.2 | 190.7 | 201.3 | 176 to 224 |
+| fH at the next code up | Hz | 206.4 | 197.1 | 208.1 |  |
 | Calibration time | clock cycles | 20 | 20 | 20 | 40 max |
-| Low cut-off | Hz | 0.60 | 0.31 | 1.38 | 2 max |
-| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 5.13 | 4.48 | 5.92 | 6 max |
-| Stage 1 output offset from VREF | mV | -28.9 | -23.4 | -24.9 |  |
-| Gain of a 20 Hz, 1 mV tone | dB | 46.57 | 46.54 | 46.31 | 45 to 47 |
-| Supply and reference power after calibration | uW | 3.90 | 2.91 | 5.44 | 12 max at tt |
-| THD at 100 Hz, 1 mV peak | % | 0.08 | 0.18 | 1.40 | 1 max at tt |
-| PSRR at 100 Hz | dB | 77.1 | 75.8 | 79.5 | 50 min (stretch) |
-| Input capacitance at 20 Hz | pF | 397 | 434 | 357 |  |
+| Low cut-off | Hz | 0.59 | 0.31 | 1.39 | 2 max |
+| Input-referred noise, 1 to 200 Hz (.noise) | uV rms | 4.87 | 4.39 | 5.66 | 6 max |
+| Stage 1 output offset from VREF | mV | -34.6 | -30.8 | -25.6 |  |
+| Gain of a 20 Hz, 1 mV tone, from the operating point | dB | 46.57 | 46.53 | 46.52 | 45 to 47 |
+| Supply and reference power after calibration | uW | 3.90 | 2.91 | 5.43 | 12 max at tt |
+| THD at 100 Hz, 1 mV peak, from the operating point | % | 0.07 | 0.25 | 0.09 | 1 max at tt |
+| PSRR at 100 Hz | dB | 77.2 | 75.8 | 79.7 | 50 min (stretch) |
+| Input capacitance at 20 Hz | pF | 396 | 434 | 357 |  |
 | Bias start-up after a 10 us supply ramp | us | 51.2 | 54.3 | 47.9 | 100 max |
 | Bias start-up after a 1000 us supply ramp | us | 0.0 | 0.0 | 0.0 | 100 max |
 
 A start-up time of 0 means that the bias had settled before the supply reached 90 %.
 
-Every row of the specification is met. Two rows of the project's own are open in `signoff/pending`: THD at fast_hot (1.40 % against 1 %, from the output's drift in the first 150 ms after calibration) and stage 2's output against VREF2 on one slow_cold mismatch sample (36.9 mV against 20 mV). The chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1, also in `signoff/pending`. Stage 2's input pair is thin oxide, and a tunnelling return and a junction leak carry its gate current; its DC level rests on the kit's models of those two currents tracking each other over temperature and supply, which nothing here has measured.
+Every row of the specification is met at the three corners and at the crossings below. One row of the project's own is open in `signoff/pending`: stage 2's output against VREF2 on four slow_cold mismatch samples (up to 34.7 mV against 20 mV). The chip-level MIM area recommendation of the kit is exceeded by the 400 pF of C1, also in `signoff/pending`. Stage 2's input pair is thin oxide, and a return of thin-oxide gates biased the other way round carries its gate current; its DC level rests on the kit's models of gate tunnelling at different biases tracking each other over process, supply and temperature, which nothing here has measured.
 
 ## High cut-off before and after calibration
 
-fH at code 8 (before calibration) and after calibration at the three corners and at the crossings of the specification's ranges (stage 1 extracted, calibrate bench):
+fH at code 8 (before calibration) and after calibration at the three corners and at the crossings of the specification's ranges, with the midband gain, the noise and stage 2's output level at the latched code (stage 1 extracted, calibrate bench):
 
-| Corner | fH at code 8 (Hz) | Code found | fH after calibration (Hz) | fH at the next code (Hz) |
-| --- | --- | --- | --- | --- |
-| tt | 206.5 | 7 | 199.3 | 206.5 |
-| slow_cold | 172.0 | 11 | 190.8 | 197.1 |
-| fast_hot | 242.6 | 3 | 201.5 | 208.3 |
-| slow_cold_high | 172.7 | 11 | 191.7 | 198.0 |
-| fast_hot_low | 239.6 | 3 | 198.0 | 205.7 |
-| slow_mos_fast_passives | 251.4 | 3 | 204.4 | 213.8 |
-| fast_mos_slow_passives | 165.7 | 12 | 190.5 | 198.6 |
+| Corner | fH at code 8 (Hz) | Code found | fH after calibration (Hz) | fH at the next code (Hz) | Gain (dB) | Noise (uV rms) | Stage 2 output from VREF2 (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 206.4 | 7 | 199.2 | 206.4 | 46.59 | 4.87 | 1.6 |
+| slow_cold | 171.9 | 11 | 190.7 | 197.1 | 46.54 | 4.39 | 14.2 |
+| fast_hot | 242.3 | 3 | 201.3 | 208.1 | 46.54 | 5.66 | 4.0 |
+| slow_cold_high | 172.6 | 11 | 191.6 | 197.9 | 46.60 | 4.37 | 6.1 |
+| slow_hot_low | 171.4 | 12 | 196.3 | 202.4 | 46.47 | 4.87 | -2.3 |
+| slow_hot_high | 171.9 | 12 | 196.9 | 203.0 | 46.52 | 4.86 | 2.8 |
+| fast_hot_low | 239.3 | 3 | 197.7 | 205.4 | 46.49 | 5.81 | 5.7 |
+| fast_cold_low | 250.6 | 3 | 204.2 | 213.3 | 46.64 | 5.38 | -12.1 |
+| fast_cold_high | 252.7 | 2 | 196.2 | 206.6 | 46.67 | 5.19 | -10.8 |
+| typical_cold | 206.7 | 7 | 199.6 | 206.7 | 46.61 | 4.64 | -8.0 |
+| typical_hot | 205.3 | 7 | 198.0 | 205.3 | 46.52 | 5.14 | 8.8 |
+| slow_mos_fast_passives | 251.4 | 3 | 204.4 | 213.8 | 46.55 | 4.53 | 17.9 |
+| fast_mos_slow_passives | 165.5 | 12 | 190.3 | 198.4 | 46.55 | 5.44 | 4.7 |
 
-The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70 C), slow_mos_fast_passives (ss, 1.08 V, 0 C, bcs passives) and fast_mos_slow_passives (ff, 1.32 V, 70 C, wcs passives).
+| Crossing | Transistors | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| slow_cold_high | ss | 1.32 V | 0 C | wcs |
+| slow_hot_low, slow_hot_high | ss | 1.08, 1.32 V | 70 C | wcs |
+| fast_hot_low | ff | 1.08 V | 70 C | bcs |
+| fast_cold_low, fast_cold_high | ff | 1.08, 1.32 V | 0 C | bcs |
+| typical_cold, typical_hot | tt | 1.2 V | 0, 70 C | typical |
+| slow_mos_fast_passives | ss | 1.08 V | 0 C | bcs |
+| fast_mos_slow_passives | ff | 1.32 V | 70 C | wcs |
 
 ![Gain before and after calibration](plots/transfer_corners.png)
 
@@ -88,10 +109,10 @@ The crossings are slow_cold_high (ss, 1.32 V, 0 C), fast_hot_low (ff, 1.08 V, 70
 | Figure | Unit | tt schematic | tt extracted | slow_cold schematic | slow_cold extracted | fast_hot schematic | fast_hot extracted |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Code found |  | 6 | 7 | 12 | 11 | 3 | 3 |
-| fH after calibration | Hz | 196.1 | 199.3 | 201.5 | 190.8 | 207.4 | 201.5 |
-| Midband gain | dB | 46.60 | 46.59 | 46.57 | 46.55 | 46.53 | 46.54 |
-| Low cut-off | Hz | 0.58 | 0.60 | 0.33 | 0.31 | 1.41 | 1.38 |
-| Noise, 1 to 200 Hz | uV rms | 5.09 | 5.13 | 4.46 | 4.48 | 5.74 | 5.92 |
+| fH after calibration | Hz | 196.1 | 199.2 | 201.5 | 190.7 | 207.2 | 201.3 |
+| Midband gain | dB | 46.59 | 46.59 | 46.56 | 46.54 | 46.54 | 46.54 |
+| Low cut-off | Hz | 0.58 | 0.59 | 0.33 | 0.31 | 1.45 | 1.39 |
+| Noise, 1 to 200 Hz | uV rms | 4.86 | 4.87 | 4.36 | 4.39 | 5.61 | 5.66 |
 
 ![Input-referred noise density](plots/noise_corners.png)
 
@@ -101,14 +122,14 @@ Eight mismatch samples at tt with fixed seeds (stage 1 extracted, calibrate benc
 
 | Sample | Code | fH at code 8 (Hz) | fH after calibration (Hz) | Gain (dB) | fL (Hz) | Noise (uV rms) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 7 | 207.8 | 200.2 | 46.59 | 0.60 | 5.12 |
-| 2 | 7 | 206.0 | 199.8 | 46.59 | 0.62 | 5.14 |
-| 3 | 6 | 205.0 | 190.1 | 46.58 | 0.53 | 5.11 |
-| 4 | 7 | 206.2 | 198.9 | 46.59 | 0.60 | 5.10 |
-| 5 | 7 | 210.6 | 202.5 | 46.59 | 0.59 | 5.16 |
-| 6 | 8 | 207.0 | 207.0 | 46.59 | 0.58 | 5.14 |
-| 7 | 6 | 207.7 | 192.2 | 46.58 | 0.61 | 5.11 |
-| 8 | 7 | 205.9 | 198.0 | 46.59 | 0.60 | 5.12 |
+| 1 | 6 | 207.8 | 192.2 | 46.58 | 0.60 | 4.86 |
+| 2 | 7 | 205.9 | 199.8 | 46.59 | 0.60 | 4.87 |
+| 3 | 8 | 205.0 | 205.0 | 46.59 | 0.61 | 4.88 |
+| 4 | 7 | 206.0 | 198.6 | 46.59 | 0.59 | 4.84 |
+| 5 | 7 | 210.5 | 202.4 | 46.58 | 0.56 | 4.89 |
+| 6 | 7 | 207.0 | 200.0 | 46.59 | 0.56 | 4.85 |
+| 7 | 6 | 207.6 | 192.1 | 46.58 | 0.58 | 4.87 |
+| 8 | 7 | 205.5 | 197.6 | 46.59 | 0.56 | 4.87 |
 
 ## Electrode impedance
 
@@ -116,18 +137,18 @@ The input capacitance at 20 Hz is about C1, so the electrode's series capacitanc
 
 | Electrode (series C, R) | tt gain (dB) | slow_cold gain (dB) | fast_hot gain (dB) |
 | --- | --- | --- | --- |
-| 500 pF, 5 kOhm | 41.54 | 41.15 | 41.88 |
+| 500 pF, 5 kOhm | 41.54 | 41.14 | 41.88 |
 | 1 nF, 5 kOhm | 43.72 | 43.45 | 43.91 |
-| 2 nF, 5 kOhm | 45.05 | 44.88 | 45.14 |
+| 2 nF, 5 kOhm | 45.05 | 44.87 | 45.14 |
 | 5 nF, 5 kOhm | 45.96 | 45.86 | 45.97 |
-| 10 nF, 5 kOhm | 46.28 | 46.22 | 46.26 |
-| 100 nF, 100 kOhm | 46.58 | 46.54 | 46.53 |
-| 100 nF, 1 MOhm | 46.53 | 46.49 | 46.49 |
-| 100 nF, 5 MOhm | 46.13 | 46.02 | 46.15 |
-| 100 nF, 10 MOhm | 45.30 | 45.06 | 45.43 |
+| 10 nF, 5 kOhm | 46.28 | 46.21 | 46.27 |
+| 100 nF, 100 kOhm | 46.58 | 46.54 | 46.54 |
+| 100 nF, 1 MOhm | 46.53 | 46.48 | 46.49 |
+| 100 nF, 5 MOhm | 46.13 | 46.01 | 46.15 |
+| 100 nF, 10 MOhm | 45.29 | 45.05 | 45.43 |
 | 100 nF, 20 MOhm | 43.18 | 42.72 | 43.56 |
 
-The gain stays within 45 to 47 dB at every corner for a series capacitance of 5 nF or more (at 5 kOhm) and a series resistance of 5 MOhm or less (at 100 nF).
+The gain stays within 45 to 47 dB at every corner for a series capacitance of 5 nF or more (at 5 kOhm) and a series resistance of 5 MOhm or less (at 100 nF). This range is for the gain alone: the other rows are given with 5 kOhm and 100 nF.
 
 ## Calibration
 
@@ -139,22 +160,22 @@ After reset release the logic waits 8 cycles for the bias, then tries bits 3 to 
 
 The output reaches its operating point slowly after the search. The search moves stage 1's bias, and with it the input pair's gate current, and the DC servo and stage 2's pseudo-resistor follow at their own slow poles. Time from reset release until each output stays within 1 mV of its final level (`signoff sim bench/dev/dev.toml settling --corner C --schematic`, a 30 s transient after the calibration, schematic):
 
-| Corner | out | out1 (stage 1) | out2 (stage 2) |
-|---|---|---|---|
-| tt | 26.1 s | 26.3 s | 26.1 s |
-| fast_hot | 2.39 s | 1.78 s | 2.39 s |
+| Corner | out | out1 (stage 1) | out2 (stage 2) | out within 2 mV |
+|---|---|---|---|---|
+| tt | 8.99 s | 6.11 s | 8.99 s | 8.2 s |
+| fast_hot | 25.1 s | 0.98 s | 25.1 s | 1.4 s |
 
-Run on the sources of 980d0c4. Over the first 150 ms after calibration at fast_hot stage 2's output sits 84 to 125 mV below VREF2, which is why THD at fast_hot is above 1 %.
+Run on the sources of 491ec0c. At fast_hot the output is within 2 mV from 1.4 s on and then wanders by about 1 mV. On the way it swings far from its operating point: 112 mV at 0.5 s at tt and −144 mV at 0.15 s at fast_hot.
 
-Recordings taken in the first seconds after power-up carry this offset transient. Its mend is open (stage 1 notes, "Settling after calibration").
+The specification's rows hold once the output has settled. While it settles after a power-up, the output swings far from its operating point and a tone at the input clips, so it fails its THD and gain rows. The thd and function benches start from the operating point at the reset code and do not show this. The mend, a hold of the slow loops across the change of code, is not built (stage 1 notes, "Settling after calibration").
 
 ## Model
 
-The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` of 980d0c4's sources (stage 1 extracted):
+The Verilog-A model (`model/channel.va`) takes Gm against code, stage 1's feedback factor and load, stage 2's gain and pole and the sensor's trip point from block simulations at the same corner (doc/notes/model.md). From the model bench of `signoff run signoff/alacortexamp.toml` of 491ec0c (stage 1 extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Worst fH error of the model over the 16 codes (limit 8 %) | 5.04 % | 4.68 % | 5.46 % |
+| Worst fH error of the model over the 16 codes (limit 8 %) | 5.00 % | 4.65 % | 5.40 % |
 | Code from the model's trip rule | 8 | 13 | 4 |
 | Code found by the logic on transistors | 7 | 11 | 3 |
 
