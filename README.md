@@ -53,11 +53,11 @@ Every figure below comes from `signoff run signoff/alacortexamp.toml` of 491ec0c
 | Logic flow: violations, setup and hold slack | 0, at least 0 | 0, 9153.8 ns, 0.125 ns | | | flow | met |
 | Logic flow: KLayout DRC markers on the filled layout (stretch) | 0 | 13 | | | flow | missed: density rules of a whole chip, met by the chip's fill |
 
-With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The run took 1016 s for its spec check on 8 cores shared with other runs, and its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. The rows marked "own row" belong to the project's configuration: THD at slow_cold and fast_hot, stage 2's output against vref2, and two crossings of the supply and temperature ranges that no locked corner holds (slow transistors at 70 C and both supply ends, fast transistors at 70 C and 1.08 V). One of them is open in `signoff/pending`: stage 2's output on four slow_cold samples (worst 34.7 mV). The crossings of every process corner with both supply ends and both temperature ends are in the datasheet.
+With the 1 ms supply ramp the bias has settled before the supply reaches 90% at every corner, with or without the dip. The `.ci/run` of f4d46e5 (the same circuits) on a clean clone with an empty HOME took 895 s on 8 cores, exit 0, and its values.csv equals this run's. Its three planted faults are caught: startup_dead by startup_us, sar_polarity by logic_failures and model_ibias by model_fh_error_pct. The mismatch rows judge 8 samples at each of the three corners. The rows marked "own row" belong to the project's configuration: THD at slow_cold and fast_hot, stage 2's output against vref2, and two crossings of the supply and temperature ranges that no locked corner holds (slow transistors at 70 C and both supply ends, fast transistors at 70 C and 1.08 V). One of them is open in `signoff/pending`: stage 2's output on four slow_cold samples (worst 34.7 mV). The crossings of every process corner with both supply ends and both temperature ends are in the datasheet.
 
 The channel is built from sg13_lv MOS, cap_cmim and rppd only, as the specification asks. Stage 2 has a 1/4 um thin-oxide pair whose gate current a return of lv gates biased the other way round takes out of its summing node (doc/notes/stage2.md). Its output level rests on the kit's models of gate tunnelling at different biases tracking each other over process, supply and temperature, which nothing here has measured. The rows hold once the output has settled after power-up. After calibration the output takes 9.0 s at tt and 1.4 s at fast_hot to settle within 2 mV (schematic, doc/notes/stage1.md, "Settling after calibration"), and while it settles a tone at the input clips and fails its THD and gain rows. The thd and function benches start from the operating point at the reset code. Stage 1 amplifies VREF's ripple as it amplifies the input, so VREF must be held free of VDD's ripple (the datasheet's conditions of use). The model reads fH about 5% low at every code, and the cause is not found (doc/notes/model.md).
 
-The drawn cells, from `signoff run signoff/ota_fc.toml` (the `.ci/run` of 313c40f; the cell has not changed since) and `signoff run signoff/stage1_feedback.toml` of 491ec0c in the working tree (DRC, LVS and extraction by signoff, with one row of our own on each cell):
+The drawn cells, from `signoff run signoff/ota_fc.toml` (the `.ci/run` of f4d46e5) and `signoff run signoff/stage1_feedback.toml` of 491ec0c in the working tree (DRC, LVS and extraction by signoff, with one row of our own on each cell):
 
 | Cell | Area | Extracted wiring | DRC | LVS | Own row, tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|

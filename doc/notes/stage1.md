@@ -464,7 +464,7 @@ None of these runs shows a transient operating point.
 
 ## Open issues
 
-- noise_uvrms is met at every corner with stage 1 extracted (4.87, 4.39 and 5.66 µV, and 5.81 µV at ff, 70 C and 1.08 V, `signoff run` of 491ec0c), with 3% of margin at that crossing. The row rests on the servo's leak device and on attempt 27b's larger servo input.
+- noise_uvrms is met at every corner with stage 1 extracted (4.87, 4.39 and 5.66 µV, and 5.81 µV at ff, 70 C and 1.08 V, `signoff run` of 491ec0c), with 3% of margin at that crossing, and 5.77 to 5.93 µV on its 8 samples (`signoff sim signoff/alacortexamp.toml calibrate --corner fast_hot --at vdd=1.08 --samples 8` on 491ec0c). The row rests on the servo's leak device and on attempt 27b's larger servo input.
 - The latched state of the DC path (section DC path): a 6 nA pulse did not latch the netlist of 247d9a4, a stronger one was not run, and neither was rerun with the leak device XSL. Recovery from that pulse took seconds.
 - Settling after calibration: the output takes 9.0 s at tt and 25.1 s at fast_hot to stay within 1 mV (within 2 mV from 8.2 and 1.4 s) on 491ec0c (section "Settling after calibration"). The rows hold from the operating point, and a tone clips while the output settles. The mend, a hold of the loops during and after the search, is not built.
 - Large-signal drift with stage 2's 0.15/1 µm lv pair of 41892bb, traced (`signoff sim signoff/alacortexamp.toml function --corner tt,fast_hot --samples 0 --at ain=0,0.25m,1m`, then `python3 -m alacortexamp.measure --dir RUN stages` on each run folder, which fits the fundamental and the offset of each stage about its reference in each of the tone's three periods from stages.dat; sources of 41892bb. The runs at ain = 0 print no tone gain, since the function post finds no input tone). Two effects, neither of them stage 1's. (1) The mean drift is the channel settling after calibration, and it is there without the tone: with ain = 0, out1 − vref goes from −30.3 to −54.0 mV and out2 − vref2 from −15.1 to +34.0 mV over the three periods at tt (−24.2 to −44.7 and −29.2 to +9.1 mV at fast_hot), against −31.8 and +13.8 mV at the operating point of the latched code. So 150 ms after calibration the channel has not settled to its operating point; the slow poles are the servo's and stage 2's pseudo-resistor (fL2 about 0.1 Hz). (2) The fall of the tone is stage 2 compressing: out1's amplitude holds (96.6, 97.5, 97.5 mV at tt; 96.8, 97.8, 97.8 mV at fast_hot), while out2/out1 falls from 2.14 to 2.09 at tt and from 2.03 to 1.83 at fast_hot over the periods with ain = 1 mV (about ±200 mV at out2). With ain = 0.25 mV it stays at 2.15 at tt and goes from 2.13 to 2.11 at fast_hot. The stage 2 notes trace it to the pair's headroom while out2's mean follows out1's settling ("Open issue: compression at the 1 mV tone" and "Attempt: a pair of thick oxide"). The function row still holds (45.35 dB at fast_hot against 45), and THD at tt is 0.10%. The bench's tone starts 0.3 ms after calibration ends, so its gain includes the settling; the specification sets no settling time.
